@@ -1,0 +1,61 @@
+NOUREF core_loop: core loop gain by double injection at EAOUT-GATE
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, DUT and load
+* ------------------------------------------------------------------------------
+.param vlogic = 1.8
+.param code   = 16
+vsup   sup   0     dc {vdd}
+rsup   sup   vdd   10
+* blocks wired as in ip/nouref.spice, with the EAOUT-GATE joint opened for injection
+xcore  vdd   0     eaout gate  top  pb nouref_core
+xstart vdd   0     gate  nouref_startup
+xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
+xbuf   vdd   0     tap   vref  vref pb nouref_buf
+cwgate gate  0     30f
+cwtop  top   0     20f
+cwtap  tap   0     20f
+cwpb   pb    0     30f
+cwref  vref  0     50f
+vinj   gate  eaout dc 0 ac 1
+iinj   0     gate  dc 0 ac 0
+.nodeset v(xcore.va)=0.75 v(xcore.vb)=0.75 v(gate)=0.85 v(top)=0.65
+xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
+xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
+
+* trim pins through 1 kohm
+vp4    p4    0     {vlogic*floor(code/16)}
+vp3    p3    0     {vlogic*(floor(code/8)-2*floor(code/16))}
+vp2    p2    0     {vlogic*(floor(code/4)-2*floor(code/8))}
+vp1    p1    0     {vlogic*(floor(code/2)-2*floor(code/4))}
+vp0    p0    0     {vlogic*(code-2*floor(code/2))}
+rp4    p4    t4    1k
+rp3    p3    t3    1k
+rp2    p2    t2    1k
+rp1    p1    t1    1k
+rp0    p0    t0    1k
+
+.control
+set num_threads=1
+op
+ac dec 20 10 100meg
+let tv = -v(eaout)/v(gate)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 100meg
+let ti = i(vinj)/(1 - i(vinj))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac dc_gain_db find loop_db at=10
+meas ac crossover_hz when loop_db=0
+meas ac phase_deg find loop_deg when loop_db=0
+let pm_deg = 180 + phase_deg
+echo "figure dc_gain_db = $&dc_gain_db"
+let crossover_khz = crossover_hz/1000
+echo "figure crossover_khz = $&crossover_khz"
+echo "figure pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,89 @@
+# ==============================================================================
+# measure.py: waveform and sweep figures for the benches
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+
+class MeasureError(ValueError):
+    """A waveform or sweep that can't give the figure asked for."""
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file: time (or sweep) and count values."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number row") from None
+        # wrdata repeats the scale before every vector
+        if len(values) != 2 * count:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def _check(times, values):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("time and value lists differ in length or are too short")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time does not rise")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("the waveform holds a value that is not finite")
+
+
+def average(times, values, start, stop):
+    """Time average over [start, stop], by trapezoids on the samples inside."""
+    _check(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    points = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+    if len(points) < 2:
+        raise MeasureError("fewer than two samples in the window")
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (points[-1][0] - points[0][0])
+
+
+def settle_time(times, values, target, band, start, stop=None):
+    """Time from start until the waveform stays within band of target, up to stop."""
+    _check(times, values)
+    stop = times[-1] if stop is None else stop
+    inside = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+    if len(inside) < 2:
+        raise MeasureError("fewer than two samples after start")
+    if abs(inside[-1][1] - target) > band:
+        raise MeasureError(f"the waveform ends {inside[-1][1] - target:+.4g} from its target, outside the band")
+    last_out = start
+    for time, value in inside:
+        if abs(value - target) > band:
+            last_out = time
+    return last_out - start
+
+
+def peak_deviation(times, values, reference, start, stop):
+    """Largest |value - reference| in [start, stop]."""
+    _check(times, values)
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise MeasureError("no sample in the window")
+    return max(abs(value - reference) for value in inside)
+
+
+def box_drift_ppm(temperatures, values):
+    """Box-method drift: (max - min) / (mean * span) in ppm per degree."""
+    if len(temperatures) != len(values) or len(values) < 2:
+        raise MeasureError("need two or more temperatures with one value each")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("every value must be finite and positive")
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise MeasureError("the temperatures span nothing")
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / (mean * span) * 1e6

@@ -1,0 +1,40 @@
+NOUREF noise: output noise from 10 Hz to 10 kHz, res_xhigh_po body noise added
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, DUT and load
+* ------------------------------------------------------------------------------
+.param vlogic = 1.8
+.param code   = 16
+vsup   sup   0     dc {vdd} ac 1
+rsup   sup   vdd   10
+xdut   vdd   0     vref  t4 t3 t2 t1 t0 nouref
+xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
+xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
+
+* trim pins through 1 kohm
+vp4    p4    0     {vlogic*floor(code/16)}
+vp3    p3    0     {vlogic*(floor(code/8)-2*floor(code/16))}
+vp2    p2    0     {vlogic*(floor(code/4)-2*floor(code/8))}
+vp1    p1    0     {vlogic*(floor(code/2)-2*floor(code/4))}
+vp0    p0    0     {vlogic*(code-2*floor(code/2))}
+rp4    p4    t4    1k
+rp3    p3    t3    1k
+rp2    p2    t2    1k
+rp1    p1    t1    1k
+rp0    p0    t0    1k
+
+.nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.85 v(xdut.top)=0.65
+
+.control
+set num_threads=1
+op
+let vref_mv = v(vref)*1000
+echo "figure vref_mv = $&vref_mv"
+noise v(vref) vsup dec 20 10 10k
+setplot noise2
+let vn_uv = onoise_total*1e6
+echo "figure vn_uv = $&vn_uv"
+.endc
+.end

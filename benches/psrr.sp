@@ -1,0 +1,52 @@
+NOUREF psrr: supply rejection to VREF, closed loop with the DAC load
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, DUT and load
+* ------------------------------------------------------------------------------
+.param vlogic = 1.8
+.param code   = 16
+vsup   sup   0     dc {vdd} ac 1
+rsup   sup   vdd   10
+xdut   vdd   0     vref  t4 t3 t2 t1 t0 nouref
+xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
+xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
+
+* trim pins through 1 kohm
+vp4    p4    0     {vlogic*floor(code/16)}
+vp3    p3    0     {vlogic*(floor(code/8)-2*floor(code/16))}
+vp2    p2    0     {vlogic*(floor(code/4)-2*floor(code/8))}
+vp1    p1    0     {vlogic*(floor(code/2)-2*floor(code/4))}
+vp0    p0    0     {vlogic*(code-2*floor(code/2))}
+rp4    p4    t4    1k
+rp3    p3    t3    1k
+rp2    p2    t2    1k
+rp1    p1    t1    1k
+rp0    p0    t0    1k
+
+.nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.85 v(xdut.top)=0.65
+
+.control
+set num_threads=1
+op
+let vref_mv = v(vref)*1000
+echo "figure vref_mv = $&vref_mv"
+ac dec 20 1 10meg
+let rejection = vdb(vdd) - vdb(vref)
+meas ac dc_db find rejection at=1
+meas ac at_10khz_db find rejection at=10k
+meas ac at_30khz_db find rejection at=30k
+meas ac at_100khz_db find rejection at=100k
+meas ac at_300khz_db find rejection at=300k
+meas ac at_1mhz_db find rejection at=1meg
+meas ac worst_db min rejection from=10k to=1meg
+echo "figure dc_db = $&dc_db"
+echo "figure at_10khz_db = $&at_10khz_db"
+echo "figure at_30khz_db = $&at_30khz_db"
+echo "figure at_100khz_db = $&at_100khz_db"
+echo "figure at_300khz_db = $&at_300khz_db"
+echo "figure at_1mhz_db = $&at_1mhz_db"
+echo "figure worst_10khz_1mhz_db = $&worst_db"
+.endc
+.end

@@ -1,0 +1,283 @@
+# ==============================================================================
+# runner.py: runs a plain bench deck with res_xhigh_po coefficients restored
+# ==============================================================================
+"""Runs one bench deck under signoff's command benches.
+
+ngspice models the body of res_xhigh_po as a behavioural resistor, so the
+body loses its temperature coefficient. Each run therefore takes its own copy
+of the netlist that signoff hands over and stretches the body length
+(l - 0.0592 um) of every res_xhigh_po instance by the model card's
+1 + tc1*dT + tc2*dT^2 at the run's temperature.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure  # noqa: E402
+TOP_LEVEL = ROOT / "ip" / "nouref.spice"
+
+# ------------------------------------------------------------------------------
+# Model card of the res_xhigh_po body
+# ------------------------------------------------------------------------------
+
+HEAD_LENGTH = 0.0592  # um taken off l by the model card (leff = l - 0.0592)
+TNOM = 25.0
+TC2 = 2.7e-6
+RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_\dp\d\d)?", re.I)
+SHEET = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([\d.eE+-]+)\s*\+\s*corner_factor\s*\*\s*([\d.eE+-]+)\s*\}")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    """A run that can't give a trustworthy figure."""
+
+
+def body_tc1(sheet):
+    return -1.47e-3 - 5e-7 * sheet
+
+
+def body_factor(temp, sheet):
+    """Body resistance at temp over that at 25 C."""
+    delta = temp - TNOM
+    return 1.0 + body_tc1(sheet) * delta + TC2 * delta * delta
+
+
+def sheet_resistance(header):
+    """The corner's res_xhigh_po sheet resistance, read from the parameter file the header loads."""
+    files = re.findall(r"(?m)^\.include\s+['\"]?(\S*parameters_res_\w+\.spice)", header)
+    if len(files) != 1:
+        raise BenchError(f"the header loads {len(files)} resistor parameter files, not one")
+    text = Path(files[0]).read_text()
+    found = SHEET.search(text)
+    if not found:
+        raise BenchError(f"no res_xhigh_po sheet resistance in {files[0]}")
+    factor = re.findall(rf"(?m)^\.param\s+corner_factor\s*=\s*({NUMBER})", header)
+    if len(factor) != 1:
+        raise BenchError("the header sets corner_factor other than once")
+    return float(found[1]) + float(factor[0]) * float(found[2])
+
+
+def header_temperature(header):
+    found = re.findall(rf"(?m)^\.temp\s+({NUMBER})\s*$", header)
+    if len(found) != 1:
+        raise BenchError("the header sets .temp other than once")
+    return float(found[0])
+
+
+def with_temperature(header, temp):
+    return re.sub(rf"(?m)^\.temp\s+{NUMBER}\s*$", f".temp {temp:g}", header)
+
+
+def scale_netlist(text, factor):
+    """(text, count): every res_xhigh_po body length multiplied by factor."""
+    lines = text.replace("\n+", " ").split("\n")
+    count = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] not in "xX" or not any(RESISTOR.fullmatch(word) for word in words):
+            continue
+        match = re.search(rf"(?i)(\sl\s*=\s*)({NUMBER})(u?)(?=\s|$)", line)
+        if not match:
+            raise BenchError(f"res_xhigh_po without a plain l: {line.strip()}")
+        length = float(match[2]) * (1e6 if match[2] and float(match[2]) < 1e-3 else 1)
+        scaled = HEAD_LENGTH + (length - HEAD_LENGTH) * factor
+        lines[index] = line[:match.start(2)] + f"{scaled:.6f}" + line[match.end(3):]
+        count += 1
+    return "\n".join(lines), count
+
+
+def with_body_noise(text, sheet):
+    """(text, count): a noise voltage of each res_xhigh_po body in series with it.
+
+    The body is a behavioural resistor in ngspice and makes no noise, so an
+    isolated resistor of the body's value drives a unity VCVS in series.
+    """
+    lines, count = [], 0
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words or words[0][0] not in "xX" or not any(RESISTOR.fullmatch(word) for word in words):
+            lines.append(line)
+            continue
+        width = re.search(rf"(?i)\sw\s*=\s*({NUMBER})", line)
+        length = re.search(rf"(?i)\sl\s*=\s*({NUMBER})", line)
+        if not width or not length or len(words) < 5:
+            raise BenchError(f"res_xhigh_po without plain w and l: {line.strip()}")
+        body = sheet * (float(length[1]) - HEAD_LENGTH) / (float(width[1]) - 0.056)
+        name, first, second = words[0], words[1], words[2]
+        lines.append(" ".join([name, first, f"{name}_body", *words[3:]]))
+        lines.append(f"e{name} {name}_body {second} {name}_noise 0 1")
+        lines.append(f"r{name}n {name}_noise 0 {body:.2f}")
+        count += 1
+    return "\n".join(lines), count
+
+
+def with_ea_offset(text, millivolts):
+    """The EA pair skewed in this copy: xmpp sees INP + millivolts, as if VB were that much higher."""
+    pattern = re.compile(r"(?im)^(xmpp\s+\S+\s+)(INP)(\s)")
+    if len(pattern.findall(text)) != 1:
+        raise BenchError("the netlist holds no single EA input device xmpp on INP to skew")
+    text = pattern.sub(lambda match: f"{match[1]}inp_skewed{match[3]}", text)
+    return re.sub(r"(?im)^(\.subckt\s+nouref_ea\s.*)$",
+                  lambda match: f"{match[1]}\nvskew inp_skewed INP dc {millivolts / 1000:.6g}", text, count=1)
+
+
+# ------------------------------------------------------------------------------
+# One ngspice run
+# ------------------------------------------------------------------------------
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|no such vector|"
+                   r"Unable to open|is not a valid|^Undefined parameter|failed!|out of interval|singular matrix", re.I | re.M)
+# Messages of a convergence aid that ngspice abandons for the next one. They
+# are harmless only where a later line says that stepping then completed.
+ABANDONED = re.compile(r"singular matrix|out of range for \^", re.I)
+COMPLETED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def first_error(text):
+    """The first line that voids a run, or None."""
+    for found in ERROR.finditer(text):
+        start = text.rfind("\n", 0, found.start()) + 1
+        line = text[start:text.find("\n", found.end()) if "\n" in text[found.end():] else len(text)]
+        if ABANDONED.search(line) and COMPLETED.search(text, found.end()):
+            continue
+        return line.strip()
+    return None
+FIGURE = re.compile(rf"^figure\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+
+
+def deck_body(path):
+    """The deck less its title line and .end."""
+    lines = Path(path).read_text().split("\n")
+    if not lines or lines[0].startswith("."):
+        raise BenchError(f"{path} has no title line")
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+class Run:
+    """The header and netlist of one corner and sample, as signoff hands them over."""
+
+    def __init__(self, folder=None, header=None, netlist=None):
+        environment = os.environ
+        try:
+            self.folder = Path(folder or environment["SIGNOFF_DIR"])
+            self.header = Path(header or environment["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(netlist or environment["SIGNOFF_NETLIST"]).read_text()
+        except KeyError as error:
+            raise BenchError(f"{error.args[0]} is not set: run the bench through signoff") from None
+        if "nouref_core" not in self.netlist:
+            raise BenchError("the netlist holds no nouref_core")
+        self.sheet = sheet_resistance(self.header)
+        self.temp = header_temperature(self.header)
+        self.count = 0
+
+    def deck(self, body, name, temp=None, extra="", body_noise=False, ea_offset=None):
+        """Write a deck at temp (default: the corner's) and return its path."""
+        temp = self.temp if temp is None else temp
+        netlist, self.count = scale_netlist(self.netlist, body_factor(temp, self.sheet))
+        if ea_offset is not None:
+            netlist = with_ea_offset(netlist, ea_offset)
+        if self.count == 0:
+            raise BenchError("the netlist holds no res_xhigh_po to restore")
+        if body_noise:
+            netlist, noisy = with_body_noise(netlist, self.sheet)
+            if noisy != self.count:
+                raise BenchError(f"body noise added to {noisy} of {self.count} res_xhigh_po")
+        cells = self.folder / f"{name}.cells.spice"
+        cells.write_text(netlist + "\n" + extra + "\n")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join([
+            f"* {name} at {temp:g} C, res_xhigh_po body x{body_factor(temp, self.sheet):.5f}",
+            with_temperature(self.header, temp),
+            f'.include "{cells}"',
+            f'.include "{TOP_LEVEL}"',
+            body,
+            ".end",
+            ""]))
+        return deck
+
+    def simulate(self, deck, minutes=20):
+        """{figure: value} that the deck printed as 'figure NAME = VALUE'."""
+        log = deck.with_suffix(".log")
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=self.folder,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{deck.name} ran past {minutes} minutes") from None
+        text = done.stdout + "\n" + done.stderr
+        log.write_text(text)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exit code {done.returncode}; see {log}")
+        if line := first_error(text):
+            raise BenchError(f"ngspice: {line}; see {log}")
+        figures = {}
+        for name, value in FIGURE.findall(text):
+            if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+                raise BenchError(f"{name} = {value} is no finite number; see {log}")
+            figures[name] = float(value)
+        if not figures:
+            raise BenchError(f"{deck.name} printed no figure; see {log}")
+        return figures
+
+
+# ------------------------------------------------------------------------------
+# Waveform figures
+# ------------------------------------------------------------------------------
+
+def startup_figures(folder, figures):
+    """Time from the start of the supply ramp until VREF stays within 0.5 % of its end value."""
+    times, vref = measure.read_columns(folder / "startup.wave", 1)
+    final = measure.average(times, vref, times[-1] - 10e-6, times[-1])
+    settle = measure.settle_time(times, vref, final, 0.005 * final, 0.0)
+    return {"settle_us": settle * 1e6, "vref_mv": final * 1e3}
+
+
+def step_figures(folder, figures):
+    """Peak deviation and settling to 1 mV after each supply edge, each against its own pre-edge value."""
+    times, vref = measure.read_columns(folder / "step.wave", 1)
+    edges = sorted(figures[name] * 1e-6 for name in figures if re.fullmatch(r"edge\d+_us", name))
+    if not edges:
+        raise BenchError("the step deck printed no edge times")
+    peaks, settles = [], []
+    for edge, stop in zip(edges, edges[1:] + [times[-1]]):
+        before = measure.average(times, vref, edge - 2e-6, edge)
+        peaks.append(measure.peak_deviation(times, vref, before, edge, stop))
+        settles.append(measure.settle_time(times, vref, before, 1e-3, edge, stop))
+    return {"peak_mv": max(peaks) * 1e3, "settle_us": max(settles) * 1e6}
+
+
+MEASURES = {"startup": startup_figures, "step": step_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a bench deck with res_xhigh_po coefficients restored.")
+    parser.add_argument("deck")
+    parser.add_argument("--temp", type=float, help="run at this temperature in place of the corner's")
+    parser.add_argument("--measure", choices=sorted(MEASURES), help="figures taken from the deck's waveform")
+    parser.add_argument("--body-noise", action="store_true", help="add the thermal noise of res_xhigh_po bodies")
+    parser.add_argument("--ea-offset", type=float, help="skew the EA pair by this many mV, VB side up")
+    args = parser.parse_args(argv)
+    try:
+        run = Run()
+        name = Path(args.deck).stem
+        figures = run.simulate(run.deck(deck_body(ROOT / args.deck), name, args.temp, body_noise=args.body_noise,
+                                        ea_offset=args.ea_offset))
+        if args.measure:
+            figures |= MEASURES[args.measure](run.folder, figures)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"runner: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+NOUREF step: 100 mV supply step into the range and back, 1 ns edges
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, DUT and load
+* ------------------------------------------------------------------------------
+.param vlogic = 1.8
+.param code   = 16
+.param dstep = {vdd + 0.1 > 1.981 ? -0.1 : 0.1}
+.param dstep_mv = {dstep*1000}
+vsup   sup   0     pwl(0 0 10u {vdd} 60u {vdd} 60.001u {vdd+dstep} 80u {vdd+dstep} 80.001u {vdd} 100u {vdd})
+rsup   sup   vdd   10
+xdut   vdd   0     vref  t4 t3 t2 t1 t0 nouref
+xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
+xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
+
+* trim pins through 1 kohm
+vp4    p4    0     {vlogic*floor(code/16)}
+vp3    p3    0     {vlogic*(floor(code/8)-2*floor(code/16))}
+vp2    p2    0     {vlogic*(floor(code/4)-2*floor(code/8))}
+vp1    p1    0     {vlogic*(floor(code/2)-2*floor(code/4))}
+vp0    p0    0     {vlogic*(code-2*floor(code/2))}
+rp4    p4    t4    1k
+rp3    p3    t3    1k
+rp2    p2    t2    1k
+rp1    p1    t1    1k
+rp0    p0    t0    1k
+
+.save v(vref)
+
+.control
+set num_threads=1
+tran 50n 100u uic
+echo "figure edge1_us = 60"
+echo "figure edge2_us = 80"
+wrdata step.wave v(vref)
+.endc
+.end

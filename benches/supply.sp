@@ -1,0 +1,35 @@
+NOUREF supply: supply current at code 16 with the DAC load
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, DUT and load
+* ------------------------------------------------------------------------------
+.param vlogic = 1.8
+.param code   = 16
+vsup   sup   0     pwl(0 0 10u {vdd})
+rsup   sup   vdd   10
+xdut   vdd   0     vref  t4 t3 t2 t1 t0 nouref
+xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
+xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
+
+* trim pins through 1 kohm
+vp4    p4    0     {vlogic*floor(code/16)}
+vp3    p3    0     {vlogic*(floor(code/8)-2*floor(code/16))}
+vp2    p2    0     {vlogic*(floor(code/4)-2*floor(code/8))}
+vp1    p1    0     {vlogic*(floor(code/2)-2*floor(code/4))}
+vp0    p0    0     {vlogic*(code-2*floor(code/2))}
+rp4    p4    t4    1k
+rp3    p3    t3    1k
+rp2    p2    t2    1k
+rp1    p1    t1    1k
+rp0    p0    t0    1k
+
+.control
+set num_threads=1
+tran 0.2u 100u uic
+meas tran idd avg i(vsup) from=90u to=100u
+let idd_ua = -idd*1e6
+echo "figure idd_ua = $&idd_ua"
+.endc
+.end

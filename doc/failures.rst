@@ -1,0 +1,136 @@
+=========================
+NOUREF design failures
+=========================
+
+Each design failure met while building the first cut is listed with its cause
+and its fix. Figures name the run that showed them.
+
+1. Core
+=======
+
+1.1 Zero-TC ratio
+-----------------
+
+The plan's starting ratio R1/R0 of 8.7 (23 and 200 units) gave a VREF that
+rose 164 ppm/C (box) with an ideal error amplifier and the body coefficient
+restored (scratch sweep, tt, seven temperatures). Cause: the PTAT term was too
+large for the diode current as it really runs on this kit. Fix: the ratio was
+swept in whole units of R1; 178 over 23 gave 8 ppm/C, and the final core uses
+198 over 25.5 units (ratio 7.76), which also centres VREF on 0.600 V.
+
+1.2 Systematic EA offset at ff, 125 C
+-------------------------------------
+
+With a wide, short second-stage PMOS (16/1) under a long mirror load (4/8),
+VA - VB was 6 mV at ff_hot and VREF read 5 % low. Cause: the two devices ran at
+different current densities, so the load's output device sat at 0.24 V of VSD
+against 0.5 V on its diode. Fix: the second stage is four load devices of the
+same size, so the first stage sits at the diode's voltage (offset under
+0.1 mV at every corner).
+
+1.3 Offset spread from the input pairs
+--------------------------------------
+
+With 20/0.5 pairs in the EA and the buffer, six mismatch samples at tt gave EA
+offsets from -3.8 to +5.9 mV, buffer offsets up to 10 mV, and one trim sample
+read 11.7 % high at code 16 (signoff sim trim --samples 2, tt). Fix: the EA
+pair is 80/0.5 (four fingers) with an 8/8 load, and the buffer pair is 40/1.
+The same six samples then spread from -2.4 to +2.1 %.
+
+1.4 Core loop margin after the offset fix
+-----------------------------------------
+
+The larger load and second stage put 45 deg of margin at ff_hot (scratch loop
+run). Fix: the Miller capacitor went from 3.2 to 7 pF and the nulling resistor
+from four to eight units, for 55 to 64 deg at 100 kHz.
+
+2. Start-up
+===========
+
+2.1 Relaxation with a hard kick
+-------------------------------
+
+A 10/2 NMOS sink driven by a single threshold inverter made the whole circuit
+oscillate near 2 MHz at tt (GATE swinging 0.8 to 1.5 V). Cause: the Miller
+capacitor holds GATE to VDD at high frequency, so a fast kick drags the first
+stage with it and the second stage fights back. The core overshoots, the sense
+drops below the threshold and the sink comes back. Fix: the kick node ramps on
+1 pF from a 0.5 uA pull-up, so the sink grows slowly.
+
+2.2 Stuck in the dead zone at ss, -40 C
+---------------------------------------
+
+At ss_cold the core stopped at VA = 0.685 V with the start-up half on. While
+the diodes are off VA equals VB exactly (open-loop GATE sweep), so the EA's own
+offset decides the direction there, and the soft threshold left the sink too
+weak to push through. Three changes that did not help are kept here: a
+sharpened threshold (two inverters) and hysteresis made the core relax in and
+out at tt and ss_cold; a deliberate 20 % skew of the EA pair sent tt into a
+false high-voltage state and moved ff_hot 9 %; a stronger 8/2 sink alone still
+stuck. Fix: the threshold device was narrowed to 0.5/2, so the sink stays fully
+on until the core is past the dead zone. All three corners then settle within
+25 us in the scratch start-up run.
+
+2.3 False operating point at power-up
+-------------------------------------
+
+A transient that began with its own operating point at VDD = 0 started from a
+false solution of the res_xhigh_po string (TOP at -0.82 V at ss_cold). Fix: the
+power-up benches start from zero with uic.
+
+2.4 Weak pull-up device out of the model's range
+------------------------------------------------
+
+A pfet_01v8 of 0.42/20 stopped ngspice at ss (Pclm negative in the model card).
+Fix: the always-on pull-up uses two pfet_01v8_lvt of 0.42/20 in series.
+
+3. Output buffer
+================
+
+The buffer's first cut hit these failures in its block bench.
+
+* A node named null was not local to the subcircuit in ngspice and tied the
+  bench copies together. It was renamed.
+* 1/f noise of a 20/2 mirror gave 25 uV rms. The mirror became 40/4.
+* The longer mirror then gave 0.9 mV of systematic offset against the 20/2
+  output device. The output device count went from 12 to 16.
+* With 7.3 pF the crossover was 0.37 MHz, because the pair's gm/ID was 18 and
+  not 28. The capacitor became 5 pF.
+* At ff_hot the step rang. The nulling resistor went from three to four units.
+
+4. Trim ladder
+==============
+
+The ladder's first cut hit these failures in its block bench.
+
+* Without ngspice's hsa compatibility mode the resistor model gave TOP at 9 V.
+  signoff's start-up file sets it, and the block bench sets it too.
+* Plain Newton iteration found the false solution of the string in most codes.
+  The operating-point decks use noopiter and check TOP, VA and the start-up.
+* Substrate leakage of 124 NMOS switches pulled the tap 0.58 mV low at ff_hot.
+  The NMOS switches were cut to 0.42 um and the PMOS widened to 4 um, so their
+  leakages cancel.
+* Minimum-length bit inverters drew up to 13 uA at ff_hot with a 1.8 V pin on a
+  1.98 V supply. They are now 1 um long (1.2 nA).
+* String and switch junctions added 0.4 pF, so TOP's time constant was 1.03 us.
+  The MIM capacitor went from 30 x 30 to 26 x 26 um.
+
+5. Benches
+==========
+
+5.1 Transient too slow to use
+-----------------------------
+
+The first main bench took over ten minutes at tt. Cause: the start-up
+oscillation of 2.1, which forced the time step down. With the start-up fixed,
+100 us at tt runs in about two minutes.
+
+5.2 Convergence messages
+------------------------
+
+Some operating points printed a singular-matrix warning or an overflow in the
+res_xhigh_po expression while ngspice's dynamic gmin stepping failed, and then
+converged by true gmin stepping. The runner at first voided these runs. It
+now passes them only when the log reports that stepping completed, and the
+trim and drift benches reject any solution with the start-up still active or
+VA outside 0.3 to 1.0 V.

@@ -1,0 +1,40 @@
+* ==============================================================================
+* nouref_buf.spice: unity-gain output buffer
+* ==============================================================================
+
+.subckt nouref_buf VDD VSS INP INN OUT PB
+
+* ------------------------------------------------------------------------------
+* Bias from PB
+* ------------------------------------------------------------------------------
+xmtail  tail   PB     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=2   l=2    m=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   ; 2 uA tail, 4 PB units
+xmload  OUT    PB     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=2   l=2    m=30  ad=0.58  as=0.58  pd=4.58   ps=4.58   ; 15 uA output load, 30 PB units
+
+* ------------------------------------------------------------------------------
+* Input pair and mirror load
+* ------------------------------------------------------------------------------
+* INN drives the diode side of the mirror, so INP is the non-inverting input
+* once the output stage inverts.
+xminn   diode  INN    tail   tail   sky130_fd_pr__pfet_01v8_lvt  w=40  l=1           ad=11.6  as=11.6  pd=80.58  ps=80.58  ; weak inversion, area for offset
+xminp   first  INP    tail   tail   sky130_fd_pr__pfet_01v8_lvt  w=40  l=1           ad=11.6  as=11.6  pd=80.58  ps=80.58  ; matched to xminn
+xmdiode diode  diode  VSS    VSS    sky130_fd_pr__nfet_01v8      w=40  l=4           ad=11.6  as=11.6  pd=80.58  ps=80.58  ; wide for hot headroom, long for 1/f noise
+xmmirr  first  diode  VSS    VSS    sky130_fd_pr__nfet_01v8      w=40  l=4           ad=11.6  as=11.6  pd=80.58  ps=80.58  ; matched to xmdiode
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+* Keep xmout at l=2 to hold the gate capacitance of node first down. Its VT
+* sits above that of the l=4 mirror, so 16 units rather than 12 carry the
+* 12 uA at the mirror's VGS and cancel the systematic offset.
+xmout   OUT    first  VSS    VSS    sky130_fd_pr__nfet_01v8      w=20  l=2    m=16  ad=5.8   as=5.8   pd=40.58  ps=40.58  ; 12 uA at the mirror VGS
+
+* ------------------------------------------------------------------------------
+* Miller compensation
+* ------------------------------------------------------------------------------
+xcc     first  comp   sky130_fd_pr__cap_mim_m3_1   w=50    l=50      ; 5 pF for 0.5 MHz crossover
+xrz1    comp   mid1   VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=1.41    ; 8.5 kohm puts the zero near the output pole
+xrz2    mid1   mid2   VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=1.41    ; nulling unit 2
+xrz3    mid2   mid3   VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=1.41    ; nulling unit 3
+xrz4    mid3   OUT    VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=1.41    ; nulling unit 4
+
+.ends nouref_buf

@@ -1,0 +1,82 @@
+* ==============================================================================
+* nouref_startup.spice: self-releasing start-up on GATE
+* ==============================================================================
+
+* 16 res_xhigh_po units, the core's own unit
+.subckt nouref_startup_unit16 a b sub
+xr1  a   n1  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr2  n1  n2  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr3  n2  n3  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr4  n3  n4  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr5  n4  n5  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr6  n5  n6  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr7  n6  n7  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr8  n7  n8  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr9  n8  n9  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr10 n9  n10 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr11 n10 n11 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr12 n11 n12 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr13 n12 n13 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr14 n13 n14 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr15 n14 n15 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr16 n15 b   sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+.ends nouref_startup_unit16
+
+.subckt nouref_startup VDD VSS GATE
+
+* ------------------------------------------------------------------------------
+* Sense: a copy of one core branch into the threshold resistor
+* ------------------------------------------------------------------------------
+xrss  VDD   source VSS   nouref_startup_unit16                                                          ; same degeneration as a core branch
+xms1a sense GATE  source VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=8  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two core fingers
+xms1b sense GATE  source VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=8  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 120 units set the release current, which scales with 1/R as the core
+* current does. While the start-up is active xmsh shorts 40 more units, so
+* release lifts the sense voltage by a third and holds (hysteresis).
+xrt1  sense t1    VSS   nouref_startup_unit16
+xrt2  t1    t2    VSS   nouref_startup_unit16
+xrt3  t2    t3    VSS   nouref_startup_unit16
+xrt4  t3    t4    VSS   nouref_startup_unit16
+xrt5  t4    t5    VSS   nouref_startup_unit16
+xrt6  t5    t6    VSS   nouref_startup_unit16
+xrt7  t6    t7    VSS   nouref_startup_unit16
+xrt8  t7    t8    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrt9  t8    t9    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrt10 t9    t10   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrt11 t10   t11   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrt12 t11   t12   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrt13 t12   t13   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrt14 t13   t14   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrt15 t14   hold  VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh1  hold  h1    VSS   nouref_startup_unit16
+xrh2  h1    h2    VSS   nouref_startup_unit16
+xrh3  h2    h3    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh4  h3    h4    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh5  h4    h5    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh6  h5    h6    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh7  h6    h7    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh8  h7    h8    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh9  h8    h9    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xrh10 h9    VSS   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xmsh  hold  kick  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kohm against 85 kohm when on
+
+* ------------------------------------------------------------------------------
+* Threshold inverter
+* ------------------------------------------------------------------------------
+xms2  kick  sense VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=2  ad=0.15 as=0.15 pd=1.58 ps=1.58 ; narrow, keeps the sink fully on past the dead zone
+xms3a kick  VSS   pull  VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on pull-up, about 0.5 uA
+xms3b pull  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Injection
+* ------------------------------------------------------------------------------
+
+* The EA's Miller capacitor holds GATE to VDD at high frequency, so a hard,
+* fast kick is fought by its second stage and the core relaxes in and out
+* of start-up. The kick node therefore ramps on 1 pF from the 0.5 uA
+* pull-up, and the sink grows slowly until it overcomes the second stage.
+xck   kick  VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF, 2 us ramp
+xms4  GATE  kick  VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks about 0.2 nA hot
+
+.ends nouref_startup

@@ -1,0 +1,94 @@
+# ==============================================================================
+# test_measure.py: waveform and sweep figures
+# ==============================================================================
+import math
+
+import pytest
+
+from benches import measure, runner
+
+
+def exponential(tau=1e-6, final=0.6, points=4001, stop=10e-6):
+    times = [stop * index / (points - 1) for index in range(points)]
+    return times, [final * (1 - math.exp(-time / tau)) for time in times]
+
+
+def test_settle_of_exponential():
+    times, values = exponential()
+    # within 1 % of 0.6: tau * ln(100)
+    assert measure.settle_time(times, values, 0.6, 0.006, 0.0) == pytest.approx(4.605e-6, abs=5e-9)
+
+
+def test_settle_counts_a_late_excursion():
+    times, values = exponential()
+    values = [value + (0.01 if 7e-6 <= time <= 7.2e-6 else 0) for time, value in zip(times, values)]
+    assert measure.settle_time(times, values, 0.6, 0.006, 0.0) == pytest.approx(7.2e-6, abs=5e-9)
+
+
+def test_settle_fails_when_the_end_is_outside():
+    times, values = exponential(tau=5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 0.6, 0.006, 0.0)
+
+
+def test_average_and_peak():
+    times = [0, 1, 2, 3, 4]
+    values = [0.0, 1.0, 1.0, -2.0, 0.0]
+    assert measure.average(times, values, 1, 2) == pytest.approx(1.0)
+    assert measure.peak_deviation(times, values, 0.5, 0, 4) == pytest.approx(2.5)
+
+
+def test_time_that_does_not_rise_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.peak_deviation([0, 2, 1], [0, 0, 0], 0, 0, 2)
+
+
+def test_box_drift():
+    # 1 mV over 165 C on a 0.6 V mean is 10.1 ppm per degree
+    assert measure.box_drift_ppm([-40, 42.5, 125], [0.5995, 0.6, 0.6005]) == pytest.approx(1e-3 / 0.6 / 165 * 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift_ppm([-40, 125], [0.6, float("nan")])
+
+
+def write_wave(path, times, values):
+    path.write_text("\n".join(f" {time:.9e}  {value:.9e} " for time, value in zip(times, values)) + "\n")
+
+
+def step_wave(first_peak, second_peak):
+    times = [index * 10e-9 for index in range(10001)]
+    values = []
+    for time in times:
+        value = 0.6
+        if 60e-6 <= time < 80e-6:
+            value += first_peak * math.exp(-(time - 60e-6) / 0.5e-6)
+        elif time >= 80e-6:
+            value += second_peak * math.exp(-(time - 80e-6) / 0.5e-6)
+        values.append(value)
+    return times, values
+
+
+@pytest.mark.parametrize("first, second", [(0.004, -0.002), (-0.002, 0.004)])
+def test_step_takes_the_worse_edge_in_both_orders(tmp_path, first, second):
+    write_wave(tmp_path / "step.wave", *step_wave(first, second))
+    found = runner.step_figures(tmp_path, {"edge1_us": 60.0, "edge2_us": 80.0})
+    assert found["peak_mv"] == pytest.approx(4.0, rel=1e-3)
+    # 4 mV decaying to 1 mV: 0.5 us * ln 4
+    assert found["settle_us"] == pytest.approx(0.5 * math.log(4), abs=0.02)
+
+
+def test_startup_settle(tmp_path):
+    times, values = exponential(tau=2e-6, stop=80e-6, points=8001)
+    write_wave(tmp_path / "startup.wave", times, values)
+    found = runner.startup_figures(tmp_path, {})
+    assert found["settle_us"] == pytest.approx(2 * math.log(200), abs=0.02)
+
+
+def test_garbled_wave_fails(tmp_path):
+    (tmp_path / "step.wave").write_text("0 0.6\n1e-6 garbled\n")
+    with pytest.raises(measure.MeasureError):
+        runner.step_figures(tmp_path, {"edge1_us": 0.5})
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(OSError):
+        runner.startup_figures(tmp_path, {})
