@@ -7,16 +7,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := $(SIGNOFF) sim signoff/nouref.toml
 
-.PHONY: all netlists test check sim sweep startup-mismatch dip clean
+.PHONY: all netlists test check sim sweep startup-mismatch dip plots clean
 
 all: netlists
 
 # ------------------------------------------------------------------------------
 # Generated netlists
 # ------------------------------------------------------------------------------
-netlists: ip/nouref_trim.spice
-
-ip/nouref_trim.spice: ip/gen_trim.py
+netlists:
 	$(PYTHON) ip/gen_trim.py
 
 # ------------------------------------------------------------------------------
@@ -50,3 +48,6 @@ dip: netlists
 
 clean:
 	rm -rf build
+
+plots:
+	$(PYTHON) doc/plots.py

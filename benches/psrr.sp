@@ -48,5 +48,6 @@ echo "figure at_100khz_db = $&at_100khz_db"
 echo "figure at_300khz_db = $&at_300khz_db"
 echo "figure at_1mhz_db = $&at_1mhz_db"
 echo "figure worst_10khz_1mhz_db = $&worst_db"
+wrdata psrr.wave rejection
 .endc
 .end

@@ -118,14 +118,34 @@ The ladder's first cut hit these failures in its block bench.
 5. Benches
 ==========
 
-5.1 Transient too slow to use
+5.1 PSRR through the ladder's switch wells
+------------------------------------------
+
+The first full run gave 21.2 dB at 1 MHz (ff_hot) and 25.4 dB (tt), with a dip
+to 19 dB near 300 kHz, and a 100 mV supply step peaked at 8.9 mV (ff_hot).
+Probing showed TOP and TAP at -18.6 dB of the supply at 300 kHz while GATE
+tracked VDD to -35 dB. Cause: the ladder's 62 PMOS switches, 4 um wide to
+cancel the NMOS leakage when hot, hung their n-well junctions (on VDD) on the
+high-impedance taps. Fix: the tree is NMOS only, since the taps at 0.55 to
+0.65 V leave a gate at VDD well on at every corner. PSRR at 1 MHz went to 31.9
+and 35.5 dB (tt, ff_hot) and the step peak to 2.3 to 2.7 mV (signoff sim psrr
+and step).
+
+5.2 Buffer loop deck
+--------------------
+
+The buffer_loop deck first connected OUT and INN the wrong way round, so the
+injection saw no loop and the crossover measure failed at every corner. The
+deck was corrected (68 deg at tt, signoff sim buffer_loop).
+
+5.3 Transient too slow to use
 -----------------------------
 
-The first main bench took over ten minutes at tt. Cause: the start-up
-oscillation of 2.1, which forced the time step down. With the start-up fixed,
-100 us at tt runs in about two minutes.
+The first main bench ran past ten minutes at tt. Cause: the start-up
+oscillation of section 2.1, which forced the time step down. With the start-up fixed,
+the 100 us main bench at tt takes 66 s in the full sign-off run.
 
-5.2 Convergence messages
+5.4 Convergence messages
 ------------------------
 
 Some operating points printed a singular-matrix warning or an overflow in the
