@@ -68,8 +68,10 @@ sharpened threshold (two inverters) and hysteresis made the core relax in and
 out at tt and ss_cold; a deliberate 20 % skew of the EA pair sent tt into a
 false high-voltage state and moved ff_hot 9 %; a stronger 8/2 sink alone still
 stuck. Fix: the threshold device was narrowed to 0.5/2, so the sink stays fully
-on until the core is past the dead zone. All three corners then settle within
-25 us in the scratch start-up run.
+on until the core is past the dead zone. With the final sizes the startup
+bench settles in 19.7 to 33.8 us over the three corners (CI run of commit
+0d75e61), and in 28.7 to 46.5 us over 30 mismatch samples at ss_cold
+(make startup-mismatch).
 
 2.3 False operating point at power-up
 -------------------------------------

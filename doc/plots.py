@@ -53,31 +53,21 @@ def drift_plot():
     finish(figure, "drift.png")
 
 
-def startup_plot():
+def corner_plot(bench, xlabel, ylabel, title, scale=(1, 1), logarithmic=False, limit=None):
+    """One curve per corner from each corner's BENCH.wave of make check."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
+    draw = axes.semilogx if logarithmic else axes.plot
     for corner in CORNERS:
-        times, vref = measure.read_columns(RUN / "startup" / corner / "startup.wave", 1)
-        axes.plot([time * 1e6 for time in times], [value * 1e3 for value in vref], label=corner)
-    axes.set_xlabel("time from the start of the 10 us supply ramp (us)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("Start-up, schematic, startup bench of make check")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    finish(figure, "startup.png")
-
-
-def psrr_plot():
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        frequency, rejection = measure.read_columns(RUN / "psrr" / corner / "psrr.wave", 1)
-        axes.semilogx(frequency, rejection, label=corner)
-    axes.axhline(26, color="k", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    axes.set_title("Supply rejection at VREF, schematic, psrr bench of make check")
+        xvalues, yvalues = measure.read_columns(RUN / bench / corner / f"{bench}.wave", 1)
+        draw([x * scale[0] for x in xvalues], [y * scale[1] for y in yvalues], label=corner)
+    if limit is not None:
+        axes.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    finish(figure, "psrr.png")
+    finish(figure, f"{bench}.png")
 
 
 def finish(figure, name):
@@ -89,5 +79,7 @@ def finish(figure, name):
 
 if __name__ == "__main__":
     drift_plot()
-    startup_plot()
-    psrr_plot()
+    corner_plot("startup", "time from the start of the 10 us supply ramp (us)", "VREF (mV)",
+                "Start-up, schematic, startup bench of make check", scale=(1e6, 1e3))
+    corner_plot("psrr", "frequency (Hz)", "PSRR (dB)",
+                "Supply rejection at VREF, schematic, psrr bench of make check", logarithmic=True, limit=26)

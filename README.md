@@ -25,13 +25,34 @@ follows VDD and a supply edge moves no core current.
                  ┌───────┴────────┐  TAP   ┌──────────────┐       │
  TRIM4..TRIM0 ─▶ │ nouref_trim    │───────▶│ nouref_buf   │──┬── VREF ─▶ DAC string
                  │ 215.5 units,   │        │ unity gain   │◀─┘   200 kΩ res_high_po
-                 │ of NMOS, 1.4 pF│        │ NMOS CS out  │       20 pF cap_mim_m3_1
+                 │ NMOS tree, 1.4p│        │ NMOS CS out  │       20 pF cap_mim_m3_1
                  └────────────────┘        └──────────────┘
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), over the corners tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low), and comes from the CI run of commit 0d75e61 (`.ci/run` on a clean clone, `SIGNOFF OPEN`, 650 s). The bench of each row is named.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| VREF at code 16, before trim, tt | 594 to 606 mV | 600.14 mV | main |
+| VREF at code 16, before trim, every corner | 570 to 630 mV | 599.98 to 600.73 mV | main |
+| Drift after trim, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 10.0 to 32.1 ppm/°C (worst ss_cold) | drift |
+| Error at 27 °C after the production trim, 30 samples per corner | ±0.4 % | -0.255 to +0.253 % | trim |
+| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -4.95 to +6.73 % | trim |
+| PSRR at DC | ≥ 50 dB | 60.7 dB (ss_cold) to 77.6 dB | psrr |
+| PSRR at 1 MHz | ≥ 26 dB | 29.7 dB (ss_cold) to 35.5 dB | psrr |
+| PSRR at 1 MHz (stretch) | ≥ 36 dB | 29.7 dB, **missed** | psrr |
+| Supply step of 100 mV, peak deviation | ≤ 8 mV | 2.26 to 2.66 mV | step |
+| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.48 to 2.33 µs | step |
+| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 19.7 to 33.8 µs (worst ss_cold) | startup |
+| Start-up injection after start | ≤ 1 nA | 0.27 nA (ff_hot) or less | startup |
+| Start-up with 8 mV EA offset, each sign, ss_cold | ≤ 50 µs | 42.8 µs and 30.1 µs | startup_skew_up, startup_skew_down |
+| Supply current with the DAC string, tt | ≤ 40 µA | 33.8 µA | supply |
+| Core loop phase margin | ≥ 45° | 52.3° (ff_hot) to 61.7° | core_loop |
+| Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 63.5° (ff_hot) to 70.8° | buffer_loop |
+| Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 122 to 130 µV rms, **missed** | noise |
+| Model against transistors on VREF(T) | ≤ 1.5 mV | not measured: the model is not built | (none) |
 
 ## Set-up
 
@@ -66,7 +87,14 @@ is scaled instead.
 
 ## Recorded runs
 
-RECORDED_RUNS
+Three make targets run what CI leaves out. Their last results, on the
+schematic at the commit that added this section, are recorded here.
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner | 21.1 ppm/°C (tt), 32.1 (ss_cold), 10.0 (ff_hot), all under 60 |
+| `make startup-mismatch` | start-up from a 10 µs ramp over 30 mismatch samples at ss_cold | 30 of 30 started; settling 28.7 to 46.5 µs (limit 50); injection about 1 fA after start. The run's exit status was 1 because signoff questioned the femtoampere figure's unit; the bench now says the figure is printed in nA |
+| `make dip` | supply held at 0.8 V for 5 µs after start, then restored | VREF back to 600.14 mV (tt), 600.73 (ss_cold), 599.98 (ff_hot), the same as before the dip |
 
 ## Contents
 
