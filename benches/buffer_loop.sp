@@ -40,6 +40,8 @@ rp0    p0    t0    1k
 .control
 set num_threads=1
 op
+let vref_mv = v(vref)*1000
+echo "figure vref_mv = $&vref_mv"
 ac dec 20 10 100meg
 let tv = -v(vref)/v(inn)
 alter @vinj[acmag] = 0

@@ -39,6 +39,8 @@ let after_mv = after*1000
 echo "figure before_mv = $&before_mv"
 echo "figure during_mv = $&during_mv"
 echo "figure after_mv = $&after_mv"
+let vref_mv = after_mv
+echo "figure vref_mv = $&vref_mv"
 wrdata dip.wave v(vref)
 .endc
 .end

@@ -31,5 +31,6 @@ tran 0.2u 100u uic
 meas tran vref_end avg v(vref) from=90u to=100u
 let vout_mv = vref_end*1000
 echo "figure vout_mv = $&vout_mv"
+echo "figure vref_mv = $&vout_mv"
 .endc
 .end

@@ -36,6 +36,11 @@ SHEET = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([\d.eE+-]+)\s*
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+# Every bench prints vref_mv. Outside this window the reference never
+# started or sits at a false operating point, and no figure of the run holds.
+VREF_WINDOW_MV = (450.0, 750.0)
+
+
 class BenchError(RuntimeError):
     """A run that can't give a trustworthy figure."""
 
@@ -224,7 +229,17 @@ class Run:
             figures[name] = float(value)
         if not figures:
             raise BenchError(f"{deck.name} printed no figure; see {log}")
+        check_vref(figures, log)
         return figures
+
+
+def check_vref(figures, where):
+    if "vref_mv" not in figures:
+        raise BenchError(f"the deck printed no vref_mv, so a run that never started can't be told apart; see {where}")
+    low, high = VREF_WINDOW_MV
+    if not low < figures["vref_mv"] < high:
+        raise BenchError(f"VREF is {figures['vref_mv']:.1f} mV, outside {low:g} to {high:g} mV: "
+                         f"the reference did not start or sits at a false operating point; see {where}")
 
 
 # ------------------------------------------------------------------------------
@@ -235,6 +250,7 @@ def startup_figures(folder, figures):
     """Time from the start of the supply ramp until VREF stays within 0.5 % of its end value."""
     times, vref = measure.read_columns(folder / "startup.wave", 1)
     final = measure.average(times, vref, times[-1] - 10e-6, times[-1])
+    check_vref({"vref_mv": final * 1e3}, folder / "startup.wave")
     settle = measure.settle_time(times, vref, final, 0.005 * final, 0.0)
     return {"settle_us": settle * 1e6, "vref_mv": final * 1e3}
 
@@ -248,6 +264,7 @@ def step_figures(folder, figures):
     peaks, settles = [], []
     for edge, stop in zip(edges, edges[1:] + [times[-1]]):
         before = measure.average(times, vref, edge - 2e-6, edge)
+        check_vref({"vref_mv": before * 1e3}, folder / "step.wave")
         peaks.append(measure.peak_deviation(times, vref, before, edge, stop))
         settles.append(measure.settle_time(times, vref, before, 1e-3, edge, stop))
     return {"peak_mv": max(peaks) * 1e3, "settle_us": max(settles) * 1e6}

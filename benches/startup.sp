@@ -34,6 +34,9 @@ meas tran injection avg @m.xdut.xstart.xms4.msky130_fd_pr__nfet_01v8[id] from=70
 let injection_na = abs(injection)*1e9
 echo "figure injection_na = $&injection_na"
 echo "figure ramp_us = 10"
+meas tran vref_end avg v(vref) from=70u to=80u
+let vref_mv = vref_end*1000
+echo "figure vref_mv = $&vref_mv"
 wrdata startup.wave v(vref)
 .endc
 .end

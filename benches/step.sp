@@ -8,7 +8,6 @@ NOUREF step: 100 mV supply step into the range and back, 1 ns edges
 .param vlogic = 1.8
 .param code   = 16
 .param dstep = {vdd + 0.1 > 1.981 ? -0.1 : 0.1}
-.param dstep_mv = {dstep*1000}
 vsup   sup   0     pwl(0 0 10u {vdd} 60u {vdd} 60.001u {vdd+dstep} 80u {vdd+dstep} 80.001u {vdd} 100u {vdd})
 rsup   sup   vdd   10
 xdut   vdd   0     vref  t4 t3 t2 t1 t0 nouref
@@ -34,6 +33,9 @@ set num_threads=1
 tran 50n 100u uic
 echo "figure edge1_us = 60"
 echo "figure edge2_us = 80"
+meas tran vref_start avg v(vref) from=50u to=60u
+let vref_mv = vref_start*1000
+echo "figure vref_mv = $&vref_mv"
 wrdata step.wave v(vref)
 .endc
 .end

@@ -31,5 +31,8 @@ tran 0.2u 100u uic
 meas tran idd avg i(vsup) from=90u to=100u
 let idd_ua = -idd*1e6
 echo "figure idd_ua = $&idd_ua"
+meas tran vref_end avg v(vref) from=90u to=100u
+let vref_mv = vref_end*1000
+echo "figure vref_mv = $&vref_mv"
 .endc
 .end

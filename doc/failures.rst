@@ -131,7 +131,11 @@ cancel the NMOS leakage when hot, hung their n-well junctions (on VDD) on the
 high-impedance taps. Fix: the tree is NMOS only, since the taps at 0.55 to
 0.65 V leave a gate at VDD well on at every corner. PSRR at 1 MHz went to 31.9
 and 35.5 dB (tt, ff_hot) and the step peak to 2.3 to 2.7 mV (signoff sim psrr
-and step).
+and step). The cost, measured afterwards on the ladder's block bench: the NMOS
+junction leakage is no longer cancelled, so at ff, 125 C the string sits
+0.40 mV low (it was 4 uV), while the code ratios still hold to 0.002 %. The
+shift appears only when hot, so it is part of the drift figures (10.0 ppm/C at
+ff_hot in make sweep).
 
 5.2 Buffer loop deck
 --------------------
@@ -156,3 +160,12 @@ converged by true gmin stepping. The runner at first voided these runs. It
 now passes them only when the log reports that stepping completed, and the
 trim and drift benches reject any solution with the start-up still active or
 VA outside 0.3 to 1.0 V.
+
+5.5 A dead reference could pass
+-------------------------------
+
+Reading the benches again after the first green CI showed that the step,
+supply, psrr, noise and loop benches did not look at VREF itself. A core stuck
+at zero current would have given a tiny step deviation and supply current and
+passed. Every bench now prints vref_mv, and the runner voids any run whose
+VREF lies outside 450 to 750 mV (tests/test_runner.py, tests/test_measure.py).

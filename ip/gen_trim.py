@@ -113,9 +113,8 @@ def main():
         RULE,
         "* TOP filter",
         RULE,
-        "* The string's own substrate and junction capacitance adds about",
-        "* 0.4 pF to the MIM, so 26 x 26 um (1.4 pF) keeps the TOP time",
-        "* constant near 0.85 us with margin below 1 us.",
+        "* The string and switch junctions add to the MIM. 26 x 26 um",
+        "* (1.4 pF) gives a TOP time constant of 0.69 us at tt.",
         f"{'xcfilt':<10} {'TOP':<9} {'VSS':<9} sky130_fd_pr__cap_mim_m3_1 w=26 l=26"
         " ; about 1.4 pF",
         "",
@@ -126,6 +125,8 @@ def main():
         "* conducts at every corner. PMOS switches would put their n-well",
         "* junctions, on VDD, onto the high-impedance taps and carry supply",
         "* ripple straight to the output (PSRR near 19 dB at 300 kHz).",
+        "* The cost: NMOS junction leakage, no longer cancelled, pulls the",
+        "* string 0.4 mV low at ff, 125 C. It shows in the drift figures.",
     ]
     for level in range(BITS):
         bar, buf = f"t{level}_bar", f"t{level}_buf"

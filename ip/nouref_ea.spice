@@ -7,14 +7,13 @@
 * of the PMOS load and INP on its output side: the folded pair and the
 * inverting second stage make two inversions.
 
-
 .subckt nouref_ea VDD VSS INP INN OUT PB NB
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
 xmt   tail  PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; two PB units, 0.95 uA
-xmpn  folda INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5 ad=11.6  as=11.6  pd=87.2  ps=87.2  nf=4 ; weak inversion, area for 1.5 mV offset
+xmpn  folda INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5 ad=11.6  as=11.6  pd=87.2  ps=87.2  nf=4 ; weak inversion, area for offset
 xmpp  foldb INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5 ad=11.6  as=11.6  pd=87.2  ps=87.2  nf=4 ; matched to xmpn
 
 * ------------------------------------------------------------------------------

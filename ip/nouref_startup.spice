@@ -77,6 +77,6 @@ xms3b pull  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as
 * of start-up. The kick node therefore ramps on 1 pF from the 0.5 uA
 * pull-up, and the sink grows slowly until it overcomes the second stage.
 xck   kick  VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF, 2 us ramp
-xms4  GATE  kick  VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks about 0.2 nA hot
+xms4  GATE  kick  VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks 0.27 nA at ff, 125 C
 
 .ends nouref_startup

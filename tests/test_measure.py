@@ -92,3 +92,17 @@ def test_garbled_wave_fails(tmp_path):
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(OSError):
         runner.startup_figures(tmp_path, {})
+
+
+def test_startup_that_never_starts_fails(tmp_path):
+    times, values = exponential(final=0.002, stop=80e-6, points=801)
+    write_wave(tmp_path / "startup.wave", times, values)
+    with pytest.raises(runner.BenchError):
+        runner.startup_figures(tmp_path, {})
+
+
+def test_step_on_a_dead_reference_fails(tmp_path):
+    times, values = step_wave(0.004, -0.002)
+    write_wave(tmp_path / "step.wave", times, [value - 0.6 for value in values])
+    with pytest.raises(runner.BenchError):
+        runner.step_figures(tmp_path, {"edge1_us": 60.0, "edge2_us": 80.0})

@@ -132,3 +132,10 @@ def test_other_errors_void_the_run():
     assert runner.first_error("figure x = 1\nError: no such vector v(x)\n") is not None
     assert runner.first_error(" meas tran vref_end avg v(vref) failed!\n") is not None
     assert runner.first_error("Warning: singular matrix: check node a\n") is not None
+
+
+def test_vref_window():
+    runner.check_vref({"vref_mv": 600.0}, "here")
+    for stuck in ({"vref_mv": 3.0}, {"vref_mv": 1650.0}, {"idd_ua": 1.0}):
+        with pytest.raises(runner.BenchError):
+            runner.check_vref(stuck, "here")
