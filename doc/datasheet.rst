@@ -92,7 +92,7 @@ falls (model/trim.py).
 The table lists every row of the specification with its figure. All figures
 come from the schematic (no layout is drawn yet), over the corners tt
 (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high)
-and ff_hot (ff, 1.98 V, 125 °C, low). They come from the CI run of commit 0d75e61
+and ff_hot (ff, 1.98 V, 125 °C, low). They come from the CI run of commit aee0b70
 (.ci/run on a clean clone), except that the drift curves in section 6 come
 from make sweep.
 

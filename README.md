@@ -31,7 +31,7 @@ follows VDD and a supply edge moves no core current.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), over the corners tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low), and comes from the CI run of commit 0d75e61 (`.ci/run` on a clean clone, `SIGNOFF OPEN`, 650 s). The bench of each row is named.
+Every figure below is from the schematic (no layout is drawn yet), over the corners tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low), and comes from the CI run of commit aee0b70 (`.ci/run` on a clean clone, `SIGNOFF OPEN`, 525 s; the run of 0d75e61 gave the same table). The bench of each row is named.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
