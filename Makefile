@@ -2,52 +2,67 @@
 # Makefile: NOUREF build, benches and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIM     := $(SIGNOFF) sim signoff/nouref.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM        := $(SIGNOFF) sim signoff/nouref.toml
+CROSSED    := $(SIGNOFF) sim signoff/crossings.toml
+GRID       := tt,ss_cold,ff_cold_hv,sf,fs
 
-.PHONY: all netlists test check sim sweep startup-mismatch dip plots clean
+.PHONY: all layout test check sim sweep startup-mismatch startup-grid dip plots layout-plot clean
 
-all: netlists
+all: layout
 
 # ------------------------------------------------------------------------------
-# Generated netlists
+# Drawn core
 # ------------------------------------------------------------------------------
-netlists:
-	$(PYTHON) ip/gen_trim.py
+layout:
+	$(PYTHON_EXE) layout/nouref_core.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: netlists
+test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	@for config in $(CONFIGS); do \
+# Every configuration runs to its end and prints, and only then does a failure stop make.
+check: test layout
+	@failed=""; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+		$(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	echo "== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Single runs and recorded sweeps
 # ------------------------------------------------------------------------------
-sim: netlists
+sim: layout
 	$(SIM) main --corner tt
 
-sweep: netlists
+sweep: layout
 	$(SIM) drift_sweep --corner tt,ss_cold,ff_hot
 
-startup-mismatch: netlists
-	$(SIM) startup --corner ss_cold --samples 30
+# Thirty mismatch samples at each of the two corners that start slowest
+startup-mismatch: layout
+	$(SIM) startup --corner ss_cold --samples 30 --out build/signoff/mismatch_ss_cold
+	$(CROSSED) startup --corner ff_cold_hv --samples 30 --out build/signoff/mismatch_ff_cold_hv
 
-dip: netlists
+# Every process at 1.62 and 1.98 V and at -40, 27 and 125 C, thirty runs
+startup-grid:
+	$(CROSSED) startup --corner $(GRID) --at vdd=1.62,1.98 --at temp=-40,27,125 --out build/signoff/grid
+
+dip: layout
 	$(SIM) dip --corner tt,ss_cold,ff_hot
-
-clean:
-	rm -rf build
 
 plots:
 	$(PYTHON) doc/plots.py
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/core_layout.py
+
+clean:
+	rm -rf build

@@ -10,18 +10,19 @@ NOUREF core_loop: core loop gain by double injection at EAOUT-GATE
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
 * blocks wired as in ip/nouref.spice, with the EAOUT-GATE joint opened for injection
-xcore  vdd   0     eaout gate  top  pb nouref_core
-xstart vdd   0     gate  nouref_startup
+xcore  vdd   0     eaout gate  top  pb resume nouref_core
+xstart vdd   0     gate  resume nouref_startup
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
 xbuf   vdd   0     tap   vref  vref pb nouref_buf
-cwgate gate  0     30f
+cwgate gate  0     10f
+cwres  resume 0    10f
 cwtop  top   0     20f
 cwtap  tap   0     20f
 cwpb   pb    0     30f
 cwref  vref  0     50f
 vinj   gate  eaout dc 0 ac 1
 iinj   0     gate  dc 0 ac 0
-.nodeset v(xcore.va)=0.75 v(xcore.vb)=0.75 v(gate)=0.85 v(top)=0.65
+.nodeset v(xcore.va)=0.75 v(xcore.vb)=0.75 v(gate)=0.85 v(top)=0.65 v(xstart.kick)=0 v(xstart.trip)=0 v(xstart.state)=0 v(xstart.sense)=0.95
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 

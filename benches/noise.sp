@@ -25,7 +25,7 @@ rp2    p2    t2    1k
 rp1    p1    t1    1k
 rp0    p0    t0    1k
 
-.nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.85 v(xdut.top)=0.65
+.nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.85 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ TOP_LEVEL = ROOT / "ip" / "nouref.spice"
 HEAD_LENGTH = 0.0592  # um taken off l by the model card (leff = l - 0.0592)
 TNOM = 25.0
 TC2 = 2.7e-6
-RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_\dp\d\d)?", re.I)
+RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d)p(\d\d))?", re.I)
 SHEET = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([\d.eE+-]+)\s*\+\s*corner_factor\s*\*\s*([\d.eE+-]+)\s*\}")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -99,6 +99,19 @@ def scale_netlist(text, factor):
     return "\n".join(lines), count
 
 
+def resistor_width(words):
+    """Width in um of a res_xhigh_po instance line: w=, or the fixed width in an extracted model name (_1p41)."""
+    for word in words:
+        found = re.fullmatch(rf"(?i)w\s*=\s*({NUMBER})", word)
+        if found:
+            return float(found[1])
+    for word in words:
+        found = RESISTOR.fullmatch(word)
+        if found and found[1]:
+            return float(f"{found[1]}.{found[2]}")
+    return None
+
+
 def with_body_noise(text, sheet):
     """(text, count): a noise voltage of each res_xhigh_po body in series with it.
 
@@ -111,11 +124,11 @@ def with_body_noise(text, sheet):
         if not words or words[0][0] not in "xX" or not any(RESISTOR.fullmatch(word) for word in words):
             lines.append(line)
             continue
-        width = re.search(rf"(?i)\sw\s*=\s*({NUMBER})", line)
+        width = resistor_width(words)
         length = re.search(rf"(?i)\sl\s*=\s*({NUMBER})", line)
-        if not width or not length or len(words) < 5:
-            raise BenchError(f"res_xhigh_po without plain w and l: {line.strip()}")
-        body = sheet * (float(length[1]) - HEAD_LENGTH) / (float(width[1]) - 0.056)
+        if width is None or not length or len(words) < 5:
+            raise BenchError(f"res_xhigh_po without a width and a plain l: {line.strip()}")
+        body = sheet * (float(length[1]) - HEAD_LENGTH) / (width - 0.056)
         name, first, second = words[0], words[1], words[2]
         lines.append(" ".join([name, first, f"{name}_body", *words[3:]]))
         lines.append(f"e{name} {name}_body {second} {name}_noise 0 1")
@@ -125,10 +138,14 @@ def with_body_noise(text, sheet):
 
 
 def with_ea_offset(text, millivolts):
-    """The EA pair skewed in this copy: xmpp sees INP + millivolts, as if VB were that much higher."""
-    pattern = re.compile(r"(?im)^(xmpp\s+\S+\s+)(INP)(\s)")
-    if len(pattern.findall(text)) != 1:
-        raise BenchError("the netlist holds no single EA input device xmpp on INP to skew")
+    """The EA pair skewed in this copy: every xmpp finger sees INP + millivolts, as if VB were that much higher.
+
+    Only the schematic names the pair. An extracted core is flat and renumbered,
+    so a netlist without the named devices fails here.
+    """
+    pattern = re.compile(r"(?im)^(xmpp\w*\s+\S+\s+)(INP)(\s)")
+    if not pattern.findall(text):
+        raise BenchError("the netlist holds no EA input device xmpp on INP to skew")
     text = pattern.sub(lambda match: f"{match[1]}inp_skewed{match[3]}", text)
     return re.sub(r"(?im)^(\.subckt\s+nouref_ea\s.*)$",
                   lambda match: f"{match[1]}\nvskew inp_skewed INP dc {millivolts / 1000:.6g}", text, count=1)

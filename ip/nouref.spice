@@ -7,15 +7,18 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xcore  VDD VSS GATE GATE TOP PB nouref_core
-xstart VDD VSS GATE nouref_startup
+xcore  VDD VSS GATE GATE TOP PB RESUME nouref_core
+xstart VDD VSS GATE RESUME nouref_startup
 xtrim  VDD VSS TOP TAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 nouref_trim
 xbuf   VDD VSS TAP VREF VREF PB nouref_buf
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire loads between blocks
 * ------------------------------------------------------------------------------
-cwgate GATE VSS 30f
+* The core's own wiring comes from its extracted layout. cwgate and cwresume
+* stand for the runs from the core's ports to the start-up.
+cwgate GATE   VSS 10f
+cwres  RESUME VSS 10f
 cwtop  TOP  VSS 20f
 cwtap  TAP  VSS 20f
 cwpb   PB   VSS 30f

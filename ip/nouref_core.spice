@@ -63,7 +63,7 @@ xs2 n1 b  sub nouref_unit16
 * Core
 * ------------------------------------------------------------------------------
 
-.subckt nouref_core VDD VSS EAOUT GATE IOUT PB
+.subckt nouref_core VDD VSS EAOUT GATE IOUT PB RESUME
 
 * mirror: one finger is 1.43 uA through 32 units
 xrs1  VDD   s1    VSS   nouref_unit16                                                                 ; two fingers share half a degeneration
@@ -108,6 +108,6 @@ xmpb  PB    PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 * ------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------
-xea   VDD   VSS   VB    VA    EAOUT PB    NB    nouref_ea
+xea   VDD   VSS   VB    VA    EAOUT PB    NB    RESUME nouref_ea
 
 .ends nouref_core

@@ -7,7 +7,7 @@
 * of the PMOS load and INP on its output side: the folded pair and the
 * inverting second stage make two inversions.
 
-.subckt nouref_ea VDD VSS INP INN OUT PB NB
+.subckt nouref_ea VDD VSS INP INN OUT PB NB RESUME
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -44,6 +44,10 @@ xmn2a OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  a
 xmn2b OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmn2c OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmn2d OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* Held at VDD by the start-up until it releases, so the second stage is off
+* and can't fight the start-up's sink on OUT
+xmhold first RESUME VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   ; switch only, off at VSG = 0
 
 * Miller capacitor between the two VDD-referenced nodes
 xcc   first zero  sky130_fd_pr__cap_mim_m3_1 w=60 l=60                                                ; 7 pF, crossover near 100 kHz

@@ -22,7 +22,7 @@ xr15 n14 n15 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xr16 n15 b   sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 .ends nouref_startup_unit16
 
-.subckt nouref_startup VDD VSS GATE
+.subckt nouref_startup VDD VSS GATE RESUME
 
 * ------------------------------------------------------------------------------
 * Sense: a copy of one core branch into the threshold resistor
@@ -33,7 +33,8 @@ xms1b sense GATE  source VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=8  ad=1.16 a
 
 * 120 units set the release current, which scales with 1/R as the core
 * current does. While the start-up is active xmsh shorts 40 more units, so
-* release lifts the sense voltage by a third and holds (hysteresis).
+* release lifts the sense voltage by a third and the start-up re-arms only
+* after the core current falls by a quarter.
 xrt1  sense t1    VSS   nouref_startup_unit16
 xrt2  t1    t2    VSS   nouref_startup_unit16
 xrt3  t2    t3    VSS   nouref_startup_unit16
@@ -59,24 +60,41 @@ xrh7  h6    h7    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrh8  h7    h8    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrh9  h8    h9    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrh10 h9    VSS   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xmsh  hold  kick  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kohm against 85 kohm when on
 
 * ------------------------------------------------------------------------------
-* Threshold inverter
+* Schmitt trigger
 * ------------------------------------------------------------------------------
-xms2  kick  sense VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=2  ad=0.15 as=0.15 pd=1.58 ps=1.58 ; narrow, keeps the sink fully on past the dead zone
-xms3a kick  VSS   pull  VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on pull-up, about 0.5 uA
-xms3b pull  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* trip, RESUME, state and xmsh close a positive-feedback loop, so the
+* start-up is either fully active or fully released and never rests between.
+* A start-up that could rest half on (the first cut's single threshold stage)
+* closed a fast loop GATE, sense, kick, GATE that oscillated near 5 MHz at ff,
+* -40 C, 1.98 V and held VREF near 390 mV.
+xms2  trip   sense  VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=2   ad=0.15 as=0.15 pd=1.58  ps=1.58  ; narrow threshold device
+xms3a trip   VSS    pull   VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; always-on pull-up, about 0.5 uA
+xms3b pull   VSS    VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmi1n RESUME trip   VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; long, no shoot-through worth counting
+xmi1p RESUME trip   VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmi2n state  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmi2p state  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmsh  hold   state  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; a few kohm against 85 kohm when on
 
 * ------------------------------------------------------------------------------
 * Injection
 * ------------------------------------------------------------------------------
 
-* The EA's Miller capacitor holds GATE to VDD at high frequency, so a hard,
-* fast kick is fought by its second stage and the core relaxes in and out
-* of start-up. The kick node therefore ramps on 1 pF from the 0.5 uA
-* pull-up, and the sink grows slowly until it overcomes the second stage.
-xck   kick  VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF, 2 us ramp
-xms4  GATE  kick  VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks 0.27 nA at ff, 125 C
+* RESUME low also holds the EA's first stage at VDD inside the core, so the
+* EA's PMOS second stage can't fight the sink. Its Miller capacitor then
+* stores no fight, and at release the EA takes over from the side of more
+* current.
+*
+* The kick node ramps both ways at about 0.5 uA into 1 pF, so the sink grows
+* over 2 us and fades over 2 us while the core's diode nodes settle.
+xmkpa kick   RESUME kpull  VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, slow rise
+xmkpb kpull  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmkna kick   RESUME kdown  VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, slow fall (a regular nfet of 0.42/20 stops ngspice at ss, -40 C)
+xmknb kdown  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+xck   kick   VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF
+xms4  GATE   kick   VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks 0.27 nA at ff, 125 C
 
 .ends nouref_startup

@@ -139,3 +139,40 @@ def test_vref_window():
     for stuck in ({"vref_mv": 3.0}, {"vref_mv": 1650.0}, {"idd_ua": 1.0}):
         with pytest.raises(runner.BenchError):
             runner.check_vref(stuck, "here")
+
+
+# ------------------------------------------------------------------------------
+# Extracted core
+# ------------------------------------------------------------------------------
+
+def extracted():
+    return (CASES / "extracted_core_sample.spice").read_text()
+
+
+def test_extracted_units_scaled():
+    text, count = runner.scale_netlist(extracted(), 0.795)
+    assert count == 3
+    assert text.count("l=1.133086") == 3
+    assert "w=20 l=0.5" in text
+
+
+def test_extracted_body_noise_takes_the_width_from_the_name():
+    text, count = runner.with_body_noise(extracted(), 2000)
+    assert count == 3
+    body = 2000 * (1.41 - 0.0592) / (1.41 - 0.056)
+    assert f"rX0n X0_noise 0 {body:.2f}" in text
+    assert "X0 VA X0_body VSS" in text
+
+
+def test_extracted_core_has_no_named_pair_to_skew():
+    with pytest.raises(runner.BenchError):
+        runner.with_ea_offset(extracted(), 8)
+
+
+def test_skew_moves_every_finger():
+    fingers = EA.replace("xmpp foldb INP tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5",
+                         "xmpp1 foldb INP tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5\n"
+                         "xmpp2 foldb INP tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5")
+    text = runner.with_ea_offset(fingers, 8)
+    assert text.count("inp_skewed tail") == 2
+    assert "xmpn folda INN tail" in text

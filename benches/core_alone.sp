@@ -1,0 +1,30 @@
+NOUREF core_alone: core output current into a fixed resistor, EAOUT tied to GATE
+
+* The runner supplies the models, the core and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, DUT and load
+* ------------------------------------------------------------------------------
+vsup   vdd   0     dc {vdd}
+vret   ret   0     dc 0.3
+xcore  vdd   0     gate  gate  iout  pb    vdd   nouref_core
+vmeter iout  load  dc 0
+xrload load  ret   0     sky130_fd_pr__res_high_po  w=0.35 l=212
+
+* The load returns to 0.3 V, not to ground. The core current doubles from
+* ss_cold to ff_hot with the res_xhigh_po bodies while res_high_po moves by
+* 14 %, so only a raised return keeps v(iout) inside the runner's window.
+
+* The start-up bench proves that the core leaves its zero-current state. From
+* a plain op the bipolars can stay nearly off with VA = VB = e2 (ss_cold).
+.nodeset v(xcore.va)=0.8 v(xcore.vb)=0.8 v(xcore.e2)=0.75 v(gate)=0.7
+
+.control
+set num_threads=1
+op
+let iout_ua = i(vmeter)*1e6
+let vref_mv = v(iout)*1000
+echo "figure iout_ua = $&iout_ua"
+echo "figure vref_mv = $&vref_mv"
+.endc
+.end

@@ -1,0 +1,53 @@
+NOUREF ea_bias: EA tail margin and input pair inversion level
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, DUT and load
+* ------------------------------------------------------------------------------
+.param vlogic = 1.8
+.param code   = 16
+vsup   sup   0     dc {vdd}
+rsup   sup   vdd   10
+xdut   vdd   0     vref  t4 t3 t2 t1 t0 nouref
+xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
+xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
+
+* trim pins through 1 kohm
+vp4    p4    0     {vlogic*floor(code/16)}
+vp3    p3    0     {vlogic*(floor(code/8)-2*floor(code/16))}
+vp2    p2    0     {vlogic*(floor(code/4)-2*floor(code/8))}
+vp1    p1    0     {vlogic*(floor(code/2)-2*floor(code/4))}
+vp0    p0    0     {vlogic*(code-2*floor(code/2))}
+rp4    p4    t4    1k
+rp3    p3    t3    1k
+rp2    p2    t2    1k
+rp1    p1    t1    1k
+rp0    p0    t0    1k
+
+.nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.8 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
+.option noopiter
+
+.control
+set num_threads=1
+op
+let vref_mv = v(vref)*1000
+let kick_mv = v(xdut.xstart.kick)*1000
+echo "figure vref_mv = $&vref_mv"
+echo "figure kick_mv = $&kick_mv"
+
+* tail margin: VSD - VDSAT of the tail, both taken as magnitudes
+let tail_vsd = abs(@m.xdut.xcore.xea.xmt.msky130_fd_pr__pfet_01v8_lvt[vds])
+let tail_vdsat = abs(@m.xdut.xcore.xea.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_margin_mv = (tail_vsd - tail_vdsat)*1000
+echo "figure tail_margin_mv = $&tail_margin_mv"
+
+* pair inversion level
+let pair_gm = @m.xdut.xcore.xea.xmpn.msky130_fd_pr__pfet_01v8_lvt[gm]
+let pair_id = abs(@m.xdut.xcore.xea.xmpn.msky130_fd_pr__pfet_01v8_lvt[id])
+let pair_gm_id = pair_gm/pair_id
+echo "figure pair_gm_id = $&pair_gm_id"
+let tail_ua = abs(@m.xdut.xcore.xea.xmt.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+echo "figure tail_ua = $&tail_ua"
+.endc
+.end

@@ -1,0 +1,521 @@
+# ==============================================================================
+# nouref_core.py: NOUREF core and error amplifier layout
+# ==============================================================================
+
+import os
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "layout" / "nouref_core.gds"
+KIT_GDS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "gds" / "sky130_fd_pr.gds"
+PNP = "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"
+PORTS = ["VDD", "VSS", "EAOUT", "GATE", "IOUT", "PB", "RESUME"]
+
+LAYERS = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20), "rpoly": (66, 13),
+    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20), "via1":  (68, 44),
+    "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20), "via3":  (70, 44), "met4":  (71, 20),
+    "capm":  (89, 44), "urpm":  (79, 20), "nsdm":  (93, 44), "psdm":  (94, 20), "npc":   (95, 20),
+    "lvtn":  (125, 44),
+}
+LABEL = (70, 5)
+
+# Implants of neighbouring devices are closed over gaps below their spacing rule
+CLOSED = {"nsdm": 0.2, "psdm": 0.2, "lvtn": 0.2}
+
+# ------------------------------------------------------------------------------
+# Devices, as in ip/nouref_core.spice and ip/nouref_ea.spice
+# ------------------------------------------------------------------------------
+
+N, P, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
+
+#          name     model  w    l    drain    gate     source
+BIAS   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
+          ("mnb1",  N,     4,   8,   "NB",    "NB",    "VSS"),
+          ("mnb2",  N,     4,   8,   "NB",    "NB",    "VSS"),
+          ("mnb3",  N,     4,   8,   "NB",    "NB",    "VSS"),
+          ("mnp",   N,     4,   8,   "PB",    "NB",    "VSS"),
+          ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
+          ("mn2a",  N,     4,   8,   "EAOUT", "NB",    "VSS"),
+          ("mn2b",  N,     4,   8,   "EAOUT", "NB",    "VSS"),
+          ("mn2c",  N,     4,   8,   "EAOUT", "NB",    "VSS"),
+          ("mn2d",  N,     4,   8,   "EAOUT", "NB",    "VSS"),
+          ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS")]
+
+FOLD   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
+          ("msa1",  N,     4,   8,   "folda", "NB",    "VSS"),
+          ("msb1",  N,     4,   8,   "foldb", "NB",    "VSS"),
+          ("msb2",  N,     4,   8,   "foldb", "NB",    "VSS"),
+          ("msa2",  N,     4,   8,   "folda", "NB",    "VSS"),
+          ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
+          ("mca",   N,     4,   1,   "loada", "NC",    "folda"),
+          ("mcb",   N,     4,   1,   "first", "NC",    "foldb"),
+          ("mnc",   N,     1,   16,  "NC",    "NC",    "VSS")]
+
+MIRROR = [("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
+          ("m1a",   PLVT,  4,   8,   "VA",    "GATE",  "s1"),
+          ("m2a",   PLVT,  4,   8,   "VB",    "GATE",  "s2"),
+          ("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
+          ("m3",    PLVT,  4,   8,   "IOUT",  "GATE",  "s3"),
+          ("m4",    PLVT,  4,   8,   "NB",    "GATE",  "s4"),
+          ("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
+          ("m2b",   PLVT,  4,   8,   "VB",    "GATE",  "s2"),
+          ("m1b",   PLVT,  4,   8,   "VA",    "GATE",  "s1"),
+          ("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
+          ("mpb",   PLVT,  2,   2,   "PB",    "PB",    "VDD"),
+          ("mcg",   P,     10,  10,  "VDD",   "GATE",  "VDD"),
+          ("mhold", P,     1,   1,   "first", "RESUME", "VDD")]
+
+LOAD   = [("mt",    PLVT,  4,   2,   "tail",  "PB",    "VDD"),
+          ("mpc",   PLVT,  2,   2,   "NC",    "PB",    "VDD"),
+          ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD"),
+          ("mla",   PLVT,  8,   8,   "loada", "loada", "VDD"),
+          ("mlb",   PLVT,  8,   8,   "first", "loada", "VDD"),
+          ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD"),
+          ("mp2a",  PLVT,  8,   8,   "EAOUT", "first", "VDD"),
+          ("mp2b",  PLVT,  8,   8,   "EAOUT", "first", "VDD"),
+          ("mp2c",  PLVT,  8,   8,   "EAOUT", "first", "VDD"),
+          ("mp2d",  PLVT,  8,   8,   "EAOUT", "first", "VDD"),
+          ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD")]
+
+# xmpn (A) and xmpp (B) as four fingers each, common centroid ABBA BAAB
+A      =  ("mpn",   PLVT,  20,  0.5, "folda", "VA",    "tail")
+B      =  ("mpp",   PLVT,  20,  0.5, "foldb", "VB",    "tail")
+D      =  ("dummy", PLVT,  20,  0.5, "tail",  "tail",  "tail")
+PAIR   = [D, A, B, B, A, B, A, A, B, D]
+
+# res_xhigh_po unit, its heads, and the pitches of the array
+UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
+
+MIM_SIZE = 60.0
+
+# Trunks in met3 on the left, one column per net
+TRUNK_PITCH, TRUNKS = 0.8, 22
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+class Block:
+    """A cell, its stubs to the channels above and below, and its lines to the trunks."""
+
+    def __init__(self, name):
+        self.cell = LAYOUT.create_cell(name)
+        self.shapes = defaultdict(db.Region)
+        self.up, self.down, self.lines = [], [], []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.shapes[layer].insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        x, y = nm(x) / 1000, nm(y) / 1000
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def done(self):
+        for name, region in self.shapes.items():
+            if name in CLOSED:
+                region = region.sized(nm(CLOSED[name])).sized(-nm(CLOSED[name]))
+            self.cell.shapes(LAYOUT.layer(*LAYERS[name])).insert(region.merged())
+        return self
+
+
+def via1(block, x, y):
+    block.square("via1", x, y, 0.15)
+    block.square("met1", x, y, 0.32)
+    block.square("met2", x, y, 0.32)
+
+
+def via2(block, x, y):
+    block.square("via2", x, y, 0.2)
+    block.square("met2", x, y, 0.38)
+    block.square("met3", x, y, 0.38)
+
+
+def via3(block, x, y):
+    block.square("via3", x, y, 0.2)
+    block.square("met3", x, y, 0.4)
+    block.square("met4", x, y, 0.4)
+
+
+def ring(block, x0, y0, x1, y1, tap, net, width=0.41):
+    """Tap ring around the inner box, tied to net from its top-left corner."""
+    implant = "psdm" if tap == "p" else "nsdm"
+    for a, b, c, d in ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+                       (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
+        block.box("tap", a, b, c, d)
+        block.box("li", a, b, c, d)
+        block.box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    middle = width / 2
+    for i in range(int((x1 - x0 - 0.37) / 0.5) + 1):
+        for y in (y0 - middle, y1 + middle):
+            block.square("licon", x0 + 0.285 + i * 0.5, y, 0.17)
+    for i in range(int((y1 - y0 - 0.37) / 0.5) + 1):
+        for x in (x0 - middle, x1 + middle):
+            block.square("licon", x, y0 + 0.285 + i * 0.5, 0.17)
+    block.square("mcon", x0 - middle, y1 + middle, 0.17)
+    block.box("met1", x0 - middle - 0.16, y1 + middle - 0.145, x0 - middle + 0.16, y1 + middle + 0.145)
+    block.up.append((net, x0 - middle, y1 + middle - 0.145, "met1", 0.32))
+
+
+def mos(block, x, model, w, l, drain, gate, source):
+    """One finger from (x, 0): source left, drain right, gate contacted below."""
+    length = 0.58 + l
+    p = model.startswith("p")
+    block.box("diff", x, 0, x + length, w)
+    block.box("psdm" if p else "nsdm", x - 0.125, -0.125, x + length + 0.125, w + 0.125)
+    if model.endswith("lvt"):
+        block.box("lvtn", x - 0.18, -0.18, x + length + 0.18, w + 0.18)
+
+    # gate and its contact head below the diffusion
+    left, right, centre = x + 0.29, x + 0.29 + l, x + 0.29 + l / 2
+    block.box("poly", left, -0.55, right, w + 0.13)
+    count = int((l - 0.27) / 0.34) + 1
+    start = centre - (0.17 + (count - 1) * 0.34) / 2
+    end = start + 0.17 + (count - 1) * 0.34
+    for i in range(count):
+        block.box("licon", start + i * 0.34, -0.47, start + i * 0.34 + 0.17, -0.30)
+    block.box("li", start - 0.08, -0.55, end + 0.08, -0.22)
+    block.box("npc", start - 0.1, -0.57, end + 0.1, -0.2)
+    block.box("mcon", centre - 0.085, -0.47, centre + 0.085, -0.30)
+    block.box("met1", centre - 0.16, -0.53, centre + 0.16, -0.24)
+    block.down.append((gate, centre, -0.24, "met1", 0.32))
+
+    # source and drain columns
+    rows = int((w - 0.29) / 0.34) + 1
+    bottom = (w - 0.17 - (rows - 1) * 0.34) / 2
+    cuts = int((rows - 1) * 0.34 / 0.36) + 1
+    first = (w - 0.17 - (cuts - 1) * 0.36) / 2
+    for net, column in ((source, x + 0.145), (drain, x + length - 0.145)):
+        for i in range(rows):
+            block.box("licon", column - 0.085, bottom + i * 0.34, column + 0.085, bottom + i * 0.34 + 0.17)
+        block.box("li", column - 0.085, bottom - 0.08, column + 0.085, w - bottom + 0.08)
+        for i in range(cuts):
+            block.box("mcon", column - 0.085, first + i * 0.36, column + 0.085, first + i * 0.36 + 0.17)
+        block.up.append((net, column, first - 0.06, "met1", 0.32))
+    return length
+
+
+def resistor(block, x, y, contacted=True):
+    """One res_xhigh_po unit from (x, y); a dummy has no metal on its heads."""
+    block.box("poly", x, y, x + UNIT, y + 2 * HEAD + UNIT)
+    block.box("rpoly", x, y + HEAD, x + UNIT, y + HEAD + UNIT)
+    for head in (y, y + HEAD + UNIT):
+        for offset in (0.255, 0.965):
+            block.box("licon", x + offset, head + 0.08, x + offset + 0.19, head + HEAD - 0.08)
+        block.box("li", x, head, x + UNIT, head + HEAD)
+        if contacted:
+            for i in range(3):
+                for j in range(5):
+                    block.square("mcon", x + UNIT / 2 + (i - 1) * 0.36, head + HEAD / 2 + (j - 2) * 0.36, 0.17)
+            block.box("met1", x + 0.05, head + 0.05, x + UNIT - 0.05, head + HEAD - 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Resistor array
+# ------------------------------------------------------------------------------
+
+def snake(rows, count, first=1):
+    units = []
+    for index, row in enumerate(rows):
+        slots = list(range(first, first + count))
+        units += [(row, slot) for slot in (slots if index % 2 == 0 else slots[::-1])]
+    return units
+
+
+# R1 and R2 take rows in ABBA order on either side of R0 in row 6, so the
+# three strings share one centroid. RS2 starts on its upper head to leave the
+# lower band of row 13 to RS1. R0 ends in two units in parallel (half a unit).
+#            name   from    to       units                               jump column  flip
+STRINGS = [("R1",  "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 33),      0,           False),
+           ("R2",  "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 33),     1,           False),
+           ("R0",  "VB",   "e2",    snake((6,), 27),                     0,           False),
+           ("RS1", "VDD",  "s1",    snake((13,), 16),                    0,           False),
+           ("RS2", "VDD",  "s2",    snake((13,), 16, 17),                0,           True),
+           ("RS3", "VDD",  "s3",    snake((14,), 32),                    0,           False),
+           ("RS4", "VDD",  "s4",    snake((15,), 32),                    0,           False),
+           ("RZ",  "zero", "EAOUT", snake((16,), 8),                     0,           False)]
+PARALLEL = {"R0": 2}
+
+
+def resistor_array():
+    block = Block("nouref_core_resistors")
+    rows = defaultdict(list)
+    for _, _, _, units, _, _ in STRINGS:
+        for row, slot in units:
+            rows[row].append(slot)
+    last_slot = max(max(slots) for slots in rows.values()) + 1
+    right = last_slot * SLOT + UNIT
+    top = max(rows) * ROW + 2 * HEAD + UNIT
+    tracks = defaultdict(int)
+
+    def head(row, slot, band):
+        return slot * SLOT + UNIT / 2, row * ROW + (0 if band == "bottom" else HEAD + UNIT)
+
+    def track(row, slot, band):
+        x, y = head(row, slot, band)
+        tracks[row, band] += 1
+        assert tracks[row, band] <= 3, f"band {row} {band} is full"
+        y += 0.35 + (tracks[row, band] - 1) * 0.73
+        via1(block, x, y)
+        return x, y
+
+    def strap(row, slots, band):
+        _, y = head(row, 0, band)
+        block.box("met1", min(slots) * SLOT + 0.05, y + 0.05, max(slots) * SLOT + UNIT - 0.05, y + HEAD - 0.05)
+
+    def jump(here, there, band, column):
+        side = -2.4 - 0.8 * column if here[1] == 1 else right + 2.4 + 0.8 * column
+        ends = [track(*end, band) for end in (here, there)]
+        for x, y in ends:
+            block.box("met2", x, y - 0.16, side, y + 0.16)
+            via1(block, side, y)
+        block.box("met1", side - 0.16, ends[0][1], side + 0.16, ends[1][1])
+
+    def terminal(net, row, slot, band):
+        x, y = track(row, slot, band)
+        block.lines.append((net, x, y))
+
+    def band(k, flip):
+        return "top" if (k % 2 == 0) != flip else "bottom"
+
+    other = {"top": "bottom", "bottom": "top"}
+    for name, start, finish, units, column, flip in STRINGS:
+        for row, slot in units:
+            resistor(block, slot * SLOT, row * ROW)
+        group = PARALLEL.get(name, 1)
+        elements = [[unit] for unit in units[:len(units) - group]] + [units[len(units) - group:]]
+        for k in range(len(elements) - 1):
+            here, there = elements[k], elements[k + 1]
+            if here[0][0] == there[0][0]:
+                strap(here[0][0], [slot for _, slot in here + there], band(k, flip))
+            else:
+                jump(here[-1], there[0], band(k, flip), column)
+        end = other[band(len(elements) - 2, flip)]
+        if group > 1:
+            strap(elements[-1][0][0], [slot for _, slot in elements[-1]], end)
+        terminal(start, *elements[0][0], other[band(0, flip)])
+        terminal(finish, *elements[-1][-1], end)
+
+    # end dummies, heads tied to the ring
+    for row, slots in rows.items():
+        for slot, edge in ((min(slots) - 1, -1.41), (max(slots) + 1, right + 1.41)):
+            resistor(block, slot * SLOT, row * ROW, contacted=False)
+            for band_y in (row * ROW, row * ROW + HEAD + UNIT):
+                block.box("li", slot * SLOT + UNIT / 2, band_y, edge, band_y + HEAD)
+
+    block.box("urpm", -0.2, -0.2, right + 0.2, top + 0.2)
+    block.box("psdm", -0.11, -0.11, right + 0.11, top + 0.11)
+    block.box("npc", -0.095, -0.095, right + 0.095, top + 0.095)
+    ring(block, -1.0, -1.0, right + 1.0, top + 1.0, "p", "VSS")
+    return block.done()
+
+
+# ------------------------------------------------------------------------------
+# Bipolar array: Q1 centred among eight Q2, sixteen dummies around
+# ------------------------------------------------------------------------------
+
+PITCH = 4.1
+Q2 = [(1, 1), (2, 1), (3, 1), (1, 2), (3, 2), (1, 3), (2, 3), (3, 3)]
+
+
+def bipolar_array():
+    block = Block("nouref_core_bipolars")
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    unit = LAYOUT.create_cell(PNP)
+    unit.copy_tree(kit.cell(PNP))
+    size = 4 * PITCH + 3.98
+
+    # units, base and collector contacts, VSS strips, dummy emitters
+    for column in range(5):
+        for row in range(5):
+            x, y = column * PITCH, row * PITCH
+            block.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
+            for i in range(5):
+                block.box("mcon", x + 2.77, y + 1.3 + i * 0.36, x + 2.94, y + 1.47 + i * 0.36)
+                block.box("mcon", x + 3.515, y + 1.3 + i * 0.36, x + 3.685, y + 1.47 + i * 0.36)
+            if (column, row) not in Q2 and (column, row) != (2, 2):
+                block.box("met1", x + 2.4, y + 1.85, x + 2.75, y + 2.13)
+        block.box("met1", column * PITCH + 2.74, 1.24, column * PITCH + 3.715, size)
+        block.up.append(("VSS", column * PITCH + 3.23, size, "met1", 0.97))
+        if column < 4:
+            block.box("psdm", column * PITCH + 3.98, 0, column * PITCH + PITCH, size)
+            block.box("psdm", 0, column * PITCH + 3.98, size, column * PITCH + PITCH)
+
+    # e2 square between the inner and outer units, one strap per Q2
+    inner, outer = PITCH - 0.06, 4 * PITCH - 0.06
+    for a, b, c, d in ((inner, inner, outer, inner), (inner, outer, outer, outer),
+                       (inner, inner, inner, outer), (outer, inner, outer, outer)):
+        block.box("met2", a - 0.2, b - 0.2, c + 0.2, d + 0.2)
+    for column, row in Q2:
+        x, y = column * PITCH + 1.99, row * PITCH + 1.99
+        via1(block, x, y)
+        if column != 2:
+            block.box("met2", x, y - 0.2, inner if column == 1 else outer, y + 0.2)
+        else:
+            block.box("met2", x - 0.2, y, x + 0.2, inner if row == 1 else outer)
+    exit_x = 2 * PITCH + 4.695
+    via1(block, exit_x, outer)
+    block.up.append(("e2", exit_x, outer, "met1", 0.32))
+
+    # Q1 emitter in met3 over the square
+    centre = 2 * PITCH + 1.99
+    via1(block, centre, centre)
+    via2(block, centre, centre)
+    block.up.append(("VA", centre, centre, "met3", 0.4))
+
+    ring(block, -1.0, -1.0, size + 1.0, size + 1.0, "p", "VSS")
+    ring(block, -3.9, -3.9, size + 3.9, size + 3.9, "n", "VDD")
+    for a, b, c, d in ((-4.71, -4.71, size + 4.71, -3.5), (-4.71, size + 3.5, size + 4.71, size + 4.71),
+                       (-4.71, -4.71, -3.5, size + 4.71), (size + 3.5, -4.71, size + 4.71, size + 4.71)):
+        block.box("nwell", a, b, c, d)
+    return block.done()
+
+
+# ------------------------------------------------------------------------------
+# Transistor rows and the Miller capacitor
+# ------------------------------------------------------------------------------
+
+def mos_row(name, devices, body, well=False):
+    block = Block(name)
+    x, gap = 0.0, 0.8
+    for index, (_, model, w, l, drain, gate, source) in enumerate(devices):
+        # a regular-Vt finger stands 1.5 um clear of the lvtn beside it
+        if index and model != devices[index - 1][1]:
+            x += 0.7
+        x += mos(block, x, model, w, l, drain, gate, source) + gap
+    height = max(device[2] for device in devices)
+    left, bottom, right, top = -0.79, -1.2, x - gap + 0.79, height + 0.79
+    ring(block, left, bottom, right, top, "n" if well else "p", body)
+    if well:
+        margin = 0.41 + 0.4
+        block.box("nwell", left - margin, bottom - margin, right + margin, top + margin)
+    return block.done()
+
+
+def miller_capacitor():
+    """cap_mim_m3_1: first on the top plate (capm, met4), zero on the met3 plate."""
+    block = Block("nouref_core_miller")
+    size = MIM_SIZE
+    block.box("capm", 0, 0, size, size)
+    block.box("met3", -0.2, -0.2, size + 0.2, size + 0.2)
+    block.box("met4", 0.1, 0.1, size - 0.1, size - 0.1)
+    count = int((size - 0.8) / 0.8) + 1
+    for i in range(count):
+        for j in range(count):
+            block.box("via3", 0.3 + i * 0.8, 0.3 + j * 0.8, 0.5 + i * 0.8, 0.5 + j * 0.8)
+
+    # bottom plate tab and top plate tab, each down to met1
+    block.box("met3", 2.0, -3.0, 4.0, -0.2)
+    via2(block, 3.0, -2.5)
+    via1(block, 3.0, -2.5)
+    block.down.append(("zero", 3.0, -2.5, "met1", 0.32))
+    block.box("met4", size - 5.0, -4.5, size - 3.0, 0.1)
+    block.box("met3", size - 5.2, -4.3, size - 2.8, -2.9)
+    via3(block, size - 4.0, -3.6)
+    via2(block, size - 4.0, -3.6)
+    via1(block, size - 4.0, -3.6)
+    block.down.append(("first", size - 4.0, -3.6, "met1", 0.32))
+    return block.done()
+
+
+# ------------------------------------------------------------------------------
+# Floorplan: tiers of blocks, channels between them, trunks on the left
+# ------------------------------------------------------------------------------
+
+def place(top, blocks, y, x0):
+    """Place blocks side by side from y; a block with no falling stubs hangs from the tier's top."""
+    height = max(block.cell.dbbox().height() for block in blocks)
+    up, down, lines, x = [], [], [], x0
+    for block in blocks:
+        box = block.cell.dbbox()
+        dx, dy = x - box.left, y - box.bottom + (0 if block.down else height - box.height())
+        top.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(dx, dy)))
+        up += [(net, sx + dx, sy + dy, layer, width) for net, sx, sy, layer, width in block.up]
+        down += [(net, sx + dx, sy + dy, layer, width) for net, sx, sy, layer, width in block.down]
+        lines += [(net, sx + dx, sy + dy) for net, sx, sy in block.lines]
+        x += box.width() + 3.0
+    return y + height, up, down, lines
+
+
+def stub(top, net, x, start, level, layer, width, tracks):
+    top.box(layer, x - width / 2, start, x + width / 2, level + (0.16 if level > start else -0.16))
+    (via2 if layer == "met3" else via1)(top, x, level)
+    tracks.append((net, x, level))
+
+
+def channel(top, stubs, y, tracks):
+    """One track for each net of the stubs rising from the tier below; returns the y above them."""
+    nets = sorted({net for net, *_ in stubs})
+    levels = {net: y + 0.16 + k * 0.64 for k, net in enumerate(nets)}
+    for net, x, start, layer, width in stubs:
+        stub(top, net, x, start, levels[net], layer, width, tracks)
+    return y + len(nets) * 0.64
+
+
+def trunks(top, tracks):
+    """Tracks in met2 run left to a met3 trunk where a net spans channels or is a port."""
+    levels = defaultdict(lambda: defaultdict(list))
+    for net, x, y in tracks:
+        levels[net][round(y, 3)].append(x)
+    trunked = sorted((net for net in levels if len(levels[net]) > 1 or net in PORTS),
+                     key=lambda net: (net not in PORTS, net))
+    assert len(trunked) <= TRUNKS, f"{len(trunked)} trunks do not fit in the bus"
+    columns = {net: TRUNK_PITCH / 2 + index * TRUNK_PITCH for index, net in enumerate(trunked)}
+
+    for net, rows in levels.items():
+        for y, xs in rows.items():
+            if net in columns:
+                xs = xs + [columns[net]]
+                via2(top, columns[net], y)
+            top.box("met2", min(xs) - 0.2, y - 0.16, max(xs) + 0.2, y + 0.16)
+    for net, column in columns.items():
+        low, high = min(levels[net]) - 1.0, max(levels[net]) + 1.0
+        top.box("met3", column - 0.2, low, column + 0.2, high)
+        if net in PORTS:
+            label = db.DText(net, db.DTrans(column, (low + high) / 2))
+            top.cell.shapes(LAYOUT.layer(*LABEL)).insert(label)
+
+
+def main():
+    top = Block("nouref_core")
+    tiers = [[resistor_array(), bipolar_array()],
+             [mos_row("nouref_core_bias", BIAS, "VSS")],
+             [mos_row("nouref_core_fold", FOLD, "VSS"), mos_row("nouref_core_pair", PAIR, "tail", well=True)],
+             [mos_row("nouref_core_mirror", MIRROR, "VDD", well=True)],
+             [mos_row("nouref_core_load", LOAD, "VDD", well=True)],
+             [miller_capacitor()]]
+    x0 = TRUNKS * TRUNK_PITCH + 3.0
+
+    # tracks of the tier below, then of the tier above, in each channel
+    tracks, rising, y = [], [], 0.0
+    for index, tier in enumerate(tiers):
+        if index:
+            y = channel(top, rising, y + 0.8, tracks) + 0.3
+        falling = sorted({net for block in tier for net, *_ in block.down})
+        levels = {net: y + 0.16 + k * 0.64 for k, net in enumerate(falling)}
+        y, rising, down, lines = place(top, tier, y + len(falling) * 0.64 + 0.8, x0)
+        for net, x, start, layer, width in down:
+            stub(top, net, x, start, levels[net], layer, width, tracks)
+        tracks += lines
+    channel(top, rising, y + 0.8, tracks)
+    trunks(top, tracks)
+    top.done()
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    LAYOUT.write(str(OUTPUT))
+
+
+if __name__ == "__main__":
+    main()
