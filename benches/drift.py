@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, runner  # noqa: E402
-from benches.trim import trimmed, vref_at  # noqa: E402
+from benches.trim import TRIM_TEMP, Solver, trimmed  # noqa: E402
 from model import trim  # noqa: E402
 
 
@@ -29,10 +29,15 @@ def main(argv=None):
     parser.add_argument("--step", type=int, default=15, help="temperature step in C")
     args = parser.parse_args(argv)
     try:
-        run = runner.Run()
-        result = trimmed(run)
+        solver = Solver(runner.Run())
+        result = trimmed(solver)
         points = temperatures(args.step)
-        values = [vref_at(run, result.code, temp, "drift") for temp in points]
+
+        # outward from the trim temperature, each point from its nearest neighbour
+        volts = {}
+        for temp in sorted(points, key=lambda point: abs(point - TRIM_TEMP)):
+            volts[temp] = solver.vref(result.code, temp, "drift")
+        values = [volts[temp] for temp in points]
         drift = measure.box_drift_ppm(points, values)
     except (runner.BenchError, trim.TrimError, measure.MeasureError, ValueError, OSError) as error:
         print(f"drift: {error}", file=sys.stderr)

@@ -26,7 +26,9 @@ rp1    p1    t1    1k
 rp0    p0    t0    1k
 
 .nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.8 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
-.option noopiter
+* From zero only gmin stepping avoids the string's false solution. A factor
+* of 100 per step took 10 s on the extracted core against 45 s at the default.
+.option noopiter gminfactor=100
 
 .control
 set num_threads=1
@@ -39,5 +41,8 @@ echo "figure vref_mv = $&vref_mv"
 echo "figure top_mv = $&top_mv"
 echo "figure kick_mv = $&kick_mv"
 echo "figure core_mv = $&core_mv"
+
+* every node, so that the next point of the same run can start from here
+print all
 .endc
 .end

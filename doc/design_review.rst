@@ -6,8 +6,9 @@ NOUREF design review
 ==============
 
 The plan was read by reviewers who had no part in it, with the requirements
-and the plan alone. They worked concrete cases through it by hand and reported
-only faults they could show. The table gives each failing case, its severity,
+and the plan alone. They worked concrete cases through it by reading and
+calculation, with no circuit simulation, and reported only faults they could
+show. The table gives each failing case, its severity,
 the fix taken into the design, and the test or run that covers it.
 
 .. list-table::
@@ -112,3 +113,98 @@ A second reading of the plan gave one case.
        outrun.
      - rows startup_skew_up_time and startup_skew_down_time (startup bench
        at ss_cold with the EA pair skewed 8 mV each way in the bench copy)
+
+3. Review of the first cut
+==========================
+
+A reading of the first cut found three faults, listed first below. Two of
+their repairs changed the architecture, so the changed plan (a start-up
+without a linear operating region, and transmission-gate taps with their
+wells on TOP) went to one reviewer who had no part in it, with the
+specification. The reviewer worked cases at the worst corners in ngspice on
+copies of the first cut's netlists with the plan's parts added, and reported
+the cases A1 to B3. The plan was then fixed and built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff, -40 C, 1.98 V with resistors and capacitors low, a 10 us
+       supply ramp ends near 390 mV with the start-up half on. The same
+       state is the plateau near 400 mV in every locked corner's start-up.
+     - serious
+     - The start-up's own loop oscillated near 5.3 MHz (doc/failures.rst,
+       2.5). The threshold is now a Schmitt trigger, the kick ramps both ways,
+       and RESUME holds the EA's first stage at VDD while the start-up is
+       active.
+     - rows crossed_startup_time and crossed_startup_off at ff_cold_hv
+       (signoff/crossings.toml); startup_time and startup_off at every
+       locked corner; make startup-grid; make startup-mismatch
+   * - 2
+     - The trim block was written by a generator, where the IP must be
+       hand-written.
+     - minor
+     - nouref_trim.spice is written by hand from a unit string, one two-way
+       tap switch and one bit driver. VREF at tt and the code ratios did not
+       move (600.137 mV, ratios within 1e-10 with NMOS switches).
+     - rows output_typical, output_corners, trim_error, drift
+   * - 3
+     - The specification asks for transmission-gate taps, and the tree was
+       NMOS only.
+     - minor
+     - Each switch is a transmission gate. The PMOS wells sit on TOP, not
+       VDD, so they carry no more ripple than the output itself.
+     - rows psrr_dc, psrr_1mhz, step_peak, trim_error, drift
+   * - A1
+     - The plan's start-up relaxes at ss, 1.62 V, -40 C. The sink drags the
+       EA's first stage low through the Miller capacitor, the release (at
+       1.02 times the operating current there) discharges the kick in 20 ns,
+       the overdriven second stage pulls GATE back up and VA collapses, about
+       twelve times in 60 us.
+     - serious
+     - RESUME holds the EA's first stage at VDD while the start-up is active,
+       so the second stage is off and stores no fight. The kick ramps down
+       over about 2 us. The release threshold is kept: with the EA held the
+       sink alone carries the core past it, and the EA then takes over from
+       the side of more current.
+     - rows startup_time at every locked corner, startup_skew_up_time and
+       startup_skew_down_time at ss_cold (signoff/crossings.toml); make
+       startup-grid; make startup-mismatch
+   * - A2
+     - Without wire loads on the trigger's nodes the solver stopped at the
+       trigger's edges (timestep too small at ff and ss, -40 C) or jumped to
+       a non-physical state.
+     - serious
+     - 5 fF estimated wire loads on trip and state. The kick's weak
+       pull-down uses lvt devices, because a regular nfet of 0.42/20 stopped
+       every transient at ss, -40 C (doc/failures.rst, 2.6).
+     - rows startup_time and crossed_startup_time; make startup-grid
+   * - B1
+     - The wells on TOP still couple supply ripple, through the gates of the
+       off PMOS on the bit lines at VDD. The worst PSRR from 10 kHz to 1 MHz
+       falls by about 2 dB at ss_cold and ff_hot and dips below the 1 MHz
+       figure at ss_cold.
+     - minor
+     - None. The locked rows keep their margin and the plan's claim is
+       corrected (doc/failures.rst, 5.2).
+     - rows psrr_dc and psrr_1mhz; the psrr bench prints 10 kHz to 1 MHz
+   * - B2
+     - The taps span 0.856 to 1.0 of TOP, not 0.92 to 1.0 as the plan said.
+     - minor
+     - Text corrected. Every junction to the well is still at zero or reverse
+       bias.
+     - trim bench
+   * - B3
+     - The scratch transients that diagnosed the oscillation ran without
+       ngspice's hsa compatibility mode.
+     - minor
+     - The stuck state was first seen under signoff's settings (VREF 389.2 mV
+       from signoff sim startup at that corner), and the reviewer's runs in
+       hsa mode showed the same relaxation. The rows run under signoff.
+     - rows crossed_startup_time and crossed_startup_off

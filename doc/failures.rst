@@ -2,8 +2,9 @@
 NOUREF design failures
 =========================
 
-Each design failure met while building the first cut is listed with its cause
-and its fix. Figures name the run that showed them.
+Each design failure met while building the design is listed with its cause
+and its fix. Figures name the run that showed them. Runs named scratch were
+single ngspice decks made from the runner's netlist copy of that corner.
 
 1. Core
 =======
@@ -86,6 +87,53 @@ power-up benches start from zero with uic.
 A pfet_01v8 of 0.42/20 stopped ngspice at ss (Pclm negative in the model card).
 Fix: the always-on pull-up uses two pfet_01v8_lvt of 0.42/20 in series.
 
+2.5 Oscillation at power-up at ff, -40 C, 1.98 V
+-----------------------------------------------
+
+At ff, -40 C, 1.98 V with resistors and capacitors low (inside the specified
+ranges, not a locked corner) the first cut never reached its operating point.
+VREF sat near 383 mV for the whole run, and an operating point of the same
+netlist found the right point (600.5 mV). The waveforms showed no second DC
+state but a limit cycle near 5.3 MHz: GATE swung 1.05 to 1.24 V, VA 0.46 to
+0.85 V, the sense node 0.33 to 0.79 V and the kick node 0.62 to 0.73 V (scratch
+transient, 50 us). That scratch run lacked ngspice's hsa compatibility mode,
+which signoff sets, but signoff sim startup at the same corner gave the same
+389 mV, and a review run in hsa mode showed the same cycle. Cause: the start-up closed a fast local loop of its own,
+GATE to the sense mirror, the threshold device with its current-source
+pull-up, the kick node and the sink back to GATE. Its gain is near 1000
+wherever the kick node rests between its rails, and its hysteresis device,
+driven by the kick node itself, never switched. At the locked corners the same
+cycle was the plateau near 400 mV before the core escaped.
+
+Two attempts did not hold. A Schmitt trigger with a fast release let the core
+reach 0.85 V on VA and then collapse back to zero current within 1 us, and
+a slow release made it cycle between the two every few microseconds (scratch
+transients at the same corner). In both the EA's PMOS second stage had been
+driven fully on while the sink pulled GATE down, because the Miller capacitor
+drags the first stage with GATE. At release it pulled GATE back to VDD, and in
+the dead zone, where VB lags VA as the current falls, the EA kept it there.
+
+Fix: the threshold is a Schmitt trigger (trip, RESUME, state and the
+hysteresis device form a positive-feedback loop), the kick node ramps both
+ways at about 0.5 uA into 1 pF, and RESUME, low while the start-up is active,
+also holds the EA's first stage at VDD through a switch inside the core. The
+EA's second stage is then off while the sink works, and at release the EA
+takes over from the side of more current. VREF now rises once, overshoots to
+685 mV and settles at 600 mV by 11 us at that corner (scratch transient). The
+start-up bench settles in 18.3 us at ss_cold, and in 19.0 and 17.8 us with
+the EA pair skewed by 8 mV each way (signoff sim crossings startup,
+startup_skew_up and startup_skew_down). The corner stays as a row of
+signoff/crossings.toml.
+
+2.6 Weak pull-down out of the model's range
+-------------------------------------------
+
+The kick node's weak pull-down, first two nfet_01v8 of 0.42/20 in series,
+stopped every transient at ss, -40 C at its initial timepoint ("timestep too
+small", with the trouble reported at Q1). The same deck with nfet_01v8_lvt of
+0.42/20 or with nfet_01v8 of 0.42/8 ran (scratch transients). Fix: the
+pull-down uses nfet_01v8_lvt of 0.42/20.
+
 3. Output buffer
 ================
 
@@ -137,21 +185,37 @@ junction leakage is no longer cancelled, so at ff, 125 C the string sits
 shift appears only when hot, so it is part of the drift figures (10.0 ppm/C at
 ff_hot in make sweep).
 
-5.2 Buffer loop deck
+5.2 Transmission-gate taps
+--------------------------
+
+The taps became transmission gates again, with each PMOS (pfet_01v8_lvt
+0.42/0.35) in an n-well tied to TOP rather than VDD. The taps lie between 0.86
+and 1.0 of TOP, so no junction to the well is forward biased, and VREF and the
+code ratios did not move (600.137 mV at tt, ratios within 4.3e-7). PSRR still
+lost about 2.5 dB between 100 and 300 kHz (worst from 10 kHz to 1 MHz 28.17 dB
+against 30.75 at tt, 27.98 against 29.75 at ff_hot) and 1.3 dB at 1 MHz at
+ff_hot (signoff sim psrr at tt and ff_hot, before and after). Cause, found on
+copies of the netlist: the gates of the PMOS that are off sit at VDD and couple
+ripple into the TOP well and the taps. Tying the wells to a clean node, or
+driving those gates from a clean supply, each restored the NMOS-only figures.
+The loss is kept, because both rows hold with margin (26 dB at 1 MHz), and the
+tree comment states it.
+
+5.3 Buffer loop deck
 --------------------
 
 The buffer_loop deck first connected OUT and INN the wrong way round, so the
 injection saw no loop and the crossover measure failed at every corner. The
 deck was corrected (68 deg at tt, signoff sim buffer_loop).
 
-5.3 Transient too slow to use
+5.4 Transient too slow to use
 -----------------------------
 
 The first main bench ran past ten minutes at tt. Cause: the start-up
 oscillation of section 2.1, which forced the time step down. With the start-up fixed,
 the 100 us main bench at tt takes 66 s in the full sign-off run.
 
-5.4 Convergence messages
+5.5 Convergence messages
 ------------------------
 
 Some operating points printed a singular-matrix warning or an overflow in the
@@ -161,7 +225,7 @@ now passes them only when the log reports that stepping completed, and the
 trim and drift benches reject any solution with the start-up still active or
 VA outside 0.3 to 1.0 V.
 
-5.5 A dead reference could pass
+5.6 A dead reference could pass
 -------------------------------
 
 Reading the benches again after the first green CI showed that the step,

@@ -79,6 +79,11 @@ xmi2n state  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1
 xmi2p state  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
 xmsh  hold   state  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; a few kohm against 85 kohm when on
 
+* estimated wire loads; without them the trigger's edges were fast enough to
+* stop the solver at ss, -40 C in a trial of this loop
+cwtrip  trip  VSS 5f
+cwstate state VSS 5f
+
 * ------------------------------------------------------------------------------
 * Injection
 * ------------------------------------------------------------------------------
