@@ -8,6 +8,7 @@ corner's process and supply and the sample's mismatch, with the trim pins at
 the code that the search asks for.
 """
 
+import copy
 import re
 import sys
 from pathlib import Path
@@ -41,20 +42,59 @@ def starting_point(nodes):
     return "\n".join([".option reltol=1e-5", *lines])
 
 
+CORE = re.compile(r"(?ims)^\.subckt\s+nouref_core\s.*?^\.ends\b[^\n]*")
+
+
+def schematic_core():
+    """nouref_core as drawn from ip/, with its EA, for a starting point only."""
+    folder = runner.ROOT / "ip"
+    core = (folder / "nouref_core.spice").read_text()
+    return core.replace(".include nouref_ea.spice", (folder / "nouref_ea.spice").read_text())
+
+
+def extracted_core_nodes(netlist):
+    """Lower-case names of the nets inside an extracted nouref_core, or None for a schematic core."""
+    found = CORE.search(netlist)
+    if not found:
+        raise runner.BenchError("the netlist holds no nouref_core subcircuit")
+    if re.search(r"(?im)^x\w*\s.*\snouref_ea\s*$", found[0]):
+        return None
+    nodes = set()
+    for line in found[0].replace("\n+", " ").split("\n")[1:]:
+        words = line.split()
+        if words and words[0][0] in "xXmMqQrR":
+            nodes.update(word.lower() for word in words[1:] if "=" not in word and not word.startswith("sky130"))
+    return nodes
+
+
+def mapped_to_extracted(nodes, core_nodes):
+    """Schematic node voltages under the extracted core's names (x1.n becomes x1_n), where it has them."""
+    mapped = {}
+    for name, volts in nodes.items():
+        if not name.startswith("xdut.xcore."):
+            mapped[name] = volts
+            continue
+        local = name[len("xdut.xcore."):].replace(".", "_")
+        if local.lower() in core_nodes:
+            mapped[f"xdut.xcore.{local}"] = volts
+    return mapped
+
+
 class Solver:
     """Operating points of one corner and sample, each started from the nearest one solved before.
 
-    From zero the operating point needs gmin stepping, which took about 10 s
-    on the extracted core against 7 s from a nearby solution, at a looser
-    tolerance. Only the first
-    point of a run starts from zero, and it is then solved again from its own
-    solution at the tighter tolerance, so every figure comes from the same kind
-    of solution.
+    From zero an operating point of the extracted core needs gmin stepping,
+    which took from 15 s to over 10 minutes, against 3 to 7 s by Newton from a
+    nearby solution. The first point of a run therefore starts from the
+    schematic core's operating point at the same corner, its nodes renamed as
+    the extraction names them, and every later point from the nearest point
+    solved before. Every figure comes from a solution at the tight tolerance.
     """
 
     def __init__(self, run):
         self.run = run
         self.solved = {}
+        self.core_nodes = extracted_core_nodes(run.netlist)
 
     def nearest(self, temp):
         if not self.solved:
@@ -66,17 +106,25 @@ class Solver:
         body = re.sub(r"(?m)^\.param code\s*=.*$", f".param code   = {code}", runner.deck_body(DECK))
         guess = self.nearest(temp)
         if guess is None:
-            figures, nodes = self.solve(body, None, f"{name}_c{code:02d}_t{temp:g}_zero", code, temp)
-            guess = nodes
-        figures, nodes = self.solve(body, guess, f"{name}_c{code:02d}_t{temp:g}", code, temp)
+            guess = self.first_guess(body, code, temp, name)
+        figures, nodes = self.solve(self.run, body, guess, f"{name}_c{code:02d}_t{temp:g}", code, temp)
         self.solved[temp] = nodes
         return figures["vref_mv"] / 1000.0
 
-    def solve(self, body, guess, name, code, temp):
+    def first_guess(self, body, code, temp, name):
+        if self.core_nodes is None:
+            return self.solve(self.run, body, None, f"{name}_c{code:02d}_t{temp:g}_zero", code, temp)[1]
+        seed = copy.copy(self.run)
+        seed.netlist = CORE.sub(lambda match: schematic_core(), self.run.netlist, count=1)
+        nodes = self.solve(seed, body, None, f"{name}_c{code:02d}_t{temp:g}_seed", code, temp)[1]
+        return mapped_to_extracted(nodes, self.core_nodes)
+
+    @staticmethod
+    def solve(run, body, guess, name, code, temp):
         if guess is not None:
             body = re.sub(r"(?m)^\.option noopiter.*$", lambda match: starting_point(guess), body)
-        deck = self.run.deck(body, name, temp)
-        figures = self.run.simulate(deck)
+        deck = run.deck(body, name, temp)
+        figures = run.simulate(deck)
         if figures["kick_mv"] > 100:
             raise runner.BenchError(f"the start-up is still active at code {code}, {temp:g} C: a false operating point")
         if not 300 < figures["core_mv"] < 1000:

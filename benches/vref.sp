@@ -26,9 +26,8 @@ rp1    p1    t1    1k
 rp0    p0    t0    1k
 
 .nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.8 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
-* From zero only gmin stepping avoids the string's false solution. A factor
-* of 100 per step took 10 s on the extracted core against 45 s at the default.
-.option noopiter gminfactor=100
+* From zero only gmin stepping avoids the string's false solution
+.option noopiter
 
 .control
 set num_threads=1

@@ -111,8 +111,10 @@ A second reading of the plan gave one case.
        core relax in and out of start-up, because the Miller capacitor holds
        GATE to VDD. The rule kept is a slow kick that the second stage can't
        outrun.
-     - rows startup_skew_up_time and startup_skew_down_time (startup bench
-       at ss_cold with the EA pair skewed 8 mV each way in the bench copy)
+     - rows startup_skew_up_time and startup_skew_down_time of
+       signoff/crossings.toml (startup bench at ss_cold with the EA pair
+       skewed 8 mV each way in the bench copy of the schematic, which the
+       extracted core no longer names)
 
 3. Review of the first cut
 ==========================

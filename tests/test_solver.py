@@ -3,7 +3,11 @@
 # ==============================================================================
 import pytest
 
+from pathlib import Path
+
 from benches import runner, trim
+
+CASES = Path(__file__).parent / "cases"
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 figure vref_mv = 600.137
@@ -43,7 +47,7 @@ def test_log_without_nodes_fails():
 
 class FakeSolver(trim.Solver):
     def __init__(self):
-        super().__init__(run=None)
+        self.run, self.solved, self.core_nodes = None, {}, None
 
 
 def test_nearest_takes_the_closest_solved_temperature_in_both_orders():
@@ -55,3 +59,41 @@ def test_nearest_takes_the_closest_solved_temperature_in_both_orders():
     solver.solved = {-40.0: "at -40", 27.0: "at 27"}
     assert solver.nearest(-25) == "at -40"
     assert solver.nearest(20) == "at 27"
+
+
+# ------------------------------------------------------------------------------
+# First guess for an extracted core
+# ------------------------------------------------------------------------------
+
+SCHEMATIC = """.subckt nouref_core VDD VSS EAOUT GATE IOUT PB RESUME
+xq1 VSS VSS VA sky130_fd_pr__pnp_05v5_W0p68L0p68
+xea VDD VSS VB VA EAOUT PB NB RESUME nouref_ea
+.ends nouref_core
+"""
+
+
+def test_schematic_core_is_told_apart_from_an_extracted_one():
+    assert trim.extracted_core_nodes(SCHEMATIC) is None
+    nodes = trim.extracted_core_nodes((CASES / "extracted_core_sample.spice").read_text())
+    assert {"va", "vb", "tail", "folda", "net_2_01_3_49", "vss"} <= nodes
+    assert not any(name.startswith("sky130") or "=" in name for name in nodes)
+
+
+def test_netlist_without_a_core_fails():
+    with pytest.raises(runner.BenchError):
+        trim.extracted_core_nodes(".subckt nouref_buf a b\n.ends\n")
+
+
+def test_schematic_names_map_to_extracted_ones_where_they_exist():
+    schematic = {"xdut.xcore.va": 0.74, "xdut.xcore.xea.folda": 0.18, "xdut.xcore.xr1.xs1.n1": 0.1,
+                 "xdut.top": 0.645}
+    mapped = trim.mapped_to_extracted(schematic, {"va", "xea_folda"})
+    assert mapped == {"xdut.xcore.va": 0.74, "xdut.xcore.xea_folda": 0.18, "xdut.top": 0.645}
+
+
+def test_the_core_is_swapped_for_the_schematic_whole():
+    netlist = "* cells\n" + (CASES / "extracted_core_sample.spice").read_text() + ".subckt nouref_buf a b\n.ends\n"
+    swapped = trim.CORE.sub(lambda match: SCHEMATIC, netlist, count=1)
+    assert "X3 folda" not in swapped
+    assert "xea VDD VSS VB VA" in swapped
+    assert ".subckt nouref_buf a b" in swapped

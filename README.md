@@ -65,7 +65,7 @@ Every figure below is from the schematic (no layout is drawn yet), over the corn
 ## Set-up
 
 ```
-python3 -m pip install pytest numpy
+python3 -m pip install pytest numpy klayout
 make check
 ```
 
@@ -74,8 +74,10 @@ make check
 signoff is a tool the project needs: it is on the machine image (it is not in
 this repository, and the project does not wrap or copy it). Only a run whose
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in signoff/pending with its reason. `.ci/run` installs the
-Python packages, checks that ngspice, signoff and the kit are present, runs
+failing item stands in signoff/pending with its reason. `make check` draws
+the core first (`make layout`), runs every configuration to its end, and fails
+only after all have printed. `.ci/run` installs the Python packages, checks
+that ngspice, signoff, Magic, Netgen, KLayout and the kit are present, runs
 `make check` and prints its own wall time.
 
 ## res_xhigh_po in ngspice
@@ -95,14 +97,26 @@ is scaled instead.
 
 ## Recorded runs
 
-Three make targets run what CI leaves out. Their last results, on the
-schematic at the commit that added this section, are recorded here.
+Five make targets run what CI leaves out. Their last results are recorded
+here, with the commit whose sources they ran.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner | 21.1 ppm/°C (tt), 32.1 (ss_cold), 10.0 (ff_hot), all under 60 |
-| `make startup-mismatch` | start-up from a 10 µs ramp over 30 mismatch samples at ss_cold | 30 of 30 started; settling 28.7 to 46.5 µs (limit 50); injection about 1 fA after start. The run's exit status was 1 because signoff questioned the femtoampere figure's unit; the bench now says the figure is printed in nA |
-| `make dip` | supply held at 0.8 V for 5 µs after start, then restored | VREF back to 600.14 mV (tt), 600.73 (ss_cold), 599.98 (ff_hot), the same as before the dip |
+| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 11.1 to 18.1 µs (worst tt, -40 °C, 1.62 V), VREF 597.1 to 601.3 mV at code 16, injection after start at most 0.17 nA (sf, 125 °C, 1.98 V); commit a0e0341 |
+| `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 18.0 to 20.1 µs, injection below 1 fA; ff, -40 °C, 1.98 V: 30 of 30 started, settling 10.2 to 11.7 µs; commit a0e0341 |
+| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner | SWEEP |
+| `make dip` | supply held at 0.8 V for 5 µs after start, then restored | DIP |
+
+The grid's table, from build/signoff/grid/spec/table.md of that run, gives
+the settling time in µs.
+
+| Process | -40 °C, 1.62 V | -40 °C, 1.98 V | 27 °C, 1.62 V | 27 °C, 1.98 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|
+| tt | 18.1 | 13.7 | 14.4 | 13.4 | 14.4 | 12.7 |
+| ss, high | 17.9 | 14.3 | 17.1 | 15.5 | 14.0 | 13.8 |
+| ff, low | 13.6 | 11.2 | 13.9 | 11.1 | 13.3 | 11.7 |
+| sf | 16.4 | 14.8 | 15.5 | 13.9 | 13.8 | 12.3 |
+| fs | 16.8 | 12.6 | 15.3 | 14.1 | 15.3 | 14.2 |
 
 ## Contents
 
