@@ -290,6 +290,26 @@ def step_figures(folder, figures):
 MEASURES = {"startup": startup_figures, "step": step_figures}
 
 
+def with_nodesets(body, nodes):
+    """The deck's own .nodeset lines replaced by one for every node given.
+
+    A deck that wires the blocks itself, with no xdut, names the same nets
+    without that prefix.
+    """
+    inside = re.search(r"(?im)^x\w*\s.*\snouref\s*$", body) is not None
+    lines = []
+    for name, volts in nodes.items():
+        if not inside:
+            if not name.startswith("xdut."):
+                continue
+            name = name[len("xdut."):]
+        lines.append(f".nodeset v({name})={volts:.9g}")
+    if not lines:
+        raise BenchError("no node of the starting point fits the deck")
+    body = re.sub(r"(?im)^\.nodeset\s.*$\n?", "", body)
+    return re.sub(r"(?im)^\.control\s*$", lambda match: "\n".join(lines) + "\n.control", body, count=1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a bench deck with res_xhigh_po coefficients restored.")
     parser.add_argument("deck")
@@ -297,11 +317,17 @@ def main(argv=None):
     parser.add_argument("--measure", choices=sorted(MEASURES), help="figures taken from the deck's waveform")
     parser.add_argument("--body-noise", action="store_true", help="add the thermal noise of res_xhigh_po bodies")
     parser.add_argument("--ea-offset", type=float, help="skew the EA pair by this many mV, VB side up")
+    parser.add_argument("--seed", action="store_true",
+                        help="start the deck's operating point from the schematic core's at this corner")
     args = parser.parse_args(argv)
     try:
         run = Run()
         name = Path(args.deck).stem
-        figures = run.simulate(run.deck(deck_body(ROOT / args.deck), name, args.temp, body_noise=args.body_noise,
+        body = deck_body(ROOT / args.deck)
+        if args.seed:
+            from benches import trim
+            body = with_nodesets(body, trim.seed_nodes(run))
+        figures = run.simulate(run.deck(body, name, args.temp, body_noise=args.body_noise,
                                         ea_offset=args.ea_offset))
         if args.measure:
             figures |= MEASURES[args.measure](run.folder, figures)

@@ -132,6 +132,15 @@ class Solver:
         return figures, node_voltages(deck.with_suffix(".log").read_text())
 
 
+def seed_nodes(run):
+    """Node voltages to start a bench's own operating point from: code 16 at the run's corner.
+
+    The names are those of benches/vref.sp, where the blocks sit inside xdut.
+    """
+    solver = Solver(run)
+    return solver.first_guess(runner.deck_body(DECK), 16, solver.run.temp, "seed")
+
+
 def trimmed(solver):
     return trim.search(lambda code: solver.vref(code))
 

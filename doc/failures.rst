@@ -233,3 +233,38 @@ supply, psrr, noise and loop benches did not look at VREF itself. A core stuck
 at zero current would have given a tiny step deviation and supply current and
 passed. Every bench now prints vref_mv, and the runner voids any run whose
 VREF lies outside 450 to 750 mV (tests/test_runner.py, tests/test_measure.py).
+
+5.7 Operating points of the extracted core
+------------------------------------------
+
+With the core extracted, one operating point of the trim and drift benches
+took 40 to 50 s at tt, against about 14 s on the schematic, because gmin
+stepping needed 1340 Newton iterations in place of 450 (ngspice rusage on
+scratch copies of one trim deck). A first sign-off run reached only 35 of the
+90 trim samples in 22 minutes. A gmin factor of 100 per step cut the typical
+point to 10 s but ran for over ten minutes at ff_hot and in two tt samples,
+and source stepping failed at tt. Starting each point from a nearby solution
+took 7 s, and from the schematic core's solution with its nets renamed as the
+extraction names them, 3 s and 11 iterations. Fix: the trim and drift benches
+solve the first point of a run on the schematic core by gmin stepping (about
+11 s), start the extracted core from it, and start every later point from the
+nearest point solved before, all at a relative tolerance of 1e-5. A trim
+sample then takes about 40 s and a drift corner under 3 minutes, with the
+same figures as from zero (drift 9.99 and 31.95 ppm/C at ff_hot and
+ss_cold, signoff sim drift).
+
+1.5 PSRR at 1 MHz on the extracted core
+---------------------------------------
+
+With the core first extracted, PSRR at 1 MHz fell from about 30.7 to 24.8 dB
+at ss_cold, under the 26 dB limit (27.3 dB at tt, 31.3 dB at ff_hot, signoff
+run of nouref.toml). Removing the extracted wire capacitors from a scratch
+copy, a net at a time, found PB: without its 69 fF (about 45 fF of it to VSS
+and to ground-referenced nets) the figure came back to 30.4 dB, and nothing
+else moved it by more than 2 dB. PB is the gate line of every PMOS current
+source in the EA and the buffer, so it must follow VDD as GATE does. A
+pfet_01v8 of 15/15 from PB to VDD gave only 26.5 dB, because the 0.6 V of VDD
+- PB leaves it below threshold at ss, -40 C. Fix: a 2 pF cap_mim_m3_1 from PB
+to VDD, drawn beside the Miller capacitor. PSRR at 1 MHz is now 29.8 to
+32.3 dB over the three corners (signoff sim psrr on the extracted core). The
+dip near 300 kHz stays at 23 to 26 dB, below the 1 MHz figure.

@@ -47,7 +47,7 @@ def drift_plot():
         axes.plot(temps, values, marker=".", label=f"{corner} ({drift:.1f} ppm/C)")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF after trim (mV)")
-    axes.set_title("VREF against temperature, schematic, make sweep")
+    axes.set_title("VREF against temperature, extracted core, make sweep")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     finish(figure, "drift.png")
@@ -80,6 +80,6 @@ def finish(figure, name):
 if __name__ == "__main__":
     drift_plot()
     corner_plot("startup", "time from the start of the 10 us supply ramp (us)", "VREF (mV)",
-                "Start-up, schematic, startup bench of make check", scale=(1e6, 1e3))
+                "Start-up, extracted core, startup bench of make check", scale=(1e6, 1e3))
     corner_plot("psrr", "frequency (Hz)", "PSRR (dB)",
-                "Supply rejection at VREF, schematic, psrr bench of make check", logarithmic=True, limit=26)
+                "Supply rejection at VREF, extracted core, psrr bench of make check", logarithmic=True, limit=26)

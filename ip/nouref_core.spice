@@ -105,6 +105,12 @@ xmnb3 NB    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.1
 xmnp  PB    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one finger
 xmpb  PB    PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; PB unit, 0.48 uA
 
+* PB held to VDD at high frequency. The extracted core put about 45 fF of
+* ground-side wiring on PB, and PSRR at 1 MHz fell to 24.8 dB at ss_cold. A
+* MIM, because a PMOS capacitor at the 0.6 V of VDD - PB sits below threshold
+* at ss, -40 C and gave a third of its area's worth.
+xcpb  PB    VDD   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                    ; about 2 pF
+
 * ------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------

@@ -90,7 +90,7 @@ PAIR   = [D, A, B, B, A, B, A, A, B, D]
 # res_xhigh_po unit, its heads, and the pitches of the array
 UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
 
-MIM_SIZE = 60.0
+MIM_SIZE, PB_MIM_SIZE = 60.0, 32.0
 
 # Trunks in met3 on the left, one column per net
 TRUNK_PITCH, TRUNKS = 0.8, 22
@@ -404,10 +404,9 @@ def mos_row(name, devices, body, well=False):
     return block.done()
 
 
-def miller_capacitor():
-    """cap_mim_m3_1: first on the top plate (capm, met4), zero on the met3 plate."""
-    block = Block("nouref_core_miller")
-    size = MIM_SIZE
+def mim(name, size, top, bottom):
+    """cap_mim_m3_1: top on the top plate (capm, met4), bottom on the met3 plate."""
+    block = Block(name)
     block.box("capm", 0, 0, size, size)
     block.box("met3", -0.2, -0.2, size + 0.2, size + 0.2)
     block.box("met4", 0.1, 0.1, size - 0.1, size - 0.1)
@@ -420,13 +419,13 @@ def miller_capacitor():
     block.box("met3", 2.0, -3.0, 4.0, -0.2)
     via2(block, 3.0, -2.5)
     via1(block, 3.0, -2.5)
-    block.down.append(("zero", 3.0, -2.5, "met1", 0.32))
+    block.down.append((bottom, 3.0, -2.5, "met1", 0.32))
     block.box("met4", size - 5.0, -4.5, size - 3.0, 0.1)
     block.box("met3", size - 5.2, -4.3, size - 2.8, -2.9)
     via3(block, size - 4.0, -3.6)
     via2(block, size - 4.0, -3.6)
     via1(block, size - 4.0, -3.6)
-    block.down.append(("first", size - 4.0, -3.6, "met1", 0.32))
+    block.down.append((top, size - 4.0, -3.6, "met1", 0.32))
     return block.done()
 
 
@@ -495,7 +494,8 @@ def main():
              [mos_row("nouref_core_fold", FOLD, "VSS"), mos_row("nouref_core_pair", PAIR, "tail", well=True)],
              [mos_row("nouref_core_mirror", MIRROR, "VDD", well=True)],
              [mos_row("nouref_core_load", LOAD, "VDD", well=True)],
-             [miller_capacitor()]]
+             [mim("nouref_core_miller", MIM_SIZE, "first", "zero"),
+              mim("nouref_core_pbcap", PB_MIM_SIZE, "PB", "VDD")]]
     x0 = TRUNKS * TRUNK_PITCH + 3.0
 
     # tracks of the tier below, then of the tier above, in each channel

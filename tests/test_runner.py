@@ -176,3 +176,33 @@ def test_skew_moves_every_finger():
     text = runner.with_ea_offset(fingers, 8)
     assert text.count("inp_skewed tail") == 2
     assert "xmpn folda INN tail" in text
+
+
+# ------------------------------------------------------------------------------
+# Starting points
+# ------------------------------------------------------------------------------
+
+SEED = {"vdd": 1.8, "xdut.gate": 1.04, "xdut.xcore.va": 0.742, "xdut.xstart.kick": 0.0}
+
+
+def test_nodesets_keep_xdut_names_in_a_deck_that_holds_nouref():
+    body = "xdut vdd 0 vref t4 t3 t2 t1 t0 nouref\n.nodeset v(xdut.gate)=0.85\n.control\nop\n.endc\n"
+    text = runner.with_nodesets(body, SEED)
+    assert ".nodeset v(xdut.gate)=1.04" in text
+    assert ".nodeset v(xdut.gate)=0.85" not in text
+    assert text.index(".nodeset v(vdd)=1.8") < text.index(".control")
+
+
+def test_nodesets_drop_the_prefix_where_the_deck_wires_the_blocks():
+    body = "xcore vdd 0 eaout gate top pb resume nouref_core\n.nodeset v(gate)=0.85\n.control\nop\n.endc\n"
+    text = runner.with_nodesets(body, SEED)
+    assert ".nodeset v(gate)=1.04" in text
+    assert ".nodeset v(xcore.va)=0.742" in text
+    assert "v(vdd)" not in text
+    assert "v(gate)=0.85" not in text
+
+
+def test_nodesets_that_fit_nothing_fail():
+    body = "xcore vdd 0 eaout gate top pb resume nouref_core\n.control\nop\n.endc\n"
+    with pytest.raises(runner.BenchError):
+        runner.with_nodesets(body, {"vdd": 1.8})
