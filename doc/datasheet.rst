@@ -28,7 +28,8 @@ its 7 pF Miller capacitor joins two VDD-referenced nodes. Above the loop's
 100 kHz crossover GATE therefore follows VDD, the mirror's VSG stays constant,
 and supply edges move no core current. A PMOS capacitor from GATE to VDD
 swamps the ground-side wiring of the line. The amplifiers take their bias from
-PB, the gate of a PMOS diode that carries a copy of the core current.
+PB, the gate of a PMOS diode that carries a copy of the core current, and a
+2 pF MIM from PB to VDD makes PB follow VDD in the same way.
 
 A unity-gain buffer with a pfet_01v8_lvt input pair and an NMOS
 common-source output copies the selected tap onto VREF and drives the DAC
@@ -99,12 +100,12 @@ falls (model/trim.py).
 5. Electrical characteristics
 =============================
 
-The table lists every row of the specification with its figure. All figures
-come from the schematic (no layout is drawn yet), over the corners tt
-(1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high)
-and ff_hot (ff, 1.98 V, 125 °C, low). They come from the CI run of commit aee0b70
-(.ci/run on a clean clone), except that the drift curves in section 6 come
-from make sweep.
+The table lists every row of the specification with its figure, over the
+corners tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low). Every figure comes
+from one make check on the sources of commit 011bbc3, with the core
+extracted from its layout and the other blocks as schematics. The drift
+curves in section 8 come from make sweep.
 
 Figures marked missed are stretch rows, which gate nothing and stand in
 signoff/pending.
@@ -123,63 +124,59 @@ signoff/pending.
      - main
    * - VREF at code 16, before trim, every corner
      - 570 to 630 mV
-     - 599.98 to 600.73 mV
+     - 599.99 to 600.74 mV
      - main
    * - Drift after trim, box, -40 to 125 °C (12 points)
      - ≤ 60 ppm/°C
-     - 10.0 to 32.1 ppm/°C (worst ss_cold)
+     - 10.0 (ff_hot), 21.0 (tt), 32.0 ppm/°C (ss_cold)
      - drift
    * - Error at 27 °C after the production trim, 30 samples per corner
      - ±0.4 %
-     - -0.255 to +0.253 %
+     - -0.242 to +0.238 %
      - trim
    * - Spread at code 16 before trim, 90 samples (stretch, reported)
      - ±7.5 %
-     - -4.95 to +6.73 %
+     - -4.67 to +5.25 %
      - trim
    * - PSRR at DC
      - ≥ 50 dB
-     - 60.7 dB (ss_cold) to 77.6 dB
+     - 60.6 dB (ss_cold) to 77.5 dB
      - psrr
    * - PSRR at 1 MHz
      - ≥ 26 dB
-     - 29.7 dB (ss_cold) to 35.5 dB
+     - 29.8 dB (ff_hot) to 32.3 dB
      - psrr
    * - PSRR at 1 MHz (stretch)
      - ≥ 36 dB
-     - 29.7 dB, missed
+     - 29.8 dB, missed
      - psrr
    * - Supply step of 100 mV, peak deviation
      - ≤ 8 mV
-     - 2.26 to 2.66 mV
+     - 3.39 to 4.23 mV
      - step
    * - Supply step of 100 mV, back within 1 mV
      - ≤ 5 µs
-     - 1.48 to 2.33 µs
+     - 1.23 to 2.08 µs
      - step
    * - Start-up from a 10 µs ramp to within 0.5 %
      - ≤ 50 µs
-     - 19.7 to 33.8 µs (worst ss_cold)
+     - 12.9 to 22.1 µs (worst ss_cold)
      - startup
    * - Start-up injection after start
      - ≤ 1 nA
-     - 0.27 nA (ff_hot) or less
+     - 0.14 nA (ff_hot) or less
      - startup
-   * - Start-up with 8 mV EA offset, each sign, ss_cold
-     - ≤ 50 µs
-     - 42.8 µs and 30.1 µs
-     - startup_skew_up, startup_skew_down
    * - Supply current with the DAC string, tt
      - ≤ 40 µA
      - 33.8 µA
      - supply
    * - Core loop phase margin
      - ≥ 45°
-     - 52.3° (ff_hot) to 61.7°
+     - 51.8° (ff_hot) to 60.6°
      - core_loop
    * - Buffer phase margin, 200 kΩ and 20 pF
      - ≥ 45°
-     - 63.5° (ff_hot) to 70.8°
+     - 63.6° (ff_hot) to 70.9°
      - buffer_loop
    * - Output noise, 10 Hz to 10 kHz (stretch)
      - ≤ 80 µV rms
@@ -189,6 +186,9 @@ signoff/pending.
      - ≤ 1.5 mV
      - not measured: the model is not built
      - (none)
+
+PSRR dips to 23 to 26 dB near 300 kHz (psrr bench, printed from 10 kHz to
+1 MHz), below its 1 MHz figure. The locked rows are at DC and 1 MHz.
 
 6. Crossed corners
 ==================
@@ -202,34 +202,72 @@ gives its figures from the same make check run as section 5.
 =============== ======================== ========= ============ ==============
 Corner          Process, supply, temp    VREF (mV) Core PM (°)  Buffer PM (°)
 =============== ======================== ========= ============ ==============
-ss_cold_hv      ss, 1.98 V, -40 °C       600.61    61.2         71.9
-ff_hot_lv       ff, 1.62 V, 125 °C       599.80    52.6         63.2
-ff_cold_hv      ff, 1.98 V, -40 °C       600.45    55.9         68.8
-sf              sf, 1.80 V, 27 °C        598.95    57.3         67.9
-fs              fs, 1.80 V, 27 °C        600.68    54.4         68.1
-ff_hot_rhigh    ff, 1.98 V, 125 °C, high 597.17    55.7         66.9
-ss_cold_rlow    ss, 1.62 V, -40 °C, low  601.23    58.5         67.1
+ss_cold_hv      ss, 1.98 V, -40 °C       600.61    61.3         71.9
+ff_hot_lv       ff, 1.62 V, 125 °C       599.80    52.9         63.3
+ff_cold_hv      ff, 1.98 V, -40 °C       600.45    56.1         68.8
+sf              sf, 1.80 V, 27 °C        598.95    57.5         67.9
+fs              fs, 1.80 V, 27 °C        600.68    54.6         68.1
+ff_hot_rhigh    ff, 1.98 V, 125 °C, high 597.17    55.9         67.0
+ss_cold_rlow    ss, 1.62 V, -40 °C, low  601.23    58.7         67.1
 =============== ======================== ========= ============ ==============
 
 The start-up at ff_cold_hv, where the first cut never started, settles in
-11.2 µs. At ss_cold the EA's tail keeps 248 mV above saturation and the
+13.4 µs. At ss_cold the EA's tail keeps 248 mV above saturation and the
 input pair runs at a gm/ID of 28.6 per volt (26.7 at ff_cold_hv), so the
 pair is in weak inversion and its tail saturated at -40 °C and 1.62 V. With
 the EA pair skewed by 8 mV either way the start-up at ss_cold settles in
-18.6 and 17.1 µs.
+22.3 and 21.4 µs.
 
-7. Plots
+7. Layout
+=========
+
+The core, with its error amplifier, is drawn by layout/nouref_core.py, a
+klayout.db script of rectangles and the kit's pnp cell. The table lists how
+its parts are placed.
+
+=================== ==========================================================
+Part                Placement
+=================== ==========================================================
+Q1, Q2              5 x 5 array of the kit's pnp_05v5_W0p68L0p68 cell, Q1 in
+                    the centre, the eight Q2 around it, sixteen dummies on VSS
+R0, R1, R2          rows of the one res_xhigh_po unit, R1 and R2 in ABBA order
+                    about R0 so the three share a centroid, a dummy at each
+                    row end
+degeneration, Rz    further rows of the same unit
+mirror M1 to M4     one row, fingers interleaved with dummies, in an n-well
+                    ring on VDD
+EA pair             ABBA BAAB common-centroid row with dummies in its own well
+EA sinks, loads     matched rows, sinks in ABBA order
+capacitors          7 pF Miller MIM, 2 pF MIM from PB to VDD, PMOS capacitor
+                    from GATE to VDD
+=================== ==========================================================
+
+signoff/nouref_core.toml checks it at the three locked corners: zero DRC
+errors in KLayout's and Magic's decks, an LVS match by Netgen, and the core's
+output current into a fixed res_high_po (1.01 to 2.14 µA, a row of the
+project's own). The cell measures 36 763 µm² with 2 306 fF of extracted wire
+capacitance. Every bench of signoff/nouref.toml simulates this extracted
+netlist in place of the core's schematic.
+
+.. image:: core_layout.png
+
+8. Plots
 ========
 
-The plots are generated by doc/plots.py from the runs named in each title.
-The 5 °C sweep gives 21.1 (tt), 32.1 (ss_cold) and 10.0 ppm/°C (ff_hot). At
-tt and ss_cold VREF falls with temperature, so one unit less in R1 and R2
-would flatten it (about 6 ppm/°C per unit); that step has not been taken.
+The plots are generated by doc/plots.py from the runs named in each title,
+and doc/core_layout.png by doc/core_layout.py from the drawn core. The 5 °C
+sweep on the extracted core gives 21.0 (tt), 32.0 (ss_cold) and 10.0 ppm/°C
+(ff_hot). At tt and ss_cold VREF falls with temperature, so one unit less in
+R1 and R2 would flatten it (about 6 ppm/°C per unit); that step has not been
+taken.
 
-During start-up VREF overshoots to about 620 mV (tt) and 660 mV (ss_cold)
-when the kick first lifts the core, then rests near 400 mV for up to 10 µs
-before it settles. The start-up rows are met with this shape; its cause has
-not been analysed yet.
+During start-up VREF no longer rests on the first cut's plateau near 400 mV,
+but it does not yet rise cleanly. At tt and ss_cold it overshoots to about
+1.0 V for about 2 µs, while the sink and then the EA's released second stage
+carry the core above its operating current. At ff_hot it reaches 590 mV during
+the supply ramp, falls to 462 mV and rises again. Every run settles within
+the start-up row, and section 6 and the README record the grid and the
+mismatch runs. The overshoot is an open design item (doc/failures.rst, 2.7).
 
 .. image:: drift.png
 
@@ -237,26 +275,38 @@ not been analysed yet.
 
 .. image:: psrr.png
 
-8. Verification
+9. Verification
 ===============
 
 Every bench is a plain ngspice deck in benches/, run through
 benches/runner.py, which restores the res_xhigh_po body coefficient at the
 run's temperature. The benches load VREF with a 200 kΩ res_high_po string and
 20 pF of cap_mim_m3_1, feed VDD through 10 Ω with 1 ns edges, and drive the
-trim pins through 1 kΩ from a 1.8 V level. Trim and drift are Python commands
-that measure VREF by operating point and reject any solution with the
-start-up still active or VA outside 0.3 to 1.0 V.
+trim pins through 1 kΩ from a 1.8 V level. Start-up is shown by transients
+from a 10 µs supply ramp, never by an operating point. Trim and drift are
+Python commands that measure VREF by operating point and reject any solution
+with the start-up still active or VA outside 0.3 to 1.0 V. The first
+operating point of each run starts from the schematic core's solution at the
+same corner, and every later one from the nearest point solved before,
+because gmin stepping from zero on the extracted core took up to ten minutes.
+The loop, PSRR and noise benches start from the same kind of solution.
 
-9. Open items
-=============
+Two faults are planted and must be caught on every run of sign-off. A patch
+that leaves one Q2 emitter strap off in the layout script must fail LVS
+(signoff/nouref_core.toml), and a patch that swaps the select lines of the
+tap tree's MSB switch must move VREF at code 16 out of 570 to 630 mV at the
+crossed corners (signoff/crossings.toml).
+
+10. Open items
+==============
 
 The items below are not built yet. Each stands in signoff/pending.
 
 * The Python model (error and noise budget from VREF to the varactor control
-  voltage and phase), and so the model_agreement row.
-* The drawn core (klayout.db script, DRC, LVS, extraction), its configuration
-  of kind analog, and the area figure. The drift and PSRR rows are judged on
-  the schematic until then.
-* The planted faults: two in circuits (one moving a model figure) and one in
-  the layout. NOUREF has no synthesised logic, so no logic fault applies.
+  voltage and phase), and so the model_agreement row and the planted fault
+  that must move a figure of the model.
+* The stretch rows are missed: noise, with no attempt aimed at it yet, and
+  PSRR at 1 MHz, with one attempt (the NMOS-only tree of the first cut).
+
+NOUREF has no synthesised logic, so no logic fault, logic bench or
+OpenROAD run applies.

@@ -118,8 +118,9 @@ hysteresis device form a positive-feedback loop), the kick node ramps both
 ways at about 0.5 uA into 1 pF, and RESUME, low while the start-up is active,
 also holds the EA's first stage at VDD through a switch inside the core. The
 EA's second stage is then off while the sink works, and at release the EA
-takes over from the side of more current. VREF now rises once, overshoots to
-685 mV and settles at 600 mV by 11 us at that corner (scratch transient). The
+takes over from the side of more current. At that corner VREF now overshoots
+to 685 mV and settles at 600 mV by 11 us (scratch transient); section 2.7
+gives the shape at the locked corners. The
 start-up bench settles in 18.3 us at ss_cold, and in 19.0 and 17.8 us with
 the EA pair skewed by 8 mV each way (signoff sim crossings startup,
 startup_skew_up and startup_skew_down). The corner stays as a row of
@@ -133,6 +134,26 @@ stopped every transient at ss, -40 C at its initial timepoint ("timestep too
 small", with the trouble reported at Q1). The same deck with nfet_01v8_lvt of
 0.42/20 or with nfet_01v8 of 0.42/8 ran (scratch transients). Fix: the
 pull-down uses nfet_01v8_lvt of 0.42/20.
+
+2.7 Start-up overshoot (open)
+-----------------------------
+
+With the repaired start-up the startup bench peaks at 1012 mV at tt and
+996 mV at ss_cold for about 2 us before it settles, and at ff_hot VREF
+reaches 590 mV during the ramp, falls to 462 mV and rises again (make check
+of commit 011bbc3, startup waveforms). The likely cause is the hand-over:
+the sink still pulls GATE while it fades, and the EA's first stage must slew
+from VDD, where RESUME held it, at about 0.07 V/us into the 7 pF Miller
+capacitor before its second stage can stop GATE. Two attempts were made.
+Discharging the kick node in tens of nanoseconds gave peaks of 961, 1177
+and 690 mV at tt, ss_cold and ff_hot and removed the fall at ff_hot (signoff
+sim startup, extracted core). Holding the first stage on OUT rather than on
+VDD passed LVS, but its start-up transients ran for over seven minutes at
+every corner, against about two, and were stopped without a result. Neither
+was kept. Over the 30 runs of make startup-grid the peak reached 1.41 V
+(ss, -40 C, 1.98 V), and some runs fell back to 436 mV after first passing
+550 mV. No row bounds the overshoot, and every start-up run settles within
+its limit.
 
 3. Output buffer
 ================

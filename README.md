@@ -39,28 +39,50 @@ are schematics.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), over the corners tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low), and comes from the CI run of commit aee0b70 (`.ci/run` on a clean clone, `SIGNOFF OPEN`, 525 s; the run of 0d75e61 gave the same table). The bench of each row is named.
+Every figure below comes from one `make check` on the sources of commit
+011bbc3, which ended `SIGNOFF OPEN` for nouref.toml and `SIGNOFF PASS` for
+nouref_core.toml and crossings.toml, 16 minutes in all. The rows
+of signoff/nouref.toml simulate the core extracted from its layout, with its
+wire capacitance, and the other blocks as schematics; signoff's own table
+calls this "on the schematic" because not every block is drawn. The corners
+are tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low). The bench of each row
+is named.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | VREF at code 16, before trim, tt | 594 to 606 mV | 600.14 mV | main |
-| VREF at code 16, before trim, every corner | 570 to 630 mV | 599.98 to 600.73 mV | main |
-| Drift after trim, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 10.0 to 32.1 ppm/°C (worst ss_cold) | drift |
-| Error at 27 °C after the production trim, 30 samples per corner | ±0.4 % | -0.255 to +0.253 % | trim |
-| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -4.95 to +6.73 % | trim |
-| PSRR at DC | ≥ 50 dB | 60.7 dB (ss_cold) to 77.6 dB | psrr |
-| PSRR at 1 MHz | ≥ 26 dB | 29.7 dB (ss_cold) to 35.5 dB | psrr |
-| PSRR at 1 MHz (stretch) | ≥ 36 dB | 29.7 dB, **missed** | psrr |
-| Supply step of 100 mV, peak deviation | ≤ 8 mV | 2.26 to 2.66 mV | step |
-| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.48 to 2.33 µs | step |
-| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 19.7 to 33.8 µs (worst ss_cold) | startup |
-| Start-up injection after start | ≤ 1 nA | 0.27 nA (ff_hot) or less | startup |
-| Start-up with 8 mV EA offset, each sign, ss_cold | ≤ 50 µs | 42.8 µs and 30.1 µs | startup_skew_up, startup_skew_down |
+| VREF at code 16, before trim, every corner | 570 to 630 mV | 599.99 to 600.74 mV | main |
+| Drift after trim, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 10.0 (ff_hot), 21.0 (tt), 32.0 ppm/°C (ss_cold) | drift |
+| Error at 27 °C after the production trim, 30 samples per corner | ±0.4 % | -0.242 to +0.238 % | trim |
+| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -4.67 to +5.25 % | trim |
+| PSRR at DC | ≥ 50 dB | 60.6 dB (ss_cold) to 77.5 dB | psrr |
+| PSRR at 1 MHz | ≥ 26 dB | 29.8 dB (ff_hot) to 32.3 dB | psrr |
+| PSRR at 1 MHz (stretch) | ≥ 36 dB | 29.8 dB, **missed** | psrr |
+| Supply step of 100 mV, peak deviation | ≤ 8 mV | 3.39 to 4.23 mV | step |
+| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.23 to 2.08 µs | step |
+| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 12.9 to 22.1 µs (worst ss_cold) | startup |
+| Start-up injection after start | ≤ 1 nA | 0.14 nA (ff_hot) or less | startup |
 | Supply current with the DAC string, tt | ≤ 40 µA | 33.8 µA | supply |
-| Core loop phase margin | ≥ 45° | 52.3° (ff_hot) to 61.7° | core_loop |
-| Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 63.5° (ff_hot) to 70.8° | buffer_loop |
+| Core loop phase margin | ≥ 45° | 51.8° (ff_hot) to 60.6° | core_loop |
+| Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 63.6° (ff_hot) to 70.9° | buffer_loop |
 | Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 122 to 130 µV rms, **missed** | noise |
 | Model against transistors on VREF(T) | ≤ 1.5 mV | not measured: the model is not built | (none) |
+
+signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
+KLayout and Magic, an LVS match, 36 763 µm² with 2 306 fF of extracted wire
+capacitance, and its own row (output current into a fixed res_high_po, 1.05
+to 2.07 µA against 1.01 to 2.14 µA). signoff/crossings.toml passes at seven
+crossed corners on the schematic (VREF 597.2 to 601.2 mV, core loop margin
+52.9° to 61.3°, buffer margin 63.3° to 71.9°), with start-up at ff, -40 °C,
+1.98 V in 13.4 µs, start-up with the EA pair skewed by 8 mV at ss_cold in 22.3
+and 21.4 µs, and the EA's tail 248 mV above saturation at ss_cold with its
+pair at a gm/ID of 26.7 to 28.6 per volt. Both planted faults are caught.
+
+The start-up no longer stops in the first cut's state near 390 mV, but it
+does not yet rise cleanly: VREF overshoots to about 1.0 V for about 2 µs at
+tt and ss_cold, and at ff_hot it falls from 590 to 462 mV at the end of the
+supply ramp before it rises to 600 mV. This is open (doc/failures.rst, 2.7).
 
 ## Set-up
 
@@ -102,21 +124,20 @@ here, with the commit whose sources they ran.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 11.1 to 18.1 µs (worst tt, -40 °C, 1.62 V), VREF 597.1 to 601.3 mV at code 16, injection after start at most 0.17 nA (sf, 125 °C, 1.98 V); commit a0e0341 |
-| `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 18.0 to 20.1 µs, injection below 1 fA; ff, -40 °C, 1.98 V: 30 of 30 started, settling 10.2 to 11.7 µs; commit a0e0341 |
-| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner | SWEEP |
-| `make dip` | supply held at 0.8 V for 5 µs after start, then restored | DIP |
+| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 12.2 to 21.8 µs (worst ss, -40 °C, 1.62 V), VREF 597.1 to 601.3 mV at code 16, injection after start at most 0.17 nA (sf, 125 °C, 1.98 V). VREF peaked at up to 1.41 V (ss, -40 °C, 1.98 V), and in some runs fell back to 436 mV after first passing 550 mV; commit 011bbc3 |
+| `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 21.2 to 22.9 µs, injection below 1 fA; ff, -40 °C, 1.98 V: 30 of 30 started, settling 12.9 to 13.7 µs; commit 011bbc3 |
+| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | 21.0 ppm/°C (tt), 32.0 (ss_cold), 10.0 (ff_hot), all under 60; commit 011bbc3 |
+| `make dip` | supply held at 0.8 V for 5 µs after start, then restored, extracted core | VREF fell to 319 mV (tt), 452 (ss_cold) and 406 (ff_hot) during the dip and came back to 600.14, 600.74 and 599.99 mV, the same as before it; commit 011bbc3 |
 
-The grid's table, from build/signoff/grid/spec/table.md of that run, gives
-the settling time in µs.
+The table gives the grid's settling time in µs, from the same run.
 
 | Process | -40 °C, 1.62 V | -40 °C, 1.98 V | 27 °C, 1.62 V | 27 °C, 1.98 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
 |---|---|---|---|---|---|---|
-| tt | 18.1 | 13.7 | 14.4 | 13.4 | 14.4 | 12.7 |
-| ss, high | 17.9 | 14.3 | 17.1 | 15.5 | 14.0 | 13.8 |
-| ff, low | 13.6 | 11.2 | 13.9 | 11.1 | 13.3 | 11.7 |
-| sf | 16.4 | 14.8 | 15.5 | 13.9 | 13.8 | 12.3 |
-| fs | 16.8 | 12.6 | 15.3 | 14.1 | 15.3 | 14.2 |
+| tt | 19.1 | 16.3 | 15.9 | 14.8 | 14.5 | 13.2 |
+| ss, high | 21.8 | 21.0 | 19.7 | 17.9 | 17.7 | 15.8 |
+| ff, low | 15.0 | 13.4 | 15.9 | 12.2 | 14.3 | 12.2 |
+| sf | 19.4 | 17.4 | 17.0 | 15.6 | 15.4 | 14.0 |
+| fs | 17.3 | 15.2 | 17.4 | 16.2 | 15.8 | 14.9 |
 
 ## Contents
 
