@@ -41,7 +41,9 @@ are schematics.
 
 Every figure below comes from one `make check` on the sources of commit
 011bbc3, which ended `SIGNOFF OPEN` for nouref.toml and `SIGNOFF PASS` for
-nouref_core.toml and crossings.toml, 16 minutes in all. The rows
+nouref_core.toml and crossings.toml, 16 minutes in all. `.ci/run` on a clean
+clone of commit 7583304 (the same sources), with an empty HOME, gave the same
+table and the same verdicts in 1003 s. The rows
 of signoff/nouref.toml simulate the core extracted from its layout, with its
 wire capacitance, and the other blocks as schematics; signoff's own table
 calls this "on the schematic" because not every block is drawn. The corners
