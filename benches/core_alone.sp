@@ -5,7 +5,8 @@ NOUREF core_alone: core output current into a fixed resistor, EAOUT tied to GATE
 * ------------------------------------------------------------------------------
 * Supply, DUT and load
 * ------------------------------------------------------------------------------
-vsup   vdd   0     dc {vdd}
+vsup   sup   0     dc {vdd}
+rsup   sup   vdd   10
 vret   ret   0     dc 0.3
 xcore  vdd   0     gate  gate  iout  pb    vdd   nouref_core
 vmeter iout  load  dc 0
