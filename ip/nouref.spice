@@ -15,7 +15,7 @@ xbuf   VDD VSS TAP VREF VREF PB nouref_buf
 * ------------------------------------------------------------------------------
 * Estimated wire loads between blocks
 * ------------------------------------------------------------------------------
-* The core's own wiring comes from its extracted layout. cwgate and cwresume
+* The core's own wiring comes from its extracted layout. cwgate and cwres
 * stand for the runs from the core's ports to the start-up.
 cwgate GATE   VSS 10f
 cwres  RESUME VSS 10f

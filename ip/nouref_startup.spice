@@ -74,9 +74,9 @@ xms2  trip   sense  VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=2   ad=0.1
 xms3a trip   VSS    pull   VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; always-on pull-up, about 0.5 uA
 xms3b pull   VSS    VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
 xmi1n RESUME trip   VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; long, no shoot-through worth counting
-xmi1p RESUME trip   VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmi2n state  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
-xmi2p state  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmi1p RESUME trip   VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; also drives xmhold and the kick legs
+xmi2n state  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; drives one gate only
+xmi2p state  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; as xmi1p, no leakage worth counting when hot
 xmsh  hold   state  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; a few kohm against 85 kohm when on
 
 * estimated wire loads; without them the trigger's edges were fast enough to
