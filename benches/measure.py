@@ -76,6 +76,22 @@ def peak_deviation(times, values, reference, start, stop):
     return max(abs(value - reference) for value in inside)
 
 
+def overshoot(times, values, target):
+    """How far the waveform rises above target at most; zero if it never does."""
+    _check(times, values)
+    return max(0.0, max(values) - target)
+
+
+def largest_fall(times, values):
+    """Largest drop below the highest value seen so far: zero for a waveform that only rises."""
+    _check(times, values)
+    highest, fall = values[0], 0.0
+    for value in values:
+        highest = max(highest, value)
+        fall = max(fall, highest - value)
+    return fall
+
+
 def box_drift_ppm(temperatures, values):
     """Box-method drift: (max - min) / (mean * span) in ppm per degree."""
     if len(temperatures) != len(values) or len(values) < 2:

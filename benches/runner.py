@@ -264,12 +264,15 @@ def check_vref(figures, where):
 # ------------------------------------------------------------------------------
 
 def startup_figures(folder, figures):
-    """Time from the start of the supply ramp until VREF stays within 0.5 % of its end value."""
+    """Time from the start of the supply ramp until VREF stays within 0.5 % of its end value,
+    and the shape of the rise: how far VREF passes its end value, and the largest fall on the way."""
     times, vref = measure.read_columns(folder / "startup.wave", 1)
     final = measure.average(times, vref, times[-1] - 10e-6, times[-1])
     check_vref({"vref_mv": final * 1e3}, folder / "startup.wave")
     settle = measure.settle_time(times, vref, final, 0.005 * final, 0.0)
-    return {"settle_us": settle * 1e6, "vref_mv": final * 1e3}
+    return {"settle_us": settle * 1e6, "vref_mv": final * 1e3,
+            "overshoot_mv": measure.overshoot(times, vref, final) * 1e3,
+            "fall_mv": measure.largest_fall(times, vref) * 1e3}
 
 
 def step_figures(folder, figures):

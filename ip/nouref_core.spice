@@ -105,6 +105,22 @@ xmnb3 NB    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.1
 xmnp  PB    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one finger
 xmpb  PB    PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; PB unit, 0.48 uA
 
+* PB settling at power-up. Until the core current flows, xcpb holds PB at
+* VDD, and one NB finger alone took 3.5 us at ss, -40 C to pull it down by
+* a VSG; meanwhile the EA's tail and the buffer had no current. xmdet, two PB
+* units against one NB finger, holds det low only while PB sits more than
+* about 30 mV above its settled level; then detb is high and xmbsw lets four
+* more NB fingers pull on PB. Settled, det sits near VDD and xmbsw is off.
+xmdet det   PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; two PB units, twice xmdn when settled
+xmdn  det   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one NB finger, 0.48 uA
+xmiva detb  det   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter, drives one gate
+xmivb detb  det   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; off when det sits near VDD
+xmbsw PB    detb  boost VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; NMOS switch, on down to PB of a few 100 mV
+xmbka boost NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; four NB fingers, 1.9 uA while active
+xmbkb boost NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbkc boost NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbkd boost NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * PB held to VDD at high frequency. The extracted core put about 45 fF of
 * ground-side wiring on PB, and PSRR at 1 MHz fell to 24.8 dB at ss_cold. A
 * MIM, because a PMOS capacitor at the 0.6 V of VDD - PB sits below threshold

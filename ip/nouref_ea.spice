@@ -45,9 +45,24 @@ xmn2b OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  a
 xmn2c OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmn2d OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Held at VDD by the start-up until it releases, so the second stage is off
-* and can't fight the start-up's sink on OUT
-xmhold first RESUME VDD  VDD   sky130_fd_pr__pfet_01v8     w=1   l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   ; switch only, off at VSG = 0
+* While the start-up is active, xmhold ties first to rep, the gate of a
+* diode-connected copy of xmp2 that carries the current of xmn2. The second
+* stage then sources what it sinks and leaves GATE to the start-up's sink, and
+* first waits at its working level, so at release the EA takes over without
+* slewing 7 pF. Holding first at VDD instead left xmn2 alone on GATE: its
+* current grows with the core's, so GATE ran down to 0.4 V, and the EA then
+* pulled it back at its slew rate while VREF overshot.
+*
+* The copy stays biased after release, so rep sits where first does and the
+* low-VT switch has no drain-source voltage to leak through. With the copy
+* switched off, rep rose to VDD and xmhold leaked 29 nA into first at ff,
+* 125 C, enough to move the core current by 2 %.
+xmhold first RESUME rep   VDD   sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   ; low VT: on at VSG = VDD - VSG of xmp2
+xmrep  rep   rep    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=32  l=8   ad=9.28  as=9.28  pd=64.58 ps=64.58  ; as xmp2, so it sets xmp2's current
+xmrna  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; as xmn2a to xmn2d, 1.9 uA, twice the
+xmrnb  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; first stage's tail, so that stage moves
+xmrnc  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; xmp2's current by half at most
+xmrnd  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Miller capacitor between the two VDD-referenced nodes
 xcc   first zero  sky130_fd_pr__cap_mim_m3_1 w=60 l=60                                                ; 7 pF, crossover near 100 kHz

@@ -88,18 +88,22 @@ cwstate state VSS 5f
 * Injection
 * ------------------------------------------------------------------------------
 
-* RESUME low also holds the EA's first stage at VDD inside the core, so the
-* EA's PMOS second stage can't fight the sink. Its Miller capacitor then
-* stores no fight, and at release the EA takes over from the side of more
-* current.
+* RESUME low also holds the EA's first stage at a copy of its working level
+* inside the core, where the EA's second stage sources what it sinks, so
+* GATE answers to the sink alone and the EA takes over at release without
+* slewing its Miller capacitor.
 *
 * The kick node ramps both ways at about 0.5 uA into 1 pF, so the sink grows
-* over 2 us and fades over 2 us while the core's diode nodes settle.
+* over 2 us and fades over 2 us while the core's diode nodes settle. xms5
+* limits the sink to a few uA, so GATE falls slowly enough that the sense
+* copy releases near the working current and the Miller capacitor's
+* displacement current stays within what the copy in the EA absorbs.
 xmkpa kick   RESUME kpull  VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, slow rise
 xmkpb kpull  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
 xmkna kick   RESUME kdown  VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, slow fall (a regular nfet of 0.42/20 stops ngspice at ss, -40 C)
 xmknb kdown  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
 xck   kick   VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF
-xms4  GATE   kick   VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks 0.27 nA at ff, 125 C
+xms5  GATE   VDD    klim   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; current limit, lvt as xmkna
+xms4  klim   kick   VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks 0.27 nA at ff, 125 C
 
 .ends nouref_startup

@@ -45,6 +45,21 @@ BIAS   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("mn2d",  N,     4,   8,   "EAOUT", "NB",    "VSS"),
           ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS")]
 
+# NB fingers that act only at power-up: PB's boost and the EA's copy of xmn2
+BOOST  = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
+          ("mdn",   N,     4,   8,   "det",   "NB",    "VSS"),
+          ("mbka",  N,     4,   8,   "boost", "NB",    "VSS"),
+          ("mbkb",  N,     4,   8,   "boost", "NB",    "VSS"),
+          ("mbkc",  N,     4,   8,   "boost", "NB",    "VSS"),
+          ("mbkd",  N,     4,   8,   "boost", "NB",    "VSS"),
+          ("mrna",  N,     4,   8,   "rep",   "NB",    "VSS"),
+          ("mrnb",  N,     4,   8,   "rep",   "NB",    "VSS"),
+          ("mrnc",  N,     4,   8,   "rep",   "NB",    "VSS"),
+          ("mrnd",  N,     4,   8,   "rep",   "NB",    "VSS"),
+          ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
+          ("miva",  N,     0.42, 1,  "detb",  "det",   "VSS"),
+          ("mbsw",  N,     1,   1,   "PB",    "detb",  "boost")]
+
 FOLD   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("msa1",  N,     4,   8,   "folda", "NB",    "VSS"),
           ("msb1",  N,     4,   8,   "foldb", "NB",    "VSS"),
@@ -67,7 +82,9 @@ MIRROR = [("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("mpb",   PLVT,  2,   2,   "PB",    "PB",    "VDD"),
           ("mcg",   P,     10,  10,  "VDD",   "GATE",  "VDD"),
-          ("mhold", P,     1,   1,   "first", "RESUME", "VDD")]
+          ("mdet",  PLVT,  4,   2,   "det",   "PB",    "VDD"),
+          ("mhold", PLVT,  2,   0.5, "first", "RESUME", "rep"),
+          ("mivb",  P,     1,   1,   "detb",  "det",   "VDD")]
 
 LOAD   = [("mt",    PLVT,  4,   2,   "tail",  "PB",    "VDD"),
           ("mpc",   PLVT,  2,   2,   "NC",    "PB",    "VDD"),
@@ -79,6 +96,11 @@ LOAD   = [("mt",    PLVT,  4,   2,   "tail",  "PB",    "VDD"),
           ("mp2b",  PLVT,  8,   8,   "EAOUT", "first", "VDD"),
           ("mp2c",  PLVT,  8,   8,   "EAOUT", "first", "VDD"),
           ("mp2d",  PLVT,  8,   8,   "EAOUT", "first", "VDD"),
+          ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD"),
+          ("mrepa", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
+          ("mrepb", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
+          ("mrepc", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
+          ("mrepd", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
           ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD")]
 
 # xmpn (A) and xmpp (B) as four fingers each, common centroid ABBA BAAB
@@ -93,7 +115,7 @@ UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
 MIM_SIZE, PB_MIM_SIZE = 60.0, 32.0
 
 # Trunks in met3 on the left, one column per net
-TRUNK_PITCH, TRUNKS = 0.8, 22
+TRUNK_PITCH, TRUNKS = 0.8, 24
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -491,6 +513,7 @@ def main():
     top = Block("nouref_core")
     tiers = [[resistor_array(), bipolar_array()],
              [mos_row("nouref_core_bias", BIAS, "VSS")],
+             [mos_row("nouref_core_boost", BOOST, "VSS")],
              [mos_row("nouref_core_fold", FOLD, "VSS"), mos_row("nouref_core_pair", PAIR, "tail", well=True)],
              [mos_row("nouref_core_mirror", MIRROR, "VDD", well=True)],
              [mos_row("nouref_core_load", LOAD, "VDD", well=True)],

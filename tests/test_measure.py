@@ -83,6 +83,35 @@ def test_startup_settle(tmp_path):
     assert found["settle_us"] == pytest.approx(2 * math.log(200), abs=0.02)
 
 
+def test_startup_shape_of_a_clean_rise(tmp_path):
+    times, values = exponential(tau=2e-6, stop=80e-6, points=8001)
+    write_wave(tmp_path / "startup.wave", times, values)
+    found = runner.startup_figures(tmp_path, {})
+    assert found["overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["fall_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_startup_shape_of_a_bump_and_an_overshoot(tmp_path):
+    # up to 0.4 V, back to 0.25 V, up to 0.63 V, down to 0.6 V: a fall of 150 mV and 30 mV over
+    corners = [(0, 0.0), (2e-6, 0.4), (3e-6, 0.25), (20e-6, 0.63), (30e-6, 0.6), (80e-6, 0.6)]
+    times = [80e-6 * index / 8000 for index in range(8001)]
+    values = [next(v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+                   for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if t0 <= time <= t1)
+              for time in times]
+    write_wave(tmp_path / "startup.wave", times, values)
+    found = runner.startup_figures(tmp_path, {})
+    assert found["overshoot_mv"] == pytest.approx(30.0, abs=0.01)
+    assert found["fall_mv"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_fall_and_overshoot_in_both_orders():
+    times = [0, 1, 2, 3, 4, 5]
+    assert measure.largest_fall(times, [0, 0.5, 0.3, 0.6, 0.55, 0.6]) == pytest.approx(0.2)
+    assert measure.largest_fall(times, [0, 0.5, 0.45, 0.6, 0.4, 0.6]) == pytest.approx(0.2)
+    assert measure.overshoot(times, [0, 0.7, 0.6, 0.6, 0.6, 0.6], 0.6) == pytest.approx(0.1)
+    assert measure.overshoot(times, [0, 0.5, 0.6, 0.6, 0.6, 0.6], 0.6) == 0.0
+
+
 def test_garbled_wave_fails(tmp_path):
     (tmp_path / "step.wave").write_text("0 0.6\n1e-6 garbled\n")
     with pytest.raises(measure.MeasureError):
