@@ -13,13 +13,14 @@ rsup   sup   vdd   10
 xcore  vdd   0     gate  gate  top  pb resume nouref_core
 xstart vdd   0     gate  resume nouref_startup
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
-xbuf   vdd   0     tap   inn   vref pb nouref_buf
+xbuf   vdd   0     tap   inn   vref pb resume nouref_buf
 cwgate gate  0     10f
 cwres  resume 0    10f
 cwtop  top   0     20f
 cwtap  tap   0     20f
 cwpb   pb    0     30f
 cwref  vref  0     50f
+xctop  top   0     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 vinj   inn   vref  dc 0 ac 1
 iinj   0     inn   dc 0 ac 0
 .nodeset v(xcore.va)=0.75 v(xcore.vb)=0.75 v(gate)=0.85 v(top)=0.65 v(xstart.kick)=0 v(xstart.trip)=0 v(xstart.state)=0 v(xstart.sense)=0.95

@@ -10,12 +10,11 @@
 xcore  VDD VSS GATE GATE TOP PB RESUME nouref_core
 xstart VDD VSS GATE RESUME nouref_startup
 xtrim  VDD VSS TOP TAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 nouref_trim
-xbuf   VDD VSS TAP VREF VREF PB nouref_buf
+xbuf   VDD VSS TAP VREF VREF PB RESUME nouref_buf
 
-* TOP rises with the ladder and this MIM, about 4 us, so that the buffer,
-* which wakes with PB as the core current arrives, follows TAP in its linear
-* range rather than slewing 15 uA into the DAC's capacitance and overshooting
-xctop  TOP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* TOP settles through the ladder into this MIM in about 2 us, which smooths
+* the dip in the core current that follows release at ff, 125 C, 1.62 V
+xctop  TOP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads between blocks
