@@ -265,8 +265,8 @@ def check_vref(figures, where):
 
 def startup_figures(folder, figures):
     """Time from the start of the supply ramp until VREF stays within 0.5 % of its end value,
-    and the shape of the rise: the highest VREF while the supply ramps, how far VREF passes its
-    end value, and its largest fall once the supply is up."""
+    and the shape of the rise: how far VREF passes its end value, and its largest fall while the
+    supply ramps and once it is up."""
     if "ramp_us" not in figures:
         raise BenchError("the startup deck printed no ramp_us")
     ramp = figures["ramp_us"] * 1e-6
@@ -279,7 +279,7 @@ def startup_figures(folder, figures):
     if len(during) < 2 or len(after) < 2:
         raise BenchError(f"the startup wave does not span the {figures['ramp_us']:g} us ramp and the time after it")
     return {"settle_us": settle * 1e6, "vref_mv": final * 1e3,
-            "ramp_peak_mv": max(value for _, value in during) * 1e3,
+            "ramp_fall_mv": measure.largest_fall(*zip(*during)) * 1e3,
             "overshoot_mv": measure.overshoot(times, vref, final) * 1e3,
             "fall_mv": measure.largest_fall(*zip(*after)) * 1e3}
 

@@ -25,12 +25,12 @@ rp2    p2    t2    1k
 rp1    p1    t1    1k
 rp0    p0    t0    1k
 
-.save v(vref) @m.xdut.xstart.xms4.msky130_fd_pr__nfet_01v8[id]
+.save v(vref) @m.xdut.xstart.xms5.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
 tran 0.1u 80u uic
-meas tran injection avg @m.xdut.xstart.xms4.msky130_fd_pr__nfet_01v8[id] from=70u to=80u
+meas tran injection avg @m.xdut.xstart.xms5.msky130_fd_pr__nfet_01v8_lvt[id] from=70u to=80u
 let injection_na = abs(injection)*1e9
 echo "figure injection_na = $&injection_na"
 echo "figure ramp_us = 10"

@@ -111,8 +111,12 @@ xmpb  PB    PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 * units against one NB finger, holds det low only while PB sits more than
 * about 30 mV above its settled level; then detb is high and xmbsw lets four
 * more NB fingers pull on PB. Settled, det sits near VDD and xmbsw is off.
+* Before NB carries current, xmdet's drain junction coupled det up with the
+* supply ramp, so the boost stayed off until after release; xmcd holds det
+* down against that.
 xmdet det   PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; two PB units, twice xmdn when settled
 xmdn  det   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one NB finger, 0.48 uA
+xmcd  VSS   det   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; gate capacitor, keeps det low on the ramp
 xmiva detb  det   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter, drives one gate
 xmivb detb  det   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; off when det sits near VDD
 xmbsw PB    detb  boost VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; NMOS switch, on down to PB of a few 100 mV

@@ -57,7 +57,7 @@ xmn2d OUT   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  a
 * low-VT switch has no drain-source voltage to leak through. With the copy
 * switched off, rep rose to VDD and xmhold leaked 29 nA into first at ff,
 * 125 C, enough to move the core current by 2 %.
-xmhold first RESUME rep   VDD   sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   ; low VT: on at VSG = VDD - VSG of xmp2
+xmhold first RESUME rep   VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58  ; low VT and wide: carries the Miller current at VSG = 0.85 V
 xmrep  rep   rep    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=32  l=8   ad=9.28  as=9.28  pd=64.58 ps=64.58  ; as xmp2, so it sets xmp2's current
 xmrna  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; as xmn2a to xmn2d, 1.9 uA, twice the
 xmrnb  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; first stage's tail, so that stage moves

@@ -48,6 +48,7 @@ BIAS   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
 # NB fingers that act only at power-up: PB's boost and the EA's copy of xmn2
 BOOST  = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("mdn",   N,     4,   8,   "det",   "NB",    "VSS"),
+          ("mcd",   N,     4,   4,   "VSS",   "det",   "VSS"),
           ("mbka",  N,     4,   8,   "boost", "NB",    "VSS"),
           ("mbkb",  N,     4,   8,   "boost", "NB",    "VSS"),
           ("mbkc",  N,     4,   8,   "boost", "NB",    "VSS"),
@@ -83,7 +84,7 @@ MIRROR = [("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("mpb",   PLVT,  2,   2,   "PB",    "PB",    "VDD"),
           ("mcg",   P,     10,  10,  "VDD",   "GATE",  "VDD"),
           ("mdet",  PLVT,  4,   2,   "det",   "PB",    "VDD"),
-          ("mhold", PLVT,  2,   0.5, "first", "RESUME", "rep"),
+          ("mhold", PLVT,  8,   0.5, "first", "RESUME", "rep"),
           ("mivb",  P,     1,   1,   "detb",  "det",   "VDD")]
 
 LOAD   = [("mt",    PLVT,  4,   2,   "tail",  "PB",    "VDD"),

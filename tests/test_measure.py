@@ -87,14 +87,14 @@ def test_startup_shape_of_a_clean_rise(tmp_path):
     times, values = exponential(tau=2e-6, stop=80e-6, points=8001)
     write_wave(tmp_path / "startup.wave", times, values)
     found = runner.startup_figures(tmp_path, {"ramp_us": 10})
-    assert found["ramp_peak_mv"] == pytest.approx(600 * (1 - math.exp(-5)), abs=0.1)
+    assert found["ramp_fall_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["fall_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_startup_shape_of_a_bump_and_an_overshoot(tmp_path):
-    # up to 0.4 V, back to 0.25 V, up to 0.63 V, down to 0.6 V: after a 1 us ramp that ends at
-    # 0.2 V, a fall of 150 mV and 30 mV over
+    # up to 0.4 V, back to 0.25 V, up to 0.63 V, down to 0.6 V: after a 1 us ramp, a fall of
+    # 150 mV and 30 mV over
     corners = [(0, 0.0), (2e-6, 0.4), (3e-6, 0.25), (20e-6, 0.63), (30e-6, 0.6), (80e-6, 0.6)]
     times = [80e-6 * index / 8000 for index in range(8001)]
     values = [next(v0 + (v1 - v0) * (time - t0) / (t1 - t0)
@@ -102,12 +102,12 @@ def test_startup_shape_of_a_bump_and_an_overshoot(tmp_path):
               for time in times]
     write_wave(tmp_path / "startup.wave", times, values)
     found = runner.startup_figures(tmp_path, {"ramp_us": 1})
-    assert found["ramp_peak_mv"] == pytest.approx(200.0, abs=0.01)
+    assert found["ramp_fall_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["overshoot_mv"] == pytest.approx(30.0, abs=0.01)
     assert found["fall_mv"] == pytest.approx(150.0, abs=0.01)
 
 
-def test_a_fall_during_the_ramp_is_not_counted(tmp_path):
+def test_a_fall_during_the_ramp_is_counted_apart(tmp_path):
     corners = [(0, 0.0), (2e-6, 0.09), (4e-6, 0.0), (10e-6, 0.0), (20e-6, 0.6), (80e-6, 0.6)]
     times = [80e-6 * index / 8000 for index in range(8001)]
     values = [next(v0 + (v1 - v0) * (time - t0) / (t1 - t0)
@@ -115,7 +115,7 @@ def test_a_fall_during_the_ramp_is_not_counted(tmp_path):
               for time in times]
     write_wave(tmp_path / "startup.wave", times, values)
     found = runner.startup_figures(tmp_path, {"ramp_us": 10})
-    assert found["ramp_peak_mv"] == pytest.approx(90.0, abs=0.01)
+    assert found["ramp_fall_mv"] == pytest.approx(90.0, abs=0.01)
     assert found["fall_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
