@@ -11,11 +11,12 @@ vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
 * blocks wired as in ip/nouref.spice, with the EAOUT-GATE joint opened for injection
 xcore  vdd   0     eaout gate  top  pb resume nouref_core
-xstart vdd   0     gate  resume nouref_startup
+xstart vdd   0     gate  resume settled nouref_startup
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
-xbuf   vdd   0     tap   vref  vref pb resume nouref_buf
+xbuf   vdd   0     tap   vref  vref pb settled nouref_buf
 cwgate gate  0     10f
 cwres  resume 0    10f
+cwset  settled 0   10f
 cwtop  top   0     20f
 cwtap  tap   0     20f
 cwpb   pb    0     30f

@@ -2,7 +2,7 @@
 * nouref_buf.spice: unity-gain output buffer
 * ==============================================================================
 
-.subckt nouref_buf VDD VSS INP INN OUT PB RESUME
+.subckt nouref_buf VDD VSS INP INN OUT PB SETTLED
 
 * ------------------------------------------------------------------------------
 * Bias from PB
@@ -28,12 +28,13 @@ xmmirr  first  diode  VSS    VSS    sky130_fd_pr__nfet_01v8      w=40  l=4      
 * 12 uA at the mirror's VGS and cancel the systematic offset.
 xmout   OUT    first  VSS    VSS    sky130_fd_pr__nfet_01v8      w=20  l=2    m=16  ad=5.8   as=5.8   pd=40.58  ps=40.58  ; 12 uA at the mirror VGS
 
-* While the start-up is active, xmwake holds first up, so the output stage
-* sinks as soon as PB wakes the load. Released, the first stage brings first
-* down to where the output follows TAP. Woken from first = 0 V instead, the
-* 15 uA load charged the DAC's capacitance while first climbed through its
-* Miller capacitor, and VREF rose 0.2 V past TAP before falling back.
-xmwake  first  RESUME VDD    VDD    sky130_fd_pr__pfet_01v8      w=0.42 l=1          ad=0.12  as=0.12  pd=1.42   ps=1.42   ; regular VT, no leakage worth counting when hot
+* Until SETTLED rises, some 2 us after the start-up's release, xmwake holds
+* first up, so the output stage sinks as soon as PB wakes the load. Released,
+* the first stage brings first down to where the output follows TAP. Woken
+* from first = 0 V instead, the 15 uA load charged the DAC's capacitance while
+* first climbed through its Miller capacitor, and VREF rose 0.2 V past TAP
+* before falling back.
+xmwake  first  SETTLED VDD   VDD    sky130_fd_pr__pfet_01v8      w=0.42 l=1          ad=0.12  as=0.12  pd=1.42   ps=1.42   ; regular VT, no leakage worth counting when hot
 
 * ------------------------------------------------------------------------------
 * Miller compensation

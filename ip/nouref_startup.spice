@@ -22,7 +22,7 @@ xr15 n14 n15 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xr16 n15 b   sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 .ends nouref_startup_unit16
 
-.subckt nouref_startup VDD VSS GATE RESUME
+.subckt nouref_startup VDD VSS GATE RESUME SETTLED
 
 * ------------------------------------------------------------------------------
 * Sense: a copy of one core branch into the threshold resistor
@@ -105,5 +105,20 @@ xmknb kdown  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.1
 xck   kick   VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF
 xms5  GATE   VDD    klim   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; current limit, lvt as xmkna
 xms4  klim   kick   VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks 0.27 nA at ff, 125 C
+
+
+* ------------------------------------------------------------------------------
+* Buffer release
+* ------------------------------------------------------------------------------
+
+* SETTLED rises over about 2 us once RESUME is high and falls at once when it
+* goes low, so the buffer's output stage is let go only after a release that
+* holds. With the buffer on RESUME itself, a re-arm at -40 C after VREF had
+* begun to rise pulled VREF back to 0 V (by up to 154 mV over 30 mismatch
+* samples at ff, -40 C, 1.98 V).
+xmdpa SETTLED state  dpull  VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, slow rise
+xmdpb dpull  state  VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmdn  SETTLED state  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; fast fall
+xcd   SETTLED VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF
 
 .ends nouref_startup
