@@ -66,26 +66,43 @@ wire loads between blocks.
 Block           Contents
 =============== =====================================================
 nouref_core     Q1, Q2, R0 to R2, degenerated lvt mirror, bias branch
-                for PB and NB, and nouref_ea (drawn)
+                for PB and NB, PB's power-up boost, and nouref_ea
+                (drawn)
 nouref_ea       lvt pair 80/0.5 folded into NMOS cascodes, PMOS
-                mirror load, PMOS second stage, a switch that holds
-                the first stage at VDD while RESUME is low
+                mirror load, PMOS second stage, a biased copy of the
+                second stage and a switch that holds the first stage
+                at it while RESUME is low
 nouref_startup  sense copy into 120 + 40 units, Schmitt trigger,
-                kick ramped both ways on 1 pF, 8/2 NMOS sink on GATE,
-                RESUME to the EA
+                kick ramped both ways on 1 pF, 8/2 NMOS sink on GATE
+                limited to a few µA, RESUME to the EA, SETTLED to the
+                buffer
 nouref_trim     215.5-unit string, 5-level transmission-gate tree
                 with the PMOS wells on TOP, bit drivers, 1.4 pF on TOP
 nouref_buf      lvt pair 40/1, NMOS mirror, NMOS output under a 15 µA
-                PMOS load, 5 pF Miller
+                PMOS load, 5 pF Miller, a switch that holds the output
+                stage on while SETTLED is low
 =============== =====================================================
 
 The start-up senses a copy of one core branch. While the current is below
 its threshold, the trigger holds RESUME low, the kick node ramps up over
-about 2 µs and the sink pulls GATE down. RESUME low also holds the EA's first
-stage at VDD, so the EA's PMOS second stage is off and can't fight the sink.
-Past the threshold the trigger snaps, RESUME goes high, the sink fades over
-about 2 µs and the EA takes over from the side of more current. The trigger
-re-arms only when the core current falls by a quarter, as in a supply dip.
+about 2 µs and a sink of a few µA pulls GATE down. RESUME low also ties the
+EA's first stage to the gate of a diode-connected copy of its PMOS second
+stage, biased like that stage's sink, so the second stage sources what it
+sinks, GATE answers to the start-up alone, and the first stage waits at its
+working level. Past the threshold the trigger snaps, RESUME goes high, the
+sink fades over about 2 µs, and the EA takes over without slewing its Miller
+capacitor. The trigger re-arms only when the core current falls by a quarter,
+as in a supply dip. The buffer's output stage is held on, and VREF at 0 V,
+until SETTLED rises about 2 µs after a release that holds, and VREF then
+follows TAP up. At -40 °C the start-up releases twice, because its first
+release comes before PB has settled, and the buffer waits for the second.
+
+PB, the PMOS bias line, is held to VDD by its 2 pF MIM, so at power-up it
+must be pulled down by a VSG before the EA and the buffer have current. Four
+NB fingers help through a switch while PB sits above its settled level, and a
+detector (two PB units against one NB finger) opens the switch once PB is
+within about 30 mV. A 2 pF MIM on TOP smooths the core current's step after
+release.
 
 4. Trim
 =======
@@ -103,8 +120,8 @@ falls (model/trim.py).
 The table lists every row of the specification with its figure, over the
 corners tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low). Every figure comes
-from one make check on the sources of commit 011bbc3, with the core
-extracted from its layout and the other blocks as schematics. The drift
+from signoff run of signoff/nouref.toml on the sources of commit 6f6f7e2,
+with the core extracted from its layout and the other blocks as schematics. The drift
 curves in section 8 come from make sweep.
 
 Figures marked missed are stretch rows, which gate nothing and stand in
@@ -128,47 +145,47 @@ signoff/pending.
      - main
    * - Drift after trim, box, -40 to 125 °C (12 points)
      - ≤ 60 ppm/°C
-     - 10.0 (ff_hot), 21.0 (tt), 32.0 ppm/°C (ss_cold)
+     - 9.99 (ff_hot), 21.0 (tt), 32.0 ppm/°C (ss_cold)
      - drift
    * - Error at 27 °C after the production trim, 30 samples per corner
      - ±0.4 %
-     - -0.242 to +0.238 %
+     - -0.242 to +0.240 %
      - trim
    * - Spread at code 16 before trim, 90 samples (stretch, reported)
      - ±7.5 %
-     - -4.67 to +5.25 %
+     - -6.86 to +6.42 %
      - trim
    * - PSRR at DC
      - ≥ 50 dB
-     - 60.6 dB (ss_cold) to 77.5 dB
+     - 60.6 dB (ss_cold) to 77.4 dB
      - psrr
    * - PSRR at 1 MHz
      - ≥ 26 dB
-     - 29.8 dB (ff_hot) to 32.3 dB
+     - 30.2 dB (ss_cold) to 32.8 dB
      - psrr
    * - PSRR at 1 MHz (stretch)
      - ≥ 36 dB
-     - 29.8 dB, missed
+     - 30.2 dB, missed
      - psrr
    * - Supply step of 100 mV, peak deviation
      - ≤ 8 mV
-     - 3.39 to 4.23 mV
+     - 2.54 to 2.74 mV
      - step
    * - Supply step of 100 mV, back within 1 mV
      - ≤ 5 µs
-     - 1.23 to 2.08 µs
+     - 1.43 to 1.88 µs
      - step
    * - Start-up from a 10 µs ramp to within 0.5 %
      - ≤ 50 µs
-     - 12.9 to 22.1 µs (worst ss_cold)
+     - 16.0 to 30.2 µs (worst ss_cold)
      - startup
    * - Start-up injection after start
      - ≤ 1 nA
-     - 0.14 nA (ff_hot) or less
+     - 0.23 nA (ff_hot) or less
      - startup
    * - Supply current with the DAC string, tt
      - ≤ 40 µA
-     - 33.8 µA
+     - 36.2 µA
      - supply
    * - Core loop phase margin
      - ≥ 45°
@@ -176,7 +193,7 @@ signoff/pending.
      - core_loop
    * - Buffer phase margin, 200 kΩ and 20 pF
      - ≥ 45°
-     - 63.6° (ff_hot) to 70.9°
+     - 63.9° (ff_hot) to 71.0°
      - buffer_loop
    * - Output noise, 10 Hz to 10 kHz (stretch)
      - ≤ 80 µV rms
@@ -187,8 +204,8 @@ signoff/pending.
      - not measured: the model is not built
      - (none)
 
-PSRR dips to 23 to 26 dB near 300 kHz (psrr bench, printed from 10 kHz to
-1 MHz), below its 1 MHz figure. The locked rows are at DC and 1 MHz.
+PSRR dips to 27.1 to 29.7 dB between 10 kHz and 1 MHz (psrr bench, worst
+point of its sweep), below its 1 MHz figure at tt and ff_hot. The locked rows are at DC and 1 MHz.
 
 6. Crossed corners
 ==================
@@ -202,21 +219,21 @@ gives its figures from the same make check run as section 5.
 =============== ======================== ========= ============ ==============
 Corner          Process, supply, temp    VREF (mV) Core PM (°)  Buffer PM (°)
 =============== ======================== ========= ============ ==============
-ss_cold_hv      ss, 1.98 V, -40 °C       600.61    61.3         71.9
-ff_hot_lv       ff, 1.62 V, 125 °C       599.80    52.9         63.3
-ff_cold_hv      ff, 1.98 V, -40 °C       600.45    56.1         68.8
-sf              sf, 1.80 V, 27 °C        598.95    57.5         67.9
-fs              fs, 1.80 V, 27 °C        600.68    54.6         68.1
-ff_hot_rhigh    ff, 1.98 V, 125 °C, high 597.17    55.9         67.0
-ss_cold_rlow    ss, 1.62 V, -40 °C, low  601.23    58.7         67.1
+ss_cold_hv      ss, 1.98 V, -40 °C       600.61    61.3         72.0
+ff_hot_lv       ff, 1.62 V, 125 °C       599.80    53.0         63.6
+ff_cold_hv      ff, 1.98 V, -40 °C       600.45    56.2         68.9
+sf              sf, 1.80 V, 27 °C        598.95    57.5         68.1
+fs              fs, 1.80 V, 27 °C        600.68    54.7         68.3
+ff_hot_rhigh    ff, 1.98 V, 125 °C, high 597.17    55.9         67.2
+ss_cold_rlow    ss, 1.62 V, -40 °C, low  601.23    58.8         67.3
 =============== ======================== ========= ============ ==============
 
 The start-up at ff_cold_hv, where the first cut never started, settles in
-13.4 µs. At ss_cold the EA's tail keeps 248 mV above saturation and the
+17.1 µs. At ss_cold the EA's tail keeps 248 mV above saturation and the
 input pair runs at a gm/ID of 28.6 per volt (26.7 at ff_cold_hv), so the
 pair is in weak inversion and its tail saturated at -40 °C and 1.62 V. With
 the EA pair skewed by 8 mV either way the start-up at ss_cold settles in
-22.3 and 21.4 µs.
+28.1 and 27.7 µs.
 
 7. Layout
 =========
@@ -240,12 +257,15 @@ EA pair             ABBA BAAB common-centroid row with dummies in its own well
 EA sinks, loads     matched rows, sinks in ABBA order
 capacitors          7 pF Miller MIM, 2 pF MIM from PB to VDD, PMOS capacitor
                     from GATE to VDD
+power-up devices    the EA's second-stage copy beside the second stage, PB's
+                    boost and the copy's sink fingers in a row of NB
+                    fingers with dummies
 =================== ==========================================================
 
 signoff/nouref_core.toml checks it at the three locked corners: zero DRC
 errors in KLayout's and Magic's decks, an LVS match by Netgen, and the core's
 output current into a fixed res_high_po (1.01 to 2.14 µA, a row of the
-project's own). The cell measures 36 763 µm² with 2 306 fF of extracted wire
+project's own). The cell measures 47 550 µm² with 2 682 fF of extracted wire
 capacitance. Every bench of signoff/nouref.toml simulates this extracted
 netlist in place of the core's schematic.
 
@@ -261,13 +281,14 @@ sweep on the extracted core gives 21.0 (tt), 32.0 (ss_cold) and 10.0 ppm/°C
 R1 and R2 would flatten it (about 6 ppm/°C per unit); that step has not been
 taken.
 
-During start-up VREF no longer rests on the first cut's plateau near 400 mV,
-but it does not yet rise cleanly. At tt and ss_cold it overshoots to about
-1.0 V for about 2 µs, while the sink and then the EA's released second stage
-carry the core above its operating current. At ff_hot it reaches 590 mV during
-the supply ramp, falls to 462 mV and rises again. Every run settles within
-the start-up row, and section 6 and the README record the grid and the
-mismatch runs. The overshoot is an open design item (doc/failures.rst, 2.7).
+During start-up VREF stays near 0 V while the start-up holds the buffer, and
+then rises to its final value without passing it. In the 30 runs of make
+startup-grid it overshot by less than 0.1 µV and, once VDD was up, fell back
+by at most 10.1 mV. During the supply ramp, before the buffer's output stage
+turns on, VREF rises and falls back by up to 120 mV. In two of 30 mismatch
+samples at ss_cold the start-up re-armed after the buffer had let go, and
+VREF rose to 67 and 72 mV before it was pulled back to 0 V. That case stays
+open (doc/failures.rst, 2.7).
 
 .. image:: drift.png
 
@@ -307,6 +328,11 @@ The items below are not built yet. Each stands in signoff/pending.
   that must move a figure of the model.
 * The stretch rows are missed: noise, with no attempt aimed at it yet, and
   PSRR at 1 MHz, with one attempt (the NMOS-only tree of the first cut).
+
+One design item is open without a row of its own: a late re-arm of the
+start-up can still pull VREF back to 0 V after it has begun to rise (two of
+30 mismatch samples at ss_cold, from up to 72 mV). Both runs settle within
+the start-up row.
 
 NOUREF has no synthesised logic, so no logic fault, logic bench or
 OpenROAD run applies.

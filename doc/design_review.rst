@@ -210,3 +210,72 @@ the cases A1 to B3. The plan was then fixed and built.
        from signoff sim startup at that corner), and the reviewer's runs in
        hsa mode showed the same relaxation. The rows run under signoff.
      - rows crossed_startup_time and crossed_startup_off
+
+4. Review of the start-up hand-over
+===================================
+
+The start-up of section 3 still let VREF overshoot to about 1.0 V
+(doc/failures.rst, 2.7). Its repair changed the architecture again: the EA's
+first stage held at a biased copy of its second stage rather than at VDD, a
+current-limited sink, a power-up boost on PB, and a MIM on TOP. That plan
+went to one reviewer who had no part in it, with the specification. The
+reviewer worked cases at the cold corners in ngspice on copies of the
+netlists of commit 26723b1, including eight mismatch samples and the
+extracted core at ss_cold, and reported the cases C1 to C5. The buffer's
+hold, its delayed release and the smaller MIM on TOP came in the same round
+and were not in the reviewed plan. The reviewer did not run the PSRR, loop and supply-dip
+benches on the changed circuit; make check and make dip run them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At every -40 C run the start-up released and re-armed before it
+       held: two releases at ss_cold, three at ff_cold_hv, four at
+       ss_cold_hv, and two to four over the mismatch samples. After each
+       early release the core current fell by up to 43 %.
+     - major
+     - C2 and C3 fixed, which leaves two releases at the -40 C corners and
+       one elsewhere. Gating the release on PB's detector gave one release
+       but let VREF pass its final value by up to 106 mV, so it was not
+       kept (doc/failures.rst, 2.7). The buffer is held until about 2 us
+       after a release that holds, so a second release does not move VREF.
+     - rows startup_time, crossed_startup_time, startup_skew_up_time and
+       startup_skew_down_time; make startup-grid; make startup-mismatch
+   * - C2
+     - PB's boost was not armed at power-up. Its detector output floated at
+       0.7 to 1.2 V on the supply ramp, coupled through the detector's drain
+       junction to the VDD well, so the boost switched on only after the
+       first release, with VDD - PB still 19 to 26 mV at most corners.
+     - major
+     - A 4/4 NMOS gate capacitor from the detector output to VSS holds it
+       near 0.2 V on the ramp.
+     - rows startup_time at every locked corner; make startup-grid
+   * - C3
+     - At ss, -40 C the 2/0.5 hold switch carried the Miller capacitor's
+       displacement current at a VSG of only 0.85 V, so at release the
+       first stage sat 36 to 47 mV below the copy and GATE rose by 30 to
+       240 mV within 0.5 us.
+     - major
+     - The switch is now 8/0.5.
+     - rows startup_time and crossed_startup_time; make startup-mismatch
+   * - C4
+     - With 5 pF on TOP, start-up over mismatch at ss, -40 C reached 43.7 us
+       of the 50 allowed, each extra release costing 1.3 to 2.8 us.
+     - medium
+     - The MIM on TOP is 2 pF and the buffer's hold keeps VREF from
+       following TOP early.
+     - make startup-mismatch at ss_cold, extracted core
+   * - C5
+     - The startup bench read the injection at xms4, which no longer touches
+       GATE once xms5 limits the sink. At ff, 125 C, 1.98 V xms5 drew
+       0.235 nA against the 0.138 nA reported.
+     - low
+     - The bench reads xms5 (doc/failures.rst, 5.9).
+     - rows startup_off and crossed_startup_off

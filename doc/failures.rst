@@ -135,25 +135,89 @@ small", with the trouble reported at Q1). The same deck with nfet_01v8_lvt of
 0.42/20 or with nfet_01v8 of 0.42/8 ran (scratch transients). Fix: the
 pull-down uses nfet_01v8_lvt of 0.42/20.
 
-2.7 Start-up overshoot (open)
------------------------------
+2.7 Start-up overshoot
+----------------------
 
-With the repaired start-up the startup bench peaks at 1012 mV at tt and
-996 mV at ss_cold for about 2 us before it settles, and at ff_hot VREF
-reaches 590 mV during the ramp, falls to 462 mV and rises again (make check
-of commit 011bbc3, startup waveforms). The likely cause is the hand-over:
-the sink still pulls GATE while it fades, and the EA's first stage must slew
-from VDD, where RESUME held it, at about 0.07 V/us into the 7 pF Miller
-capacitor before its second stage can stop GATE. Two attempts were made.
-Discharging the kick node in tens of nanoseconds gave peaks of 961, 1177
-and 690 mV at tt, ss_cold and ff_hot and removed the fall at ff_hot (signoff
-sim startup, extracted core). Holding the first stage on OUT rather than on
-VDD passed LVS, but its start-up transients ran for over seven minutes at
-every corner, against about two, and were stopped without a result. Neither
-was kept. Over the 30 runs of make startup-grid the peak reached 1.41 V
-(ss, -40 C, 1.98 V), and some runs fell back to 436 mV after first passing
-550 mV. No row bounds the overshoot, and every start-up run settles within
-its limit.
+With the repaired start-up of section 2.5 the startup bench peaked at
+1012 mV at tt and 996 mV at ss_cold for about 2 us before it settled, and at
+ff_hot VREF reached 590 mV during the ramp, fell to 462 mV and rose again
+(make check of commit 011bbc3). Waveforms of GATE, PB, the EA's nodes and the
+buffer's nodes in scratch copies of the startup deck at tt and ss_cold showed
+three causes.
+
+* PB followed VDD through its 2 pF MIM (section 1.5) until one NB finger of
+  0.48 uA pulled it down. At ss_cold that took until 3.5 us after release,
+  and meanwhile the EA's tail and the buffer had no current. GATE sat at
+  0.47 V (0.58 V settled) and TOP rose to 0.96 V.
+* While RESUME held the EA's first stage at VDD, its PMOS second stage was
+  off and its NMOS sink, biased from NB, was alone on GATE. That sink grows
+  with the core current, so GATE ran down to 0.39 V at tt (0.87 V settled)
+  before release, and the EA pulled it back only at its slew rate.
+* The buffer woke with its output stage's gate at 0 V. Its 15 uA load
+  charged the DAC's 20 pF while that gate climbed through the 5 pF Miller
+  capacitor, and VREF passed TAP by about 0.2 V (455 mV against 229 mV at
+  tt) before it fell back.
+
+Fix: four NB fingers pull on PB through a switch while PB sits above its
+settled level, and a detector (two PB units against one NB finger) opens the
+switch once PB is within about 30 mV. A gate capacitor holds the detector's
+output low on the supply ramp, where its drain junction to the VDD well had
+coupled it up and kept the boost off until after release. RESUME holds the EA's first stage at the
+gate of a diode-connected copy of its second stage, biased like the second
+stage's sink, so the second stage sources what it sinks and the first stage
+waits at its working level. The hold switch is a pfet_01v8_lvt of 8/0.5,
+because at 2/0.5 the Miller capacitor's displacement current left the first
+stage 36 to 47 mV below the copy at release at ss, -40 C. The start-up's
+sink is limited to a few uA by an
+nfet_01v8_lvt of 0.42/20 in series. The buffer's output stage is held on
+until about 2 us after a release that holds (SETTLED, from the start-up), so
+the output follows TAP up from 0 V. Holding it on RESUME itself let a re-arm
+after VREF had begun to rise pull VREF back to 0 V, by up to 154 mV over the
+30 mismatch samples at ff, -40 C, 1.98 V (make startup-mismatch of commit
+c55af02). A 2 pF MIM on
+TOP smooths the dip in the core current that follows release at ff, 125 C,
+1.62 V, where VREF fell by 58 mV without it.
+
+These attempts were not kept (signoff sim startup on the schematic, one
+run per corner, unless named otherwise).
+
+* Holding the first stage at the copy through a regular pfet of 1/1: at
+  ss_cold that switch barely conducted at a VSG of 1.1 V, the first stage
+  followed GATE down to 0.68 V, and the start-up released and re-armed every
+  0.6 us.
+* The buffer's load gate on PB through about 1 Mohm and 2 pF: VREF rose late
+  and still passed TAP by 0.2 V, peaking at 801 mV at tt.
+* PB pulled down by the start-up while it was active, so that the buffer woke
+  before TAP rose: VREF still jumped to 380 mV with TAP at 22 mV at tt, so the
+  wake itself was the fault.
+* A 5 pF MIM on TOP without the buffer hold: no overshoot, but start-up took
+  38.5 us at ss_cold and VREF still fell back by up to 227 mV.
+* The copy switched off after release to save its 1.9 uA: rep rose to VDD and
+  the low-VT hold switch leaked 29 nA into the first stage at ff_hot. The core
+  current into the core_alone load rose from 2.070 to 2.115 uA (signoff run
+  of nouref_core.toml). The copy now stays biased, so the switch has no
+  drain-source voltage.
+* Release gated on PB's detector: the detector's output floated high during
+  the supply ramp, before NB carried current, so the start-up released and
+  withdrew its release at ss_cold.
+* Re-arming only after the core current falls by half rather than by a
+  quarter: start-up took 59.6 us at ss, -40 C, 1.98 V.
+* Release gated on PB's detector once the gate capacitor held it low: one
+  release at every corner and settling in 15.6 to 22.8 us, but the sink kept
+  pulling while PB settled, and VREF passed its final value by 106 mV at
+  ff_cold_hv, 74 mV at ss_cold_hv and 41 mV at fs.
+
+VREF now passes its final value at no corner. While VDD ramps, VREF rises to
+at most 92 mV before the held output stage turns on, and returns to 0 V. At
+-40 C the start-up still releases twice: it first lets go while NB is still
+rising and PB has not settled, the EA's second stage then pulls GATE up by
+about 0.1 V, and the core current falls past the re-arm point. The buffer
+stays held until the second release has held, so VREF does not move. In two
+of the 30 mismatch samples at ss_cold (extracted core, make startup-mismatch
+of commit 6f6f7e2) the re-arm came more than 2 us after the first release,
+once the buffer had let go, and VREF rose to 67 and 72 mV before it was
+pulled back to 0 V and rose for good. That part stays open. Section 6 of the
+datasheet and the README give the grid and mismatch runs.
 
 3. Output buffer
 ================
@@ -273,6 +337,24 @@ nearest point solved before, all at a relative tolerance of 1e-5. A trim
 sample then takes about 40 s and a drift corner under 3 minutes, with the
 same figures as from zero (drift 9.99 and 31.95 ppm/C at ff_hot and
 ss_cold, signoff sim drift).
+
+5.8 Core-alone operating point at ff_hot
+----------------------------------------
+
+Once PB's power-up boost was drawn, the core_alone bench's operating point at
+ff_hot settled in the zero-current state (0.002 uA, signoff run of
+nouref_core.toml), because the detector and its inverter started from no
+defined level. Fix: the deck sets det at 1.6 V and detb at 0 V, where they
+rest in operation, beside its other nodesets, and gives 2.070 uA again.
+
+5.9 Start-up injection read at the wrong device
+-----------------------------------------------
+
+Once the current limit xms5 was placed between GATE and the sink xms4, the
+startup bench still read the injection at xms4, which no longer touches
+GATE. At ff, 125 C, 1.98 V xms5 drew 0.235 nA from GATE where the bench
+reported 0.138 nA, the rest leaking from the node between them. Fix: the
+bench reads xms5's drain current.
 
 1.5 PSRR at 1 MHz on the extracted core
 ---------------------------------------

@@ -4,7 +4,8 @@
 """Writes doc/drift.png, doc/startup.png and doc/psrr.png.
 
 The plots are generated files. They are drawn from the run folders that
-`make check` (build/signoff/nouref) and `make sweep`
+`signoff run signoff/nouref.toml` (build/signoff/nouref, also run by
+`make check`) and `make sweep`
 (build/signoff/nouref.sim.drift_sweep) leave, and the datasheet names those
 runs.
 """
@@ -54,7 +55,7 @@ def drift_plot():
 
 
 def corner_plot(bench, xlabel, ylabel, title, scale=(1, 1), logarithmic=False, limit=None):
-    """One curve per corner from each corner's BENCH.wave of make check."""
+    """One curve per corner from each corner's BENCH.wave of signoff run nouref.toml."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
     draw = axes.semilogx if logarithmic else axes.plot
     for corner in CORNERS:
@@ -80,6 +81,6 @@ def finish(figure, name):
 if __name__ == "__main__":
     drift_plot()
     corner_plot("startup", "time from the start of the 10 us supply ramp (us)", "VREF (mV)",
-                "Start-up, extracted core, startup bench of make check", scale=(1e6, 1e3))
+                "Start-up, extracted core, startup bench of signoff run nouref.toml", scale=(1e6, 1e3))
     corner_plot("psrr", "frequency (Hz)", "PSRR (dB)",
-                "Supply rejection at VREF, extracted core, psrr bench of make check", logarithmic=True, limit=26)
+                "Supply rejection at VREF, extracted core, psrr bench of signoff run nouref.toml", logarithmic=True, limit=26)

@@ -25,25 +25,30 @@ follows VDD and a supply edge moves no core current.
                  ┌───────┴────────┐  TAP   ┌──────────────┐       │
  TRIM4..TRIM0 ─▶ │ nouref_trim    │───────▶│ nouref_buf   │──┬── VREF ─▶ DAC string
                  │ 215.5 units,   │        │ unity gain   │◀─┘   200 kΩ res_high_po
-                 │ TG tree, 1.4p  │        │ NMOS CS out  │       20 pF cap_mim_m3_1
-                 └────────────────┘        └──────────────┘
+                 │ TG tree, 1.4p  │        │ NMOS CS out  │◀── SETTLED from the start-up
+                 └────────────────┘        └──────────────┘       20 pF cap_mim_m3_1 on VREF
 ```
 
 The start-up is a Schmitt trigger on a copy of the core current. While it is
-active it sinks GATE through a slowly ramped NMOS and holds RESUME low, which
-keeps the EA's second stage off so that it can't fight the sink. Once the core
-current passes the release threshold it lets go of both and stays released
-until the current falls by a quarter. The core with its EA is drawn by
+active it sinks a few µA from GATE through a slowly ramped NMOS and holds
+RESUME low. RESUME low ties the EA's first stage to a biased copy of the EA's
+second stage, so that stage leaves GATE to the sink and the first stage waits
+at its working level. Once the core current passes the release threshold
+the start-up lets go of both and stays released until the current falls by a
+quarter. The buffer's output stage is held on, and VREF at 0 V, until about
+2 µs after a release that holds. A boost in the core pulls PB, the PMOS bias
+line, down at power-up. The core with its EA is drawn by
 layout/nouref_core.py and every bench simulates it extracted. The other blocks
 are schematics.
 
 ## Results
 
-Every figure below comes from one `make check` on the sources of commit
-011bbc3, which ended `SIGNOFF OPEN` for nouref.toml and `SIGNOFF PASS` for
-nouref_core.toml and crossings.toml, 16 minutes in all. `.ci/run` on a clean
-clone of commit 7583304 (the same sources), with an empty HOME, gave the same
-table and the same verdicts in 1003 s. The rows
+Every figure below comes from the `signoff run` of each configuration on the
+sources of commit 6f6f7e2: `make check` ended `SIGNOFF OPEN` for nouref.toml
+and `SIGNOFF PASS` for nouref_core.toml and crossings.toml, and nouref.toml
+was then run again alone (11 minutes) for its table, with the same verdict,
+because its first report was overwritten. `.ci/run` on a clean clone is
+recorded below the table. The rows
 of signoff/nouref.toml simulate the core extracted from its layout, with its
 wire capacitance, and the other blocks as schematics; signoff's own table
 calls this "on the schematic" because not every block is drawn. The corners
@@ -55,36 +60,36 @@ is named.
 |---|---|---|---|
 | VREF at code 16, before trim, tt | 594 to 606 mV | 600.14 mV | main |
 | VREF at code 16, before trim, every corner | 570 to 630 mV | 599.99 to 600.74 mV | main |
-| Drift after trim, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 10.0 (ff_hot), 21.0 (tt), 32.0 ppm/°C (ss_cold) | drift |
-| Error at 27 °C after the production trim, 30 samples per corner | ±0.4 % | -0.242 to +0.238 % | trim |
-| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -4.67 to +5.25 % | trim |
-| PSRR at DC | ≥ 50 dB | 60.6 dB (ss_cold) to 77.5 dB | psrr |
-| PSRR at 1 MHz | ≥ 26 dB | 29.8 dB (ff_hot) to 32.3 dB | psrr |
-| PSRR at 1 MHz (stretch) | ≥ 36 dB | 29.8 dB, **missed** | psrr |
-| Supply step of 100 mV, peak deviation | ≤ 8 mV | 3.39 to 4.23 mV | step |
-| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.23 to 2.08 µs | step |
-| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 12.9 to 22.1 µs (worst ss_cold) | startup |
-| Start-up injection after start | ≤ 1 nA | 0.14 nA (ff_hot) or less | startup |
-| Supply current with the DAC string, tt | ≤ 40 µA | 33.8 µA | supply |
+| Drift after trim, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 9.99 (ff_hot), 21.0 (tt), 32.0 ppm/°C (ss_cold) | drift |
+| Error at 27 °C after the production trim, 30 samples per corner | ±0.4 % | -0.242 to +0.240 % | trim |
+| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -6.86 to +6.42 % | trim |
+| PSRR at DC | ≥ 50 dB | 60.6 dB (ss_cold) to 77.4 dB | psrr |
+| PSRR at 1 MHz | ≥ 26 dB | 30.2 dB (ss_cold) to 32.8 dB | psrr |
+| PSRR at 1 MHz (stretch) | ≥ 36 dB | 30.2 dB, **missed** | psrr |
+| Supply step of 100 mV, peak deviation | ≤ 8 mV | 2.54 to 2.74 mV | step |
+| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.43 to 1.88 µs | step |
+| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 16.0 to 30.2 µs (worst ss_cold) | startup |
+| Start-up injection after start | ≤ 1 nA | 0.23 nA (ff_hot) or less | startup |
+| Supply current with the DAC string, tt | ≤ 40 µA | 36.2 µA | supply |
 | Core loop phase margin | ≥ 45° | 51.8° (ff_hot) to 60.6° | core_loop |
-| Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 63.6° (ff_hot) to 70.9° | buffer_loop |
+| Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 63.9° (ff_hot) to 71.0° | buffer_loop |
 | Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 122 to 130 µV rms, **missed** | noise |
 | Model against transistors on VREF(T) | ≤ 1.5 mV | not measured: the model is not built | (none) |
 
 signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
-KLayout and Magic, an LVS match, 36 763 µm² with 2 306 fF of extracted wire
+KLayout and Magic, an LVS match, 47 550 µm² with 2 682 fF of extracted wire
 capacitance, and its own row (output current into a fixed res_high_po, 1.05
 to 2.07 µA against 1.01 to 2.14 µA). signoff/crossings.toml passes at seven
 crossed corners on the schematic (VREF 597.2 to 601.2 mV, core loop margin
-52.9° to 61.3°, buffer margin 63.3° to 71.9°), with start-up at ff, -40 °C,
-1.98 V in 13.4 µs, start-up with the EA pair skewed by 8 mV at ss_cold in 22.3
-and 21.4 µs, and the EA's tail 248 mV above saturation at ss_cold with its
+53.0° to 61.3°, buffer margin 63.6° to 72.0°), with start-up at ff, -40 °C,
+1.98 V in 17.1 µs, start-up with the EA pair skewed by 8 mV at ss_cold in 28.1
+and 27.7 µs, and the EA's tail 248 mV above saturation at ss_cold with its
 pair at a gm/ID of 26.7 to 28.6 per volt. Both planted faults are caught.
 
-The start-up no longer stops in the first cut's state near 390 mV, but it
-does not yet rise cleanly: VREF overshoots to about 1.0 V for about 2 µs at
-tt and ss_cold, and at ff_hot it falls from 590 to 462 mV at the end of the
-supply ramp before it rises to 600 mV. This is open (doc/failures.rst, 2.7).
+VREF rises to its final value without passing it at every corner, in the
+start-up grid and over the mismatch samples. In two of 30 mismatch samples at
+ss_cold a late re-arm of the start-up pulled VREF back to 0 V from 67 and
+72 mV before its final rise; that case stays open (doc/failures.rst, 2.7).
 
 ## Set-up
 
@@ -126,20 +131,20 @@ here, with the commit whose sources they ran.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 12.2 to 21.8 µs (worst ss, -40 °C, 1.62 V), VREF 597.1 to 601.3 mV at code 16, injection after start at most 0.17 nA (sf, 125 °C, 1.98 V). VREF peaked at up to 1.41 V (ss, -40 °C, 1.98 V), and in some runs fell back to 436 mV after first passing 550 mV; commit 011bbc3 |
-| `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 21.2 to 22.9 µs, injection below 1 fA; ff, -40 °C, 1.98 V: 30 of 30 started, settling 12.9 to 13.7 µs; commit 011bbc3 |
-| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | 21.0 ppm/°C (tt), 32.0 (ss_cold), 10.0 (ff_hot), all under 60; commit 011bbc3 |
-| `make dip` | supply held at 0.8 V for 5 µs after start, then restored, extracted core | VREF fell to 319 mV (tt), 452 (ss_cold) and 406 (ff_hot) during the dip and came back to 600.14, 600.74 and 599.99 mV, the same as before it; commit 011bbc3 |
+| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 15.8 to 31.8 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.3 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 0.1 µV. Once VDD was up, VREF fell back by at most 10.1 mV (tt, -40 °C, 1.98 V, from 10.6 mV before the buffer's release); during the ramp it rose and fell back by up to 120 mV (fs, 125 °C, 1.62 V); commit 6f6f7e2 |
+| `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 28.4 to 31.8 µs, injection at most 0.02 nA, no run past its final value; in two samples VREF rose to 67 and 72 mV and fell back to 0 V before its final rise, because a late re-arm held the buffer again (every other fall at most 13 mV). ff, -40 °C, 1.98 V: 30 of 30 started, settling 16.9 to 18.0 µs, no fall or overshoot above 1 µV; commit 6f6f7e2 |
+| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | 21.0 ppm/°C (tt), 32.0 (ss_cold), 9.99 (ff_hot), all under 60; commit 6f6f7e2 |
+| `make dip` | supply held at 0.8 V for 5 µs after start, then restored, extracted core | VREF fell to 338 mV (tt), 333 (ss_cold) and 422 (ff_hot) during the dip and came back to 600.14, 600.74 and 599.99 mV, the same as before it; commit 6f6f7e2 |
 
 The table gives the grid's settling time in µs, from the same run.
 
 | Process | -40 °C, 1.62 V | -40 °C, 1.98 V | 27 °C, 1.62 V | 27 °C, 1.98 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
 |---|---|---|---|---|---|---|
-| tt | 19.1 | 16.3 | 15.9 | 14.8 | 14.5 | 13.2 |
-| ss, high | 21.8 | 21.0 | 19.7 | 17.9 | 17.7 | 15.8 |
-| ff, low | 15.0 | 13.4 | 15.9 | 12.2 | 14.3 | 12.2 |
-| sf | 19.4 | 17.4 | 17.0 | 15.6 | 15.4 | 14.0 |
-| fs | 17.3 | 15.2 | 17.4 | 16.2 | 15.8 | 14.9 |
+| tt | 23.7 | 22.1 | 20.6 | 19.7 | 20.3 | 18.6 |
+| ss, high | 27.8 | 26.2 | 24.4 | 23.8 | 24.1 | 21.6 |
+| ff, low | 19.5 | 17.1 | 17.2 | 15.8 | 17.2 | 15.8 |
+| sf | 31.8 | 24.7 | 22.4 | 20.8 | 20.6 | 18.8 |
+| fs | 22.0 | 20.1 | 20.4 | 18.4 | 20.7 | 19.1 |
 
 ## Contents
 
