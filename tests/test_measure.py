@@ -13,6 +13,16 @@ def exponential(tau=1e-6, final=0.6, points=4001, stop=10e-6):
     return times, [final * (1 - math.exp(-time / tau)) for time in times]
 
 
+def piecewise(corners, points=8001):
+    """A waveform through (time, value) corners, linear between them."""
+    stop = corners[-1][0]
+    times = [stop * index / (points - 1) for index in range(points)]
+    values = [next(v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+                   for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if t0 <= time <= t1)
+              for time in times]
+    return times, values
+
+
 def test_settle_of_exponential():
     times, values = exponential()
     # within 1 % of 0.6: tau * ln(100)
@@ -96,11 +106,7 @@ def test_startup_shape_of_a_bump_and_an_overshoot(tmp_path):
     # up to 0.4 V, back to 0.25 V, up to 0.63 V, down to 0.6 V: after a 1 us ramp, a fall of
     # 150 mV and 30 mV over
     corners = [(0, 0.0), (2e-6, 0.4), (3e-6, 0.25), (20e-6, 0.63), (30e-6, 0.6), (80e-6, 0.6)]
-    times = [80e-6 * index / 8000 for index in range(8001)]
-    values = [next(v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-                   for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if t0 <= time <= t1)
-              for time in times]
-    write_wave(tmp_path / "startup.wave", times, values)
+    write_wave(tmp_path / "startup.wave", *piecewise(corners))
     found = runner.startup_figures(tmp_path, {"ramp_us": 1})
     assert found["ramp_fall_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["overshoot_mv"] == pytest.approx(30.0, abs=0.01)
@@ -109,11 +115,7 @@ def test_startup_shape_of_a_bump_and_an_overshoot(tmp_path):
 
 def test_a_fall_during_the_ramp_is_counted_apart(tmp_path):
     corners = [(0, 0.0), (2e-6, 0.09), (4e-6, 0.0), (10e-6, 0.0), (20e-6, 0.6), (80e-6, 0.6)]
-    times = [80e-6 * index / 8000 for index in range(8001)]
-    values = [next(v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-                   for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if t0 <= time <= t1)
-              for time in times]
-    write_wave(tmp_path / "startup.wave", times, values)
+    write_wave(tmp_path / "startup.wave", *piecewise(corners))
     found = runner.startup_figures(tmp_path, {"ramp_us": 10})
     assert found["ramp_fall_mv"] == pytest.approx(90.0, abs=0.01)
     assert found["fall_mv"] == pytest.approx(0.0, abs=1e-9)
