@@ -356,6 +356,20 @@ GATE. At ff, 125 C, 1.98 V xms5 drew 0.235 nA from GATE where the bench
 reported 0.138 nA, the rest leaking from the node between them. Fix: the
 bench reads xms5's drain current.
 
+5.10 Numerical runaway in one mismatch sample
+---------------------------------------------
+
+In make startup-mismatch of commit 6ea10bb one of the 30 samples at ff,
+-40 C, 1.98 V ended with VREF at 3109 mV. Its waveforms showed a runaway,
+not a circuit state: just after a fast release and re-arm of the start-up
+the buffer's nulling-resistor node went to -2.5 kV and VDD rose above its
+source. The res_xhigh_po body resistance falls with the voltage across it
+and can turn negative far outside its range, so one bad Newton step feeds
+itself. The same deck with a 20 ns step ceiling settled at 630 mV (scratch
+run, five times longer). The runner voided the run, as it must. No bench
+was changed. The next two designs (c55af02 and 6f6f7e2) removed the quick
+release and re-arm, and all 60 mismatch samples of each ran.
+
 1.5 PSRR at 1 MHz on the extracted core
 ---------------------------------------
 

@@ -104,8 +104,7 @@ xmkna kick   RESUME kdown  VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.1
 xmknb kdown  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
 xck   kick   VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF
 xms5  GATE   VDD    klim   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; current limit, lvt as xmkna
-xms4  klim   kick   VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0 it leaks 0.27 nA at ff, 125 C
-
+xms4  klim   kick   VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0, with xms5 it draws 0.23 nA from GATE at ff, 125 C
 
 * ------------------------------------------------------------------------------
 * Buffer release

@@ -76,6 +76,11 @@ is named.
 | Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 122 to 130 µV rms, **missed** | noise |
 | Model against transistors on VREF(T) | ≤ 1.5 mV | not measured: the model is not built | (none) |
 
+`.ci/run` on a clean clone of commit cf56d4d (the same circuits and benches as
+6f6f7e2, with one test helper factored out), with an empty HOME, exited 0 in
+755 s with the same three verdicts and the same tables for nouref.toml and
+crossings.toml.
+
 signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
 KLayout and Magic, an LVS match, 47 550 µm² with 2 682 fF of extracted wire
 capacitance, and its own row (output current into a fixed res_high_po, 1.05
