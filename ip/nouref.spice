@@ -20,7 +20,8 @@ xctop  TOP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Estimated wire loads between blocks
 * ------------------------------------------------------------------------------
 * The core's own wiring comes from its extracted layout. cwgate and cwres
-* stand for the runs from the core's ports to the start-up.
+* stand for the runs from the core's ports to the start-up, cwset for the
+* run from the start-up to the buffer.
 cwgate GATE   VSS 10f
 cwres  RESUME VSS 10f
 cwset  SETTLED VSS 10f
