@@ -10,20 +10,29 @@ SIM        := $(SIGNOFF) sim signoff/nouref.toml
 CROSSED    := $(SIGNOFF) sim signoff/crossings.toml
 GRID       := tt,ss_cold,ff_cold_hv,sf,fs
 
-.PHONY: all layout test check sim sweep startup-mismatch startup-grid dip plots layout-plot clean
+.PHONY: all deps layout test check sim sweep drift-mismatch startup-mismatch startup-grid dip budget area plots \
+        layout-plot clean
 
 all: layout
 
 # ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+# The layout script needs klayout.db; PYTHON_EXE may name an interpreter that has it.
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install -q --disable-pip-version-check klayout
+
+# ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-layout:
+layout: deps
 	$(PYTHON_EXE) layout/nouref_core.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs to its end and prints, and only then does a failure stop make.
@@ -46,6 +55,10 @@ sim: layout
 sweep: layout
 	$(SIM) drift_sweep --corner tt,ss_cold,ff_hot
 
+# Drift after trim over ten mismatch samples at each corner
+drift-mismatch: layout
+	$(SIM) drift --corner tt,ss_cold,ff_hot --samples 10 --out build/signoff/drift_mismatch
+
 # Thirty mismatch samples at each of the two corners that start slowest
 startup-mismatch: layout
 	$(SIM) startup --corner ss_cold --samples 30 --out build/signoff/mismatch_ss_cold
@@ -58,7 +71,15 @@ startup-grid:
 dip: layout
 	$(SIM) dip --corner tt,ss_cold,ff_hot
 
+# Both read the runs that make check leaves in build/signoff/.
+budget:
+	$(PYTHON) -m model.budget
+
+area:
+	$(PYTHON) -m model.area
+
 plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py
 
 layout-plot: layout

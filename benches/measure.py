@@ -3,11 +3,26 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 
 class MeasureError(ValueError):
     """A waveform or sweep that can't give the figure asked for."""
+
+
+# Every bench prints vref_mv. Outside this window the reference never
+# started or sits at a false operating point, and no figure of the run holds.
+VREF_WINDOW_MV = (450.0, 750.0)
+
+
+def check_vref(figures, where):
+    if "vref_mv" not in figures:
+        raise MeasureError(f"the deck printed no vref_mv, so a run that never started can't be told apart; see {where}")
+    low, high = VREF_WINDOW_MV
+    if not low < figures["vref_mv"] < high:
+        raise MeasureError(f"VREF is {figures['vref_mv']:.1f} mV, outside {low:g} to {high:g} mV: "
+                           f"the reference did not start or sits at a false operating point; see {where}")
 
 
 def read_columns(path, count):
@@ -103,3 +118,43 @@ def box_drift_ppm(temperatures, values):
         raise MeasureError("the temperatures span nothing")
     mean = sum(values) / len(values)
     return (max(values) - min(values)) / (mean * span) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Waveform figures
+# ------------------------------------------------------------------------------
+
+def startup_figures(folder, figures):
+    """Time from the start of the supply ramp until VREF stays within 0.5 % of its end value,
+    and the shape of the rise: how far VREF passes its end value, and its largest fall while the
+    supply ramps and once it is up."""
+    if "ramp_us" not in figures:
+        raise MeasureError("the startup deck printed no ramp_us")
+    ramp = figures["ramp_us"] * 1e-6
+    times, vref = read_columns(folder / "startup.wave", 1)
+    final = average(times, vref, times[-1] - 10e-6, times[-1])
+    check_vref({"vref_mv": final * 1e3}, folder / "startup.wave")
+    settle = settle_time(times, vref, final, 0.005 * final, 0.0)
+    during = [(time, value) for time, value in zip(times, vref) if time <= ramp]
+    after = [(time, value) for time, value in zip(times, vref) if time >= ramp]
+    if len(during) < 2 or len(after) < 2:
+        raise MeasureError(f"the startup wave does not span the {figures['ramp_us']:g} us ramp and the time after it")
+    return {"settle_us": settle * 1e6, "vref_mv": final * 1e3,
+            "ramp_fall_mv": largest_fall(*zip(*during)) * 1e3,
+            "overshoot_mv": overshoot(times, vref, final) * 1e3,
+            "fall_mv": largest_fall(*zip(*after)) * 1e3}
+
+
+def step_figures(folder, figures):
+    """Peak deviation and settling to 1 mV after each supply edge, each against its own pre-edge value."""
+    times, vref = read_columns(folder / "step.wave", 1)
+    edges = sorted(figures[name] * 1e-6 for name in figures if re.fullmatch(r"edge\d+_us", name))
+    if not edges:
+        raise MeasureError("the step deck printed no edge times")
+    peaks, settles = [], []
+    for edge, stop in zip(edges, edges[1:] + [times[-1]]):
+        before = average(times, vref, edge - 2e-6, edge)
+        check_vref({"vref_mv": before * 1e3}, folder / "step.wave")
+        peaks.append(peak_deviation(times, vref, before, edge, stop))
+        settles.append(settle_time(times, vref, before, 1e-3, edge, stop))
+    return {"peak_mv": max(peaks) * 1e3, "settle_us": max(settles) * 1e6}

@@ -36,9 +36,6 @@ SHEET = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([\d.eE+-]+)\s*
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-# Every bench prints vref_mv. Outside this window the reference never
-# started or sits at a false operating point, and no figure of the run holds.
-VREF_WINDOW_MV = (450.0, 750.0)
 
 
 class BenchError(RuntimeError):
@@ -172,7 +169,9 @@ def first_error(text):
             continue
         return line.strip()
     return None
-FIGURE = re.compile(rf"^figure\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+
+
+FIGURE = re.compile(r"^figure\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 
 def deck_body(path):
@@ -203,7 +202,9 @@ class Run:
     def deck(self, body, name, temp=None, extra="", body_noise=False, ea_offset=None):
         """Write a deck at temp (default: the corner's) and return its path."""
         temp = self.temp if temp is None else temp
-        netlist, self.count = scale_netlist(self.netlist, body_factor(temp, self.sheet))
+        factor = body_factor(temp, self.sheet)
+        netlist, self.count = scale_netlist(self.netlist, factor)
+        body = scale_netlist(body, factor)[0]
         if ea_offset is not None:
             netlist = with_ea_offset(netlist, ea_offset)
         if self.count == 0:
@@ -216,7 +217,7 @@ class Run:
         cells.write_text(netlist + "\n" + extra + "\n")
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join([
-            f"* {name} at {temp:g} C, res_xhigh_po body x{body_factor(temp, self.sheet):.5f}",
+            f"* {name} at {temp:g} C, res_xhigh_po body x{factor:.5f}",
             with_temperature(self.header, temp),
             f'.include "{cells}"',
             f'.include "{TOP_LEVEL}"',
@@ -225,8 +226,12 @@ class Run:
             ""]))
         return deck
 
-    def simulate(self, deck, minutes=20):
-        """{figure: value} that the deck printed as 'figure NAME = VALUE'."""
+    def simulate(self, deck, minutes=20, reference=True):
+        """{figure: value} that the deck printed as 'figure NAME = VALUE'.
+
+        A deck of the reference must print vref_mv inside the window. A block
+        deck that has no VREF passes reference=False and checks its own level.
+        """
         log = deck.with_suffix(".log")
         try:
             done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=self.folder,
@@ -246,60 +251,12 @@ class Run:
             figures[name] = float(value)
         if not figures:
             raise BenchError(f"{deck.name} printed no figure; see {log}")
-        check_vref(figures, log)
+        if reference:
+            measure.check_vref(figures, log)
         return figures
 
 
-def check_vref(figures, where):
-    if "vref_mv" not in figures:
-        raise BenchError(f"the deck printed no vref_mv, so a run that never started can't be told apart; see {where}")
-    low, high = VREF_WINDOW_MV
-    if not low < figures["vref_mv"] < high:
-        raise BenchError(f"VREF is {figures['vref_mv']:.1f} mV, outside {low:g} to {high:g} mV: "
-                         f"the reference did not start or sits at a false operating point; see {where}")
-
-
-# ------------------------------------------------------------------------------
-# Waveform figures
-# ------------------------------------------------------------------------------
-
-def startup_figures(folder, figures):
-    """Time from the start of the supply ramp until VREF stays within 0.5 % of its end value,
-    and the shape of the rise: how far VREF passes its end value, and its largest fall while the
-    supply ramps and once it is up."""
-    if "ramp_us" not in figures:
-        raise BenchError("the startup deck printed no ramp_us")
-    ramp = figures["ramp_us"] * 1e-6
-    times, vref = measure.read_columns(folder / "startup.wave", 1)
-    final = measure.average(times, vref, times[-1] - 10e-6, times[-1])
-    check_vref({"vref_mv": final * 1e3}, folder / "startup.wave")
-    settle = measure.settle_time(times, vref, final, 0.005 * final, 0.0)
-    during = [(time, value) for time, value in zip(times, vref) if time <= ramp]
-    after = [(time, value) for time, value in zip(times, vref) if time >= ramp]
-    if len(during) < 2 or len(after) < 2:
-        raise BenchError(f"the startup wave does not span the {figures['ramp_us']:g} us ramp and the time after it")
-    return {"settle_us": settle * 1e6, "vref_mv": final * 1e3,
-            "ramp_fall_mv": measure.largest_fall(*zip(*during)) * 1e3,
-            "overshoot_mv": measure.overshoot(times, vref, final) * 1e3,
-            "fall_mv": measure.largest_fall(*zip(*after)) * 1e3}
-
-
-def step_figures(folder, figures):
-    """Peak deviation and settling to 1 mV after each supply edge, each against its own pre-edge value."""
-    times, vref = measure.read_columns(folder / "step.wave", 1)
-    edges = sorted(figures[name] * 1e-6 for name in figures if re.fullmatch(r"edge\d+_us", name))
-    if not edges:
-        raise BenchError("the step deck printed no edge times")
-    peaks, settles = [], []
-    for edge, stop in zip(edges, edges[1:] + [times[-1]]):
-        before = measure.average(times, vref, edge - 2e-6, edge)
-        check_vref({"vref_mv": before * 1e3}, folder / "step.wave")
-        peaks.append(measure.peak_deviation(times, vref, before, edge, stop))
-        settles.append(measure.settle_time(times, vref, before, 1e-3, edge, stop))
-    return {"peak_mv": max(peaks) * 1e3, "settle_us": max(settles) * 1e6}
-
-
-MEASURES = {"startup": startup_figures, "step": step_figures}
+MEASURES = {"startup": measure.startup_figures, "step": measure.step_figures}
 
 
 def with_nodesets(body, nodes):

@@ -46,10 +46,10 @@ CORE = re.compile(r"(?ims)^\.subckt\s+nouref_core\s.*?^\.ends\b[^\n]*")
 
 
 def schematic_core():
-    """nouref_core as drawn from ip/, with its EA, for a starting point only."""
+    """nouref_core as drawn from ip/, with its EA and unit strings, for a starting point only."""
     folder = runner.ROOT / "ip"
-    core = (folder / "nouref_core.spice").read_text()
-    return core.replace(".include nouref_ea.spice", (folder / "nouref_ea.spice").read_text())
+    return re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: (folder / match[1]).read_text(),
+                  (folder / "nouref_core.spice").read_text())
 
 
 def extracted_core_nodes(netlist):
@@ -68,15 +68,20 @@ def extracted_core_nodes(netlist):
 
 
 def mapped_to_extracted(nodes, core_nodes):
-    """Schematic node voltages under the extracted core's names (x1.n becomes x1_n), where it has them."""
+    """Schematic node voltages under the extracted core's names (x1.n becomes x1_n), where it has them.
+
+    The core is xdut.xcore in a deck of the whole reference and xcore in a
+    deck that wires the core alone.
+    """
     mapped = {}
     for name, volts in nodes.items():
-        if not name.startswith("xdut.xcore."):
+        found = re.match(r"^((?:xdut\.)?xcore\.)(.*)$", name)
+        if not found:
             mapped[name] = volts
             continue
-        local = name[len("xdut.xcore."):].replace(".", "_")
+        local = found[2].replace(".", "_")
         if local.lower() in core_nodes:
-            mapped[f"xdut.xcore.{local}"] = volts
+            mapped[f"{found[1]}{local}"] = volts
     return mapped
 
 
@@ -89,10 +94,15 @@ class Solver:
     schematic core's operating point at the same corner, its nodes renamed as
     the extraction names them, and every later point from the nearest point
     solved before. Every figure comes from a solution at the tight tolerance.
+
+    The deck is benches/vref.sp, or a block deck that holds the core (its
+    figures lack vref_mv, so the runner's window is not applied).
     """
 
-    def __init__(self, run):
+    def __init__(self, run, deck=DECK):
         self.run = run
+        self.deck = deck
+        self.reference = deck == DECK
         self.solved = {}
         self.core_nodes = extracted_core_nodes(run.netlist)
 
@@ -101,15 +111,19 @@ class Solver:
             return None
         return self.solved[min(self.solved, key=lambda known: abs(known - temp))]
 
-    def vref(self, code, temp=TRIM_TEMP, name="vref"):
-        """VREF in volts at a code, from an operating point checked for a false solution."""
-        body = re.sub(r"(?m)^\.param code\s*=.*$", f".param code   = {code}", runner.deck_body(DECK))
+    def point(self, code, temp=TRIM_TEMP, name="vref"):
+        """The deck's figures at a code and temperature, from an operating point checked for a false solution."""
+        body = re.sub(r"(?m)^\.param code\s*=.*$", f".param code   = {code}", runner.deck_body(self.deck))
         guess = self.nearest(temp)
         if guess is None:
             guess = self.first_guess(body, code, temp, name)
         figures, nodes = self.solve(self.run, body, guess, f"{name}_c{code:02d}_t{temp:g}", code, temp)
         self.solved[temp] = nodes
-        return figures["vref_mv"] / 1000.0
+        return figures
+
+    def vref(self, code, temp=TRIM_TEMP, name="vref"):
+        """VREF in volts at a code."""
+        return self.point(code, temp, name)["vref_mv"] / 1000.0
 
     def first_guess(self, body, code, temp, name):
         if self.core_nodes is None:
@@ -119,16 +133,19 @@ class Solver:
         nodes = self.solve(seed, body, None, f"{name}_c{code:02d}_t{temp:g}_seed", code, temp)[1]
         return mapped_to_extracted(nodes, self.core_nodes)
 
-    @staticmethod
-    def solve(run, body, guess, name, code, temp):
+    def solve(self, run, body, guess, name, code, temp):
         if guess is not None:
-            body = re.sub(r"(?m)^\.option noopiter.*$", lambda match: starting_point(guess), body)
+            if re.search(r"(?m)^\.option noopiter", body):
+                body = re.sub(r"(?m)^\.option noopiter.*$", lambda match: starting_point(guess), body)
+            else:
+                body = re.sub(r"(?im)^\.control\s*$", lambda match: starting_point(guess) + "\n.control", body, count=1)
         deck = run.deck(body, name, temp)
-        figures = run.simulate(deck)
-        if figures["kick_mv"] > 100:
+        figures = run.simulate(deck, reference=self.reference)
+        if figures.get("kick_mv", 0.0) > 100:
             raise runner.BenchError(f"the start-up is still active at code {code}, {temp:g} C: a false operating point")
-        if not 300 < figures["core_mv"] < 1000:
-            raise runner.BenchError(f"VA is {figures['core_mv']:.1f} mV at code {code}, {temp:g} C: a false operating point")
+        if not 300 < figures.get("core_mv", 0.0) < 1000:
+            raise runner.BenchError(f"VA is {figures.get('core_mv', 0.0):.1f} mV at code {code}, {temp:g} C: "
+                                    "a false operating point")
         return figures, node_voltages(deck.with_suffix(".log").read_text())
 
 

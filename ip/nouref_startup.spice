@@ -2,32 +2,14 @@
 * nouref_startup.spice: self-releasing start-up on GATE
 * ==============================================================================
 
-* 16 res_xhigh_po units, the core's own unit
-.subckt nouref_startup_unit16 a b sub
-xr1  a   n1  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr2  n1  n2  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr3  n2  n3  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr4  n3  n4  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr5  n4  n5  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr6  n5  n6  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr7  n6  n7  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr8  n7  n8  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr9  n8  n9  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr10 n9  n10 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr11 n10 n11 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr12 n11 n12 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr13 n12 n13 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr14 n13 n14 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr15 n14 n15 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr16 n15 b   sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-.ends nouref_startup_unit16
+.include nouref_unit.spice
 
 .subckt nouref_startup VDD VSS GATE RESUME SETTLED
 
 * ------------------------------------------------------------------------------
 * Sense: a copy of one core branch into the threshold resistor
 * ------------------------------------------------------------------------------
-xrss  VDD   source VSS   nouref_startup_unit16                                                          ; same degeneration as a core branch
+xrss  VDD   source VSS   nouref_unit16                                                          ; same degeneration as a core branch
 xms1a sense GATE  source VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=8  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two core fingers
 xms1b sense GATE  source VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=8  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -35,13 +17,13 @@ xms1b sense GATE  source VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=8  ad=1.16 a
 * current does. While the start-up is active xmsh shorts 40 more units, so
 * release lifts the sense voltage by a third and the start-up re-arms only
 * after the core current falls by a quarter.
-xrt1  sense t1    VSS   nouref_startup_unit16
-xrt2  t1    t2    VSS   nouref_startup_unit16
-xrt3  t2    t3    VSS   nouref_startup_unit16
-xrt4  t3    t4    VSS   nouref_startup_unit16
-xrt5  t4    t5    VSS   nouref_startup_unit16
-xrt6  t5    t6    VSS   nouref_startup_unit16
-xrt7  t6    t7    VSS   nouref_startup_unit16
+xrt1  sense t1    VSS   nouref_unit16
+xrt2  t1    t2    VSS   nouref_unit16
+xrt3  t2    t3    VSS   nouref_unit16
+xrt4  t3    t4    VSS   nouref_unit16
+xrt5  t4    t5    VSS   nouref_unit16
+xrt6  t5    t6    VSS   nouref_unit16
+xrt7  t6    t7    VSS   nouref_unit16
 xrt8  t7    t8    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrt9  t8    t9    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrt10 t9    t10   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
@@ -50,8 +32,8 @@ xrt12 t11   t12   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrt13 t12   t13   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrt14 t13   t14   VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrt15 t14   hold  VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xrh1  hold  h1    VSS   nouref_startup_unit16
-xrh2  h1    h2    VSS   nouref_startup_unit16
+xrh1  hold  h1    VSS   nouref_unit16
+xrh2  h1    h2    VSS   nouref_unit16
 xrh3  h2    h3    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrh4  h3    h4    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xrh5  h4    h5    VSS   sky130_fd_pr__res_xhigh_po w=1.41 l=1.41

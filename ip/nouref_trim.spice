@@ -2,41 +2,27 @@
 * nouref_trim.spice: trim ladder and tap selector
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* res_xhigh_po unit strings
-* ------------------------------------------------------------------------------
+.include nouref_unit.spice
 
-* Every resistor of the ladder is the core's unit, so that the tap ratios hold
-* over temperature and process.
-.subckt nouref_trim_unit4 a b sub
-xr1 a  n1 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr2 n1 n2 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr3 n2 n3 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr4 n3 b  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-.ends nouref_trim_unit4
-
-.subckt nouref_trim_unit16 a b sub
-xs1 a  n1 sub nouref_trim_unit4
-xs2 n1 n2 sub nouref_trim_unit4
-xs3 n2 n3 sub nouref_trim_unit4
-xs4 n3 b  sub nouref_trim_unit4
-.ends nouref_trim_unit16
+* ------------------------------------------------------------------------------
+* Base section
+* ------------------------------------------------------------------------------
 
 * base section: 184 units (11 x 16 + 2 x 4)
 .subckt nouref_trim_base a b sub
-xs1  a   n1  sub nouref_trim_unit16
-xs2  n1  n2  sub nouref_trim_unit16
-xs3  n2  n3  sub nouref_trim_unit16
-xs4  n3  n4  sub nouref_trim_unit16
-xs5  n4  n5  sub nouref_trim_unit16
-xs6  n5  n6  sub nouref_trim_unit16
-xs7  n6  n7  sub nouref_trim_unit16
-xs8  n7  n8  sub nouref_trim_unit16
-xs9  n8  n9  sub nouref_trim_unit16
-xs10 n9  n10 sub nouref_trim_unit16
-xs11 n10 n11 sub nouref_trim_unit16
-xs12 n11 n12 sub nouref_trim_unit4
-xs13 n12 b   sub nouref_trim_unit4
+xs1  a   n1  sub nouref_unit16
+xs2  n1  n2  sub nouref_unit16
+xs3  n2  n3  sub nouref_unit16
+xs4  n3  n4  sub nouref_unit16
+xs5  n4  n5  sub nouref_unit16
+xs6  n5  n6  sub nouref_unit16
+xs7  n6  n7  sub nouref_unit16
+xs8  n7  n8  sub nouref_unit16
+xs9  n8  n9  sub nouref_unit16
+xs10 n9  n10 sub nouref_unit16
+xs11 n10 n11 sub nouref_unit16
+xs12 n11 n12 sub nouref_unit4
+xs13 n12 b   sub nouref_unit4
 .ends nouref_trim_base
 
 * ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from benches import measure, runner
+from benches import measure
 
 
 def exponential(tau=1e-6, final=0.6, points=4001, stop=10e-6):
@@ -80,7 +80,7 @@ def step_wave(first_peak, second_peak):
 @pytest.mark.parametrize("first, second", [(0.004, -0.002), (-0.002, 0.004)])
 def test_step_takes_the_worse_edge_in_both_orders(tmp_path, first, second):
     write_wave(tmp_path / "step.wave", *step_wave(first, second))
-    found = runner.step_figures(tmp_path, {"edge1_us": 60.0, "edge2_us": 80.0})
+    found = measure.step_figures(tmp_path, {"edge1_us": 60.0, "edge2_us": 80.0})
     assert found["peak_mv"] == pytest.approx(4.0, rel=1e-3)
     # 4 mV decaying to 1 mV: 0.5 us * ln 4
     assert found["settle_us"] == pytest.approx(0.5 * math.log(4), abs=0.02)
@@ -89,14 +89,14 @@ def test_step_takes_the_worse_edge_in_both_orders(tmp_path, first, second):
 def test_startup_settle(tmp_path):
     times, values = exponential(tau=2e-6, stop=80e-6, points=8001)
     write_wave(tmp_path / "startup.wave", times, values)
-    found = runner.startup_figures(tmp_path, {"ramp_us": 10})
+    found = measure.startup_figures(tmp_path, {"ramp_us": 10})
     assert found["settle_us"] == pytest.approx(2 * math.log(200), abs=0.02)
 
 
 def test_startup_shape_of_a_clean_rise(tmp_path):
     times, values = exponential(tau=2e-6, stop=80e-6, points=8001)
     write_wave(tmp_path / "startup.wave", times, values)
-    found = runner.startup_figures(tmp_path, {"ramp_us": 10})
+    found = measure.startup_figures(tmp_path, {"ramp_us": 10})
     assert found["ramp_fall_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["fall_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -107,7 +107,7 @@ def test_startup_shape_of_a_bump_and_an_overshoot(tmp_path):
     # 150 mV and 30 mV over
     corners = [(0, 0.0), (2e-6, 0.4), (3e-6, 0.25), (20e-6, 0.63), (30e-6, 0.6), (80e-6, 0.6)]
     write_wave(tmp_path / "startup.wave", *piecewise(corners))
-    found = runner.startup_figures(tmp_path, {"ramp_us": 1})
+    found = measure.startup_figures(tmp_path, {"ramp_us": 1})
     assert found["ramp_fall_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["overshoot_mv"] == pytest.approx(30.0, abs=0.01)
     assert found["fall_mv"] == pytest.approx(150.0, abs=0.01)
@@ -116,7 +116,7 @@ def test_startup_shape_of_a_bump_and_an_overshoot(tmp_path):
 def test_a_fall_during_the_ramp_is_counted_apart(tmp_path):
     corners = [(0, 0.0), (2e-6, 0.09), (4e-6, 0.0), (10e-6, 0.0), (20e-6, 0.6), (80e-6, 0.6)]
     write_wave(tmp_path / "startup.wave", *piecewise(corners))
-    found = runner.startup_figures(tmp_path, {"ramp_us": 10})
+    found = measure.startup_figures(tmp_path, {"ramp_us": 10})
     assert found["ramp_fall_mv"] == pytest.approx(90.0, abs=0.01)
     assert found["fall_mv"] == pytest.approx(0.0, abs=1e-9)
 
@@ -124,8 +124,8 @@ def test_a_fall_during_the_ramp_is_counted_apart(tmp_path):
 def test_startup_without_its_ramp_fails(tmp_path):
     times, values = exponential(tau=2e-6, stop=80e-6, points=8001)
     write_wave(tmp_path / "startup.wave", times, values)
-    with pytest.raises(runner.BenchError):
-        runner.startup_figures(tmp_path, {})
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(tmp_path, {})
 
 
 def test_fall_and_overshoot_in_both_orders():
@@ -139,23 +139,23 @@ def test_fall_and_overshoot_in_both_orders():
 def test_garbled_wave_fails(tmp_path):
     (tmp_path / "step.wave").write_text("0 0.6\n1e-6 garbled\n")
     with pytest.raises(measure.MeasureError):
-        runner.step_figures(tmp_path, {"edge1_us": 0.5})
+        measure.step_figures(tmp_path, {"edge1_us": 0.5})
 
 
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(OSError):
-        runner.startup_figures(tmp_path, {"ramp_us": 10})
+        measure.startup_figures(tmp_path, {"ramp_us": 10})
 
 
 def test_startup_that_never_starts_fails(tmp_path):
     times, values = exponential(final=0.002, stop=80e-6, points=801)
     write_wave(tmp_path / "startup.wave", times, values)
-    with pytest.raises(runner.BenchError, match="did not start"):
-        runner.startup_figures(tmp_path, {"ramp_us": 10})
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.startup_figures(tmp_path, {"ramp_us": 10})
 
 
 def test_step_on_a_dead_reference_fails(tmp_path):
     times, values = step_wave(0.004, -0.002)
     write_wave(tmp_path / "step.wave", times, [value - 0.6 for value in values])
-    with pytest.raises(runner.BenchError):
-        runner.step_figures(tmp_path, {"edge1_us": 60.0, "edge2_us": 80.0})
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(tmp_path, {"edge1_us": 60.0, "edge2_us": 80.0})

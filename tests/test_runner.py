@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import runner
+from benches import measure, runner
 
 CASES = Path(__file__).parent / "cases"
 
@@ -135,10 +135,10 @@ def test_other_errors_void_the_run():
 
 
 def test_vref_window():
-    runner.check_vref({"vref_mv": 600.0}, "here")
+    measure.check_vref({"vref_mv": 600.0}, "here")
     for stuck in ({"vref_mv": 3.0}, {"vref_mv": 1650.0}, {"idd_ua": 1.0}):
-        with pytest.raises(runner.BenchError):
-            runner.check_vref(stuck, "here")
+        with pytest.raises(measure.MeasureError):
+            measure.check_vref(stuck, "here")
 
 
 # ------------------------------------------------------------------------------

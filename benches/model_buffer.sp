@@ -1,0 +1,31 @@
+NOUREF model_buffer: buffer offset with the DAC load
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, bias and buffer
+* ------------------------------------------------------------------------------
+* PB comes from a PMOS unit as in the core, at the core's 0.48 uA per unit
+* at tt. The input sees the ladder's source resistance at code 16.
+vsup   sup   0     dc {vdd}
+rsup   sup   vdd   10
+ipb    pb    0     dc 0.48u
+xmpb   pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vin    in    0     dc 0.6
+rin    in    inp   40k
+xbuf   vdd   0     inp   vref  vref  pb    vdd   nouref_buf
+xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
+xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
+
+* Figures here are differences of nearly equal node voltages.
+.option reltol=1e-6
+
+.control
+set num_threads=1
+op
+let offset_uv = (v(vref)-v(inp))*1e6
+let vref_mv = v(vref)*1000
+echo "figure offset_uv = $&offset_uv"
+echo "figure vref_mv = $&vref_mv"
+.endc
+.end

@@ -1,0 +1,49 @@
+NOUREF model_core: core output current into the trim ladder, start-up released
+
+* The runner supplies the models, the leaf cells and ip/nouref.spice.
+
+* ------------------------------------------------------------------------------
+* Supply, core and its load
+* ------------------------------------------------------------------------------
+* RESUME is held at VDD, where the released start-up leaves it. The ladder at
+* code 16 is the core's own load, and vmeter reads the current into it.
+.param vlogic = 1.8
+.param code   = 16
+vsup   sup   0     dc {vdd}
+rsup   sup   vdd   10
+xcore  vdd   0     gate  gate  iout  pb    vdd   nouref_core
+vmeter iout  top   dc 0
+xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
+
+* trim pins through 1 kohm
+vp4    p4    0     {vlogic*floor(code/16)}
+vp3    p3    0     {vlogic*(floor(code/8)-2*floor(code/16))}
+vp2    p2    0     {vlogic*(floor(code/4)-2*floor(code/8))}
+vp1    p1    0     {vlogic*(floor(code/2)-2*floor(code/4))}
+vp0    p0    0     {vlogic*(code-2*floor(code/2))}
+rp4    p4    t4    1k
+rp3    p3    t3    1k
+rp2    p2    t2    1k
+rp1    p1    t1    1k
+rp0    p0    t0    1k
+
+* As in core_alone.sp: from a plain op the bipolars can stay nearly off, and
+* at ff_hot only det and detb set where they rest keep the op off that state.
+.nodeset v(xcore.va)=0.8 v(xcore.vb)=0.8 v(xcore.e2)=0.75 v(gate)=0.7 v(xcore.det)=1.6 v(xcore.detb)=0
+
+.control
+set num_threads=1
+op
+let iout_ua = i(vmeter)*1e6
+let core_mv = v(xcore.va)*1000
+let vb_mv = v(xcore.vb)*1000
+let top_mv = v(top)*1000
+echo "figure iout_ua = $&iout_ua"
+echo "figure core_mv = $&core_mv"
+echo "figure vb_mv = $&vb_mv"
+echo "figure top_mv = $&top_mv"
+
+* every node, so that the next temperature can start from here
+print all
+.endc
+.end

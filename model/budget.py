@@ -1,0 +1,182 @@
+# ==============================================================================
+# budget.py: error and noise carried to the varactor and LNA phase
+# ==============================================================================
+"""The DAC string passes VREF to the varactor control voltage Vc as a
+fraction of itself, so at full scale an error at VREF reaches Vc one to one.
+The LNA's phase moves by 1.5 degrees per 100 mV of Vc (the receiver-array
+calibration thesis, chapter 3, section 2.5.3), and long-range radar asks for
+0.1 degree (chapter 1, section 1.5).
+
+Drift, supply pickup and noise change VREF between two calibrations of the
+array and count against that limit. The trim residue and the mismatch left
+after trim are static, so the array's phase calibration removes them; they are
+listed with the absolute error.
+
+    python3 -m model.budget [run folder, default build/signoff/nouref/spec]
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import nouref, trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "signoff" / "nouref" / "spec"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+PHASE_PER_VOLT = 1.5 / 0.100  # degrees per volt of Vc
+PHASE_LIMIT = 0.1             # degrees
+DAC_FULL_SCALE = 1.0          # Vc over VREF at the top of the DAC string
+CHIRP_RIPPLE = 0.020          # V peak on VDD from the chirp logic, 10 kHz to 1 MHz (stated)
+NOISE_PEAKS = 3.0             # peak over rms for noise
+
+
+class BudgetError(ValueError):
+    """A run result the budget can't read."""
+
+
+# ------------------------------------------------------------------------------
+# Carrying an error
+# ------------------------------------------------------------------------------
+
+def to_control(volts):
+    """Error at Vc for an error at VREF, at the DAC's full scale."""
+    return volts * DAC_FULL_SCALE
+
+
+def to_phase(volts):
+    """LNA phase error in degrees for an error at VREF."""
+    return to_control(volts) * PHASE_PER_VOLT
+
+
+def pickup(ripple, rejection_db):
+    """Ripple at VREF for a supply ripple and a rejection in dB."""
+    return ripple * 10 ** (-rejection_db / 20)
+
+
+def worst(values):
+    """(key, value) of the largest value; values is {key: number}."""
+    if not values:
+        raise BudgetError("nothing to take the worst of")
+    key = max(values, key=lambda known: values[known])
+    return key, values[key]
+
+
+# ------------------------------------------------------------------------------
+# Run results
+# ------------------------------------------------------------------------------
+LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
+
+
+def figures(path):
+    """{name: value} of a bench command's 'name = value' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} is missing")
+    found = {}
+    for name, value in LINE.findall(path.read_text()):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BudgetError(f"{path}: {name} = {value} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise BudgetError(f"{path}: {name} = {value} is not finite")
+    if not found:
+        raise BudgetError(f"{path} holds no figure")
+    return found
+
+
+def figure(path, name):
+    values = figures(path)
+    if name not in values:
+        raise BudgetError(f"{path}: no {name}")
+    return values[name]
+
+
+def sample_folders(run, bench, corner):
+    folders = sorted(Path(run, bench).glob(f"{corner}_sample_*"))
+    if not folders:
+        raise BudgetError(f"no mismatch samples of {bench} at {corner} in {run}")
+    return folders
+
+
+def drift_range(run, corner):
+    """Largest minus least VREF after trim over the drift bench's temperatures, in volts."""
+    values = [value for name, value in figures(Path(run, "drift", corner, "command.log")).items()
+              if re.fullmatch(r"vref_m?\d+c_mv", name)]
+    if len(values) < 2:
+        raise BudgetError(f"the drift run at {corner} holds fewer than two temperatures")
+    return (max(values) - min(values)) / 1e3
+
+
+def trim_residue(model_run, corner):
+    """|error| in volts that the production search leaves on the model of this corner, no mismatch."""
+    parameters = nouref.fit(nouref.load_corner(Path(model_run, "model", corner)))
+    result = trim.search(lambda code: nouref.vref(parameters, nouref.TRIM_TEMP, code))
+    return abs(result.volts - trim.CENTRE)
+
+
+def mismatch_after_trim(run, corner):
+    """Largest |error| in volts after the production trim over the trim bench's samples."""
+    errors = [abs(figure(folder / "command.log", "error_pct")) for folder in sample_folders(run, "trim", corner)]
+    return max(errors) / 100 * trim.CENTRE
+
+
+def budget(run=RUN):
+    """Rows of (entry, volts at VREF, where, source, counts between calibrations)."""
+    drift = worst({corner: drift_range(run, corner) for corner in CORNERS})
+    residue = worst({corner: trim_residue(run, corner) for corner in CORNERS})
+    mismatch = worst({corner: mismatch_after_trim(run, corner) for corner in CORNERS})
+    rejection = {corner: figure(Path(run, "psrr", corner, "command.log"), "worst_10khz_1mhz_db")
+                 for corner in CORNERS}
+    ripple = worst({corner: pickup(CHIRP_RIPPLE, value) for corner, value in rejection.items()})
+    noise = worst({corner: figure(Path(run, "noise", corner, "command.log"), "vn_uv") * 1e-6 * NOISE_PEAKS
+                   for corner in CORNERS})
+    return [
+        ("drift after trim, -40 to 125 C, largest minus least", drift, "extracted core, drift bench", True),
+        (f"supply pickup, {CHIRP_RIPPLE * 1e3:g} mV ripple at the worst PSRR from 10 kHz to 1 MHz", ripple,
+         "extracted core, psrr bench", True),
+        (f"noise 10 Hz to 10 kHz, {NOISE_PEAKS:g} x rms", noise, "extracted core, noise bench", True),
+        ("trim residue at 27 C, no mismatch", residue, "model, production search", False),
+        ("error after trim at 27 C, 30 mismatch samples", mismatch, "extracted core, trim bench", False),
+    ]
+
+
+def table(rows):
+    """The budget as an RST list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 12 12 12 24", "",
+             "   * - Entry", "     - VREF (mV)", "     - Vc (mV)", "     - Phase (deg)", "     - Source"]
+    dynamic = 0.0
+    total = 0.0
+    for entry, (corner, volts), source, between in rows:
+        lines += [f"   * - {entry} ({corner})", f"     - {volts * 1e3:.3f}", f"     - {to_control(volts) * 1e3:.3f}",
+                  f"     - {to_phase(volts):.4f}", f"     - {source}"]
+        total += volts
+        dynamic += volts if between else 0.0
+    lines += ["   * - between calibrations: drift, pickup and noise", f"     - {dynamic * 1e3:.3f}",
+              f"     - {to_control(dynamic) * 1e3:.3f}", f"     - {to_phase(dynamic):.4f}",
+              f"     - limit {PHASE_LIMIT:g} deg"]
+    lines += ["   * - absolute: every entry", f"     - {total * 1e3:.3f}", f"     - {to_control(total) * 1e3:.3f}",
+              f"     - {to_phase(total):.4f}", "     - sum"]
+    return "\n".join(lines)
+
+
+def main(argv):
+    run = Path(argv[0]) if argv else RUN
+    try:
+        rows = budget(run)
+    except (BudgetError, nouref.ModelError, trim.TrimError, OSError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+    print(f".. generated by python3 -m model.budget from {run}")
+    print()
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,353 @@
+# ==============================================================================
+# nouref.py: VREF against temperature from block characterisations
+# ==============================================================================
+"""VREF(T, code) = ratio(code) * V_TOP + V_buf
+
+    V_TOP  = (m * I_core - I_leak) * 215.5 R_unit
+    I_core = (VBE1(T) + V_ea(T)) / R1 + (dVBE(T) + V_ea(T)) / R0
+    m      = m0 * (1 + lambda * (VA - V_TOP))
+
+where VBE1 is Q1's VBE at the diode current the core runs, dVBE the
+difference to Q2's eight units at that current, V_ea the error amplifier's
+offset (VB - VA), m the mirror ratio, which moves with the difference of the
+drain voltages of the branch devices (VA) and the output device (V_TOP),
+I_leak the current that the taps and wells of the ladder lose before the
+base string (taken as lost at TOP), ratio(code) the tap's share of the
+215.5-unit ladder and V_buf the buffer's offset. R0, R1 and the ladder are
+whole numbers of one res_xhigh_po unit, R_unit(T), so they enter by their
+design units. The kit gives the unit a substrate voltage coefficient, so the
+ladder takes the unit at its mean potential.
+
+Every parameter is fitted from the block runs of one corner, read from the
+run folder that benches/model.py fills.
+"""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import trim
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+# ------------------------------------------------------------------------------
+# Design units
+# ------------------------------------------------------------------------------
+R0_UNITS = 25.5
+R1_UNITS = 198.0
+LADDER_UNITS = 215.5          # TOP to VSS; tap c sits 184.5 + c units above VSS
+TAP_UNITS = 184.5
+BASE_UNITS = 16               # top of the base string read by the ladder run
+MODEL_CODE = 16               # code of the ladder and core runs
+TEMPERATURES = tuple(range(-40, 126, 15))
+UNIT_TOP_VOLTS = 0.645        # potential of the second unit run, near the ladder's top
+TRIM_TEMP = 27.0
+
+
+class ModelError(ValueError):
+    """Block results that are missing, garbled or can't be fitted."""
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + KELVIN) / CHARGE
+
+
+def tap_ratio(code):
+    """Design share of the ladder at a tap."""
+    trim.factor(code)
+    return (TAP_UNITS + code) / LADDER_UNITS
+
+
+# ------------------------------------------------------------------------------
+# Block results
+# ------------------------------------------------------------------------------
+FIGURE = re.compile(r"^figure\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+FILES = {
+    "pnp":    "model_pnp_t{temp}.wave",
+    "unit":   "model_unit_t{temp}.log",
+    "ladder": "model_ladder_t{temp}.log",
+    "core":   "model_core_c16_t{temp}.log",
+    "buffer": "model_buffer_t{temp}.log",
+}
+NEEDED = {
+    "unit":   ("unit_kohm", "unit_top_kohm"),
+    "ladder": ("tap_ratio", "top_mv", "base_mv", "base_string_mv", "feed_ua"),
+    "core":   ("iout_ua", "core_mv", "vb_mv", "top_mv"),
+    "buffer": ("offset_uv",),
+}
+
+
+def read_figures(path, names):
+    """{name: value} of the 'figure NAME = VALUE' lines a block run printed; every name must be there once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    found = {}
+    for name, value in FIGURE.findall(path.read_text()):
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"{path}: {name} = {value} is not a number") from None
+        if not math.isfinite(number):
+            raise ModelError(f"{path}: {name} = {value} is not finite")
+        if name in found:
+            raise ModelError(f"{path}: {name} printed twice")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_sweep(path):
+    """(currents, vbe1, vbe8) of the pnp run: wrdata columns of v(e1) and v(e8) against the swept current."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number row") from None
+        if len(values) != 4 or values[0] != values[2]:
+            raise ModelError(f"{path}:{number}: expected current, v(e1), current, v(e8)")
+        rows.append((values[0], values[1], values[3]))
+    if len(rows) < 3:
+        raise ModelError(f"{path} holds fewer than three currents")
+    currents, vbe1, vbe8 = (np.array(column) for column in zip(*rows))
+    if np.any(currents <= 0) or np.any(np.diff(currents) <= 0):
+        raise ModelError(f"{path}: the currents do not rise from above zero")
+    return currents, vbe1, vbe8
+
+
+def check_levels(blocks):
+    """Block results far from any working level are a run gone wrong, not a figure."""
+    for temp, figures in blocks["ladder"].items():
+        if abs(figures["tap_ratio"] / tap_ratio(MODEL_CODE) - 1.0) > 0.01 or not 0.2 < figures["top_mv"] / 1e3 < 1.2:
+            raise ModelError(f"the ladder run at {temp:g} C reads TOP = {figures['top_mv']:g} mV and a tap ratio of "
+                             f"{figures['tap_ratio']:g}: no working ladder")
+    for temp, figures in blocks["core"].items():
+        if not 0.3 < figures["core_mv"] / 1e3 < 1.0 or not 0.1 < figures["iout_ua"] < 10:
+            raise ModelError(f"the core run at {temp:g} C reads VA = {figures['core_mv']:g} mV and "
+                             f"{figures['iout_ua']:g} uA: the core is off")
+    for temp, figures in blocks["unit"].items():
+        if not 0.5 < figures["unit_kohm"] < 10 or not 0.5 < figures["unit_top_kohm"] < 10:
+            raise ModelError(f"the unit run at {temp:g} C reads {figures['unit_kohm']:g} kohm: no unit")
+    for temp, figures in blocks["buffer"].items():
+        if abs(figures["offset_uv"]) > 20e3:
+            raise ModelError(f"the buffer run at {temp:g} C reads an offset of {figures['offset_uv']:g} uV: "
+                             "the buffer does not follow")
+
+
+def load_corner(folder, temps=TEMPERATURES):
+    """Every block result of one corner's run folder, by block and temperature."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ModelError(f"no run folder {folder}")
+    blocks = {block: {} for block in FILES}
+    for temp in temps:
+        label = f"{temp:g}"
+        blocks["pnp"][temp] = read_sweep(folder / FILES["pnp"].format(temp=label))
+        for block, names in NEEDED.items():
+            blocks[block][temp] = read_figures(folder / FILES[block].format(temp=label), names)
+    check_levels(blocks)
+    return blocks
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def polynomial(temps, values, degree):
+    """Coefficients of a least-squares polynomial in (T - 27 C), lowest first."""
+    temps = np.asarray(temps, dtype=float)
+    if len(temps) <= degree:
+        raise ModelError(f"{len(temps)} temperatures can't fit a polynomial of degree {degree}")
+    return np.polynomial.polynomial.polyfit(temps - TRIM_TEMP, np.asarray(values, dtype=float), degree)
+
+
+def evaluate(coefficients, temp):
+    return float(np.polynomial.polynomial.polyval(temp - TRIM_TEMP, coefficients))
+
+
+@dataclasses.dataclass
+class Diode:
+    """VBE = a(T) + b(T) ln(I / 1 uA) + c(T) ln(I / 1 uA)^2, one row of a, b, c per temperature."""
+    temps: np.ndarray
+    rows: np.ndarray
+
+    def vbe(self, temp, current):
+        if current <= 0:
+            raise ModelError(f"diode current {current!r} A")
+        row = np.array([np.interp(temp, self.temps, column) for column in self.rows.T])
+        log = math.log(current / 1e-6)
+        return float(row[0] + row[1] * log + row[2] * log * log)
+
+
+def fit_diode(sweeps, column):
+    temps = np.array(sorted(sweeps), dtype=float)
+    rows = []
+    for temp in temps:
+        currents, *volts = sweeps[temp]
+        rows.append(np.polynomial.polynomial.polyfit(np.log(currents / 1e-6), volts[column], 2))
+    return Diode(temps, np.array(rows))
+
+
+@dataclasses.dataclass
+class Parameters:
+    """The model's parameters at one corner."""
+    q1: Diode                 # Q1, one unit
+    q2: Diode                 # Q2, eight units
+    unit: np.ndarray          # R_unit(T) in ohm near ground: polynomial of degree 2
+    unit_top: np.ndarray      # R_unit(T) at the ladder's top potential (UNIT_TOP_VOLTS)
+    ea_offset: np.ndarray     # V_ea(T) = VB - VA in volts: degree 2
+    mirror: float             # m0, output current over branch current at equal drain voltages
+    mirror_slope: float       # lambda in 1/V
+    ratio_error: float        # measured tap ratio at MODEL_CODE over its design value, minus 1
+    leak: tuple               # (temps, I_leak in A) of the ladder runs
+    buffer_offset: np.ndarray # V_buf(T) in volts: degree 2
+    r0_units: float = R0_UNITS
+    r1_units: float = R1_UNITS
+
+    def unit_ohm(self, temp):
+        return evaluate(self.unit, temp)
+
+    def unit_at(self, temp, volts):
+        """R_unit at a potential above the substrate, by the substrate coefficient of the two unit runs."""
+        ground, top = evaluate(self.unit, temp), evaluate(self.unit_top, temp)
+        return ground + (top - ground) * volts / UNIT_TOP_VOLTS
+
+    def ladder_ohm(self, temp):
+        """The 215.5 units, each at its own potential: their mean lies halfway between ground and V_TOP."""
+        return LADDER_UNITS * (evaluate(self.unit, temp) + evaluate(self.unit_top, temp)) / 2
+
+
+def solve_core(q1, q2, unit_ohm, ea_offset, temp, r0_units=R0_UNITS, r1_units=R1_UNITS):
+    """(I_core, VA, I_d1) from VA = VBE1(I_d1), VA + V_ea = VBE2(I_d2) + I_d2 R0 and equal branch currents."""
+    r0 = r0_units * unit_ohm
+    r1 = r1_units * unit_ohm
+
+    def balance(current):
+        return q1.vbe(temp, current + ea_offset / r1) + ea_offset - q2.vbe(temp, current) - current * r0
+
+    low, high = 1e-9 + max(0.0, -ea_offset / r1), 50e-6
+    if not balance(low) > 0 > balance(high):
+        raise ModelError(f"no diode current between {low:g} and {high:g} A balances the core at {temp:g} C")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if balance(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    diode2 = math.sqrt(low * high)
+    diode1 = diode2 + ea_offset / r1
+    va = q1.vbe(temp, diode1)
+    return va / r1 + diode1, va, diode1
+
+
+def core(parameters, temp):
+    """(I_core, VA) at a temperature."""
+    unit = parameters.unit_ohm(temp)
+    return solve_core(parameters.q1, parameters.q2, unit, evaluate(parameters.ea_offset, temp), temp,
+                      parameters.r0_units, parameters.r1_units)[:2]
+
+
+def fit(blocks):
+    """Parameters of one corner from its block results (load_corner)."""
+    temps = sorted(blocks["core"])
+    if sorted(blocks["unit"]) != temps or sorted(blocks["pnp"]) != temps:
+        raise ModelError("the block runs cover different temperatures")
+    q1 = fit_diode(blocks["pnp"], 0)
+    q2 = fit_diode(blocks["pnp"], 1)
+    unit = polynomial(temps, [blocks["unit"][temp]["unit_kohm"] * 1e3 for temp in temps], 2)
+    unit_top = polynomial(temps, [blocks["unit"][temp]["unit_top_kohm"] * 1e3 for temp in temps], 2)
+    ea_offset = polynomial(temps, [(blocks["core"][temp]["vb_mv"] - blocks["core"][temp]["core_mv"]) / 1e3
+                                   for temp in temps], 2)
+
+    # mirror: the core's output current over the branch current the equations give,
+    # a straight line in the drain voltage difference VA - V_TOP
+    solved = [solve_core(q1, q2, evaluate(unit, temp), evaluate(ea_offset, temp), temp) for temp in temps]
+    ratio = [blocks["core"][temp]["iout_ua"] * 1e-6 / branch for temp, (branch, _, _) in zip(temps, solved)]
+    drain = [va - blocks["core"][temp]["top_mv"] / 1e3 for temp, (_, va, _) in zip(temps, solved)]
+    intercept, slope = np.polynomial.polynomial.polyfit(drain, ratio, 1)
+
+    ladder = blocks["ladder"]
+    ratios = [ladder[temp]["tap_ratio"] / tap_ratio(MODEL_CODE) - 1.0 for temp in temps]
+    buffer_offset = polynomial(temps, [blocks["buffer"][temp]["offset_uv"] / 1e6 for temp in temps], 2)
+    parameters = Parameters(q1, q2, unit, unit_top, ea_offset, float(intercept), float(slope / intercept),
+                            float(np.mean(ratios)), (), buffer_offset)
+
+    # leakage: the feed less the current that reaches the base string through its first 16 units
+    leaks = []
+    for temp in temps:
+        drop = ladder[temp]["base_string_mv"] / 1e3
+        middle = ladder[temp]["base_mv"] / 1e3 - drop / 2
+        leaks.append(ladder[temp]["feed_ua"] * 1e-6 - drop / (BASE_UNITS * parameters.unit_at(temp, middle)))
+    return dataclasses.replace(parameters, leak=(np.array(temps, dtype=float), np.array(leaks)))
+
+
+# ------------------------------------------------------------------------------
+# VREF
+# ------------------------------------------------------------------------------
+
+def leakage(parameters, temp):
+    temps, leaks = parameters.leak
+    return float(np.interp(temp, temps, leaks))
+
+
+def top_voltage(parameters, temp):
+    """V_TOP: the mirror's output less the ladder's leakage, through the 215.5-unit ladder.
+
+    m depends on V_TOP itself, so V_TOP (1 + m0 lambda I_core R_L) = (m0 (1 + lambda VA) I_core - I_leak) R_L.
+    """
+    branch, va = core(parameters, temp)
+    ladder = parameters.ladder_ohm(temp)
+    m0, slope = parameters.mirror, parameters.mirror_slope
+    return ((m0 * (1 + slope * va) * branch - leakage(parameters, temp)) * ladder
+            / (1 + m0 * slope * branch * ladder))
+
+
+def vref(parameters, temp, code=MODEL_CODE):
+    """VREF in volts at a temperature and trim code."""
+    ratio = tap_ratio(code) * (1.0 + parameters.ratio_error)
+    return ratio * top_voltage(parameters, temp) + evaluate(parameters.buffer_offset, temp)
+
+
+def worst_difference(model, transistors):
+    """(temperature, model - transistors) where |model - transistors| is largest; both {temp: volts}."""
+    if not model or sorted(model) != sorted(transistors):
+        raise ModelError("the model and the transistors cover different temperatures")
+    temp = max(model, key=lambda known: abs(model[known] - transistors[known]))
+    return temp, model[temp] - transistors[temp]
+
+
+def slope(parameters, temp=TRIM_TEMP, step=1.0, code=MODEL_CODE):
+    """dVREF/dT in volts per degree, by a central difference."""
+    return (vref(parameters, temp + step, code) - vref(parameters, temp - step, code)) / (2 * step)
+
+
+def zero_tc_r1_units(parameters, temp=TRIM_TEMP):
+    """R1 = R2 in units (not rounded) at which VREF has no slope at temp, with R0 as built.
+
+    A short R1 leaves the CTAT term in charge and VREF falls with temperature,
+    a long one the PTAT term and it rises.
+    """
+    low, high = 2.0 * parameters.r0_units, 40.0 * parameters.r0_units
+    if not slope(dataclasses.replace(parameters, r1_units=low), temp) < 0 < slope(
+            dataclasses.replace(parameters, r1_units=high), temp):
+        raise ModelError(f"no R1 between {low:g} and {high:g} units zeroes the slope at {temp:g} C")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if slope(dataclasses.replace(parameters, r1_units=middle), temp) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
