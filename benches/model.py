@@ -2,7 +2,8 @@
 # model.py: block runs, the model's fit, and the model against transistors
 # ==============================================================================
 """Prints error_mv, the largest |model - transistors| on VREF at code 16
-over the twelve temperatures from -40 to 125 C.
+over the twelve temperatures from -40 to 125 C, and at codes 0, 15, 17 and
+31 at 20 C, which set every trim bit both ways.
 
 Each block deck runs at every temperature with the corner's process, supply
 and resistor card: the pnp pair, one res_xhigh_po unit, the trim ladder, the
@@ -22,6 +23,8 @@ from model import nouref  # noqa: E402
 
 BENCHES = runner.ROOT / "benches"
 CODE = nouref.MODEL_CODE
+CODES = (0, 15, 17, 31)
+CODE_TEMP = 20
 
 
 def outward(temps):
@@ -43,9 +46,12 @@ def block_runs(run, temps):
 
 
 def transistors(run, temps):
-    """{temp: VREF} of the whole reference at code 16."""
+    """{(temp, code): VREF} of the whole reference at code 16, then at the other codes."""
     whole = Solver(run)
-    return {temp: whole.vref(CODE, temp, "model_whole") for temp in outward(temps)}
+    result = {(temp, CODE): whole.vref(CODE, temp, "model_whole") for temp in outward(temps)}
+    for code in CODES:
+        result[(CODE_TEMP, code)] = whole.vref(code, CODE_TEMP, "model_whole")
+    return result
 
 
 def main():
@@ -54,24 +60,28 @@ def main():
         run = runner.Run()
         block_runs(run, temps)
         parameters = nouref.fit(nouref.load_corner(run.folder, temps))
-        model = {temp: nouref.vref(parameters, temp) for temp in temps}
         measured = transistors(run, temps)
-        worst, difference = nouref.worst_difference(model, measured)
+        model = {(temp, code): nouref.vref(parameters, temp, code) for temp, code in measured}
+        (worst, code), difference = nouref.worst_difference(model, measured)
+        current = nouref.output(parameters, nouref.TRIM_TEMP)[0]
+        buffer = nouref.buffer_offset(parameters, nouref.TRIM_TEMP, nouref.PB_SHARE * current)
     except (runner.BenchError, nouref.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"error_mv = {abs(difference) * 1e3:.4f}")
     print(f"worst_temp_c = {worst:g}")
+    print(f"worst_code = {code}")
     print(f"mirror_ratio = {parameters.mirror:.6f}")
-    print(f"mirror_slope_per_v = {parameters.mirror_slope:.6f}")
+    print(f"mirror_lambda_27c_per_v = {nouref.mirror_lambda(parameters, 27.0):.5f}")
     print(f"ea_offset_27c_uv = {nouref.evaluate(parameters.ea_offset, 27.0) * 1e6:.3f}")
-    print(f"buffer_offset_27c_uv = {nouref.evaluate(parameters.buffer_offset, 27.0) * 1e6:.3f}")
+    print(f"buffer_offset_27c_uv = {buffer * 1e6:.3f}")
     print(f"ladder_ratio_error_ppm = {parameters.ratio_error * 1e6:.3f}")
     print(f"ladder_leak_125c_na = {nouref.leakage(parameters, 125.0) * 1e9:.5f}")
-    for temp in temps:
-        label = f"{'m' if temp < 0 else ''}{abs(temp)}c"
-        print(f"model_{label}_mv = {model[temp] * 1e3:.4f}")
-        print(f"transistors_{label}_mv = {measured[temp] * 1e3:.4f}")
+    print(f"zero_tc_r1_units = {nouref.zero_tc_r1_units(parameters):.2f}")
+    for (temp, code), volts in measured.items():
+        label = f"{'m' if temp < 0 else ''}{abs(temp)}c" + ("" if code == CODE else f"_code{code:02d}")
+        print(f"model_{label}_mv = {model[(temp, code)] * 1e3:.4f}")
+        print(f"transistors_{label}_mv = {volts * 1e3:.4f}")
     return 0
 
 

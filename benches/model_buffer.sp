@@ -5,8 +5,8 @@ NOUREF model_buffer: buffer offset with the DAC load
 * ------------------------------------------------------------------------------
 * Supply, bias and buffer
 * ------------------------------------------------------------------------------
-* PB comes from a PMOS unit as in the core, at the core's 0.48 uA per unit
-* at tt. The input sees the ladder's source resistance at code 16.
+* PB comes from a PMOS unit as in the core, 0.48 uA at tt. The input sees
+* the ladder's source resistance at code 16.
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
 ipb    pb    0     dc 0.48u
@@ -23,9 +23,26 @@ xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 .control
 set num_threads=1
 op
-let offset_uv = (v(vref)-v(inp))*1e6
 let vref_mv = v(vref)*1000
-echo "figure offset_uv = $&offset_uv"
 echo "figure vref_mv = $&vref_mv"
+
+* The bias follows the core current over temperature and corner, so the
+* offset is read at four PB currents around it.
+alter ipb dc = 0.30u
+op
+let offset_uv = (v(vref)-v(inp))*1e6
+echo "figure offset_0p30_uv = $&offset_uv"
+alter ipb dc = 0.40u
+op
+let offset_uv = (v(vref)-v(inp))*1e6
+echo "figure offset_0p40_uv = $&offset_uv"
+alter ipb dc = 0.50u
+op
+let offset_uv = (v(vref)-v(inp))*1e6
+echo "figure offset_0p50_uv = $&offset_uv"
+alter ipb dc = 0.60u
+op
+let offset_uv = (v(vref)-v(inp))*1e6
+echo "figure offset_0p60_uv = $&offset_uv"
 .endc
 .end

@@ -45,5 +45,12 @@ echo "figure top_mv = $&top_mv"
 
 * every node, so that the next temperature can start from here
 print all
+
+* the output device's drain 50 mV higher: the mirror's output conductance
+alter vmeter dc = 0.05
+op
+let lift_ua = i(vmeter)*1e6
+echo "figure iout_lift_ua = $&lift_ua"
+echo "figure lift_mv = 50"
 .endc
 .end

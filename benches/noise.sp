@@ -37,5 +37,11 @@ wrdata noise.wave onoise_spectrum
 setplot noise2
 let vn_uv = onoise_total*1e6
 echo "figure vn_uv = $&vn_uv"
+
+* above the band, for the budget against supply pickup up to 1 MHz
+noise v(vref) vsup dec 20 10k 1meg
+setplot noise4
+let vn_above_uv = onoise_total*1e6
+echo "figure vn_10khz_1mhz_uv = $&vn_above_uv"
 .endc
 .end

@@ -279,3 +279,103 @@ benches on the changed circuit; make check and make dip run them.
      - low
      - The bench reads xms5 (doc/failures.rst, 5.9).
      - rows startup_off and crossed_startup_off
+
+5. Review of the model and the budget
+=====================================
+
+The plan for the Python model, its agreement check, the production trim, the
+planted model fault and the budget to the varactor went to one reviewer who
+had no part in it, with the requirements and the plan. The reviewer worked
+cases by hand and with a small numerical model of the core, with no circuit
+simulation, and reported the findings M1 to M9. The plan then measured the
+mirror's output conductance where it had fitted it, scaled the buffer's bias
+with the core, widened the agreement check to more codes and widened the
+budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The mirror ratio m0 and its slope lambda were fitted to the core's own
+       output current over temperature. VA - V_TOP falls almost linearly
+       with temperature, so the fit took up any core error linear in
+       temperature: Q2 drawn as seven units (78 ppm/C) and R0 drawn one unit
+       short left the agreement at 0.13 and 0.02 mV.
+     - serious
+     - lambda is read on the core run from the fall of its output current
+       when the output device's drain is lifted by 50 mV, and m0 is taken at
+       27 C alone. No parameter of the core is fitted over temperature.
+     - tests/test_model.py (a core error of 2e-5 per degree shows in full,
+       in both signs); row model_agreement
+   * - M2
+     - The planted fault (one unit missing from the ladder's base string)
+       trips the check only because the model keeps the ladder's design
+       length, and the faulted circuit still meets every binding row,
+       because the trim moves to code 17.
+     - serious
+     - Kept as planned. The model is built on the ladder's design units so
+       that a slip in the drawn string shows as disagreement; reading the
+       length from the ladder run would make the model follow the slip. The
+       patch's text now says the base string holds 183 units in place of
+       184. A core fault must change the schematic and the drawing script
+       together and is not planted.
+     - [[fault]] tests/faults/ladder_base_short.patch on row
+       model_agreement
+   * - M3
+     - The plan named no known-answer tests, and the agreement check alone
+       passed a doubled PTAT term and a swapped sign of V_ea.
+     - serious
+     - Known-answer tests: the zero-TC ratio of a linear CTAT plus PTAT sum,
+       the ideal-diode PTAT current, V_ea with both signs, the mirror ratio,
+       leakage, buffer offset, tap ratios at both ends, worst point in both
+       orders, missing and garbled block results.
+     - tests/test_model.py, tests/test_budget.py
+   * - M4
+     - Supply pickup was carried up to 1 MHz but noise only to 10 kHz. White
+       noise of 130 uV rms carried to 1 MHz would exceed the phase limit.
+     - serious
+     - The noise bench also integrates 10 kHz to 1 MHz, and the budget counts
+       both bands. The path to Vc is taken as unfiltered below 1 MHz.
+     - noise bench (vn_10khz_1mhz_uv); make budget
+   * - M5
+     - The trim search takes 0.9225 + 0.005 c as the gain of code c, which
+       is 1.0025 at code 16, and was said to land one code low.
+     - minor
+     - No change: the search uses the ratio of the factors of the new code
+       and code 16, so 0.5925 V at code 16 gives code 19.
+     - tests/test_trim.py (predicted code from the ratio to code 16)
+   * - M6
+     - Code 16 is 10000 in binary, so a stuck or swapped bit among bits 0 to
+       3 leaves the comparison at code 16 unchanged.
+     - minor
+     - The model bench also compares codes 0, 15, 17 and 31 at 20 C.
+     - row model_agreement
+   * - M7
+     - The budget's drift entry took the nominal drift only. A 1 % error in
+       R1/R0 adds about 12 ppm/C.
+     - minor
+     - The drift entry takes the worst of ten mismatch samples per corner.
+     - make drift-mismatch; make budget
+   * - M8
+     - The buffer run used a fixed 0.48 uA bias, where the real PB current
+       follows the core current by -27 % to +10 % over temperature. The
+       buffer's offset moves by about 100 uV per 0.1 uA at ff, 125 C.
+     - minor
+     - The buffer run reads its offset at four PB currents from 0.30 to
+       0.60 uA, and the model takes the offset at a third of the mirror
+       finger's current.
+     - row model_agreement
+   * - M9
+     - No entry covered a slow supply shift between calibrations, and the
+       trim residue was added to the error after trim, which already holds
+       it.
+     - minor
+     - A supply-shift entry over 1.62 to 1.98 V at the worst PSRR at DC,
+       mismatch samples included; the residue is shown and not added.
+     - make budget; tests/test_budget.py

@@ -385,3 +385,58 @@ pfet_01v8 of 15/15 from PB to VDD gave only 26.5 dB, because the 0.6 V of VDD
 to VDD, drawn beside the Miller capacitor. PSRR at 1 MHz is now 29.8 to
 32.3 dB over the three corners (signoff sim psrr on the extracted core). The
 dip near 300 kHz stays at 23 to 26 dB, below the 1 MHz figure.
+
+6. Model
+========
+
+6.1 Mirror ratio taken as a constant
+------------------------------------
+
+The first fit took the mirror ratio m as one number per corner. The model
+then ran 1.2 mV below the transistors at -40 C and 1.1 mV above them at
+125 C (model bench at tt, error_mv = 1.20 against the 1.5 mV row). Cause:
+the ratio of the core's output current to the branch current that the
+equations give fell from 0.5012 to 0.4995 over temperature, in step with the
+drain voltages. VA falls from 846 to 589 mV while TOP stays near 645 mV, so
+the branch devices and the output device see drain voltages that differ by
++200 to -56 mV, and the 8 um devices still show channel-length modulation.
+Fix: m = m0 (1 + lambda (VA - V_TOP)), fitted on the core run (lambda = 0.013
+to 0.014 per volt). The error fell to 0.38 mV at tt.
+
+6.2 Ladder at a false solution
+------------------------------
+
+At ff_hot, 35 C the ladder run fed by 1.4 uA reported TOP at 876 V, and the
+model's VREF at that temperature went wrong by 282 V (model bench at ff_hot).
+Cause: the kit's res_xhigh_po body resistance falls with the voltage across
+it, so a current-fed string has a second solution at hundreds of volts, and
+the operating point found it with no error message. Fix: the deck sets TOP
+and TAP near their working level, and the model rejects a ladder, core,
+unit or buffer run far from any working level before it fits anything.
+
+6.3 Core run in its zero-current state
+--------------------------------------
+
+The first core run at ff_hot reported VA = 9 uV. Cause: like the trim deck,
+it began with gmin stepping from zero, which at ff_hot lands in the core's
+zero-current state. Fix: the core run starts with a plain operating point from
+the nodesets of core_alone.sp (5.8), and later temperatures from the nearest
+solved one.
+
+6.4 Substrate coefficient and ladder leakage
+--------------------------------------------
+
+With m fitted, the model still read V(TOP) 0.1 to 0.5 mV above the core run.
+Two causes, found by comparing V(TOP) of the core run with the model's output
+current through 215.5 units. The kit gives the res_xhigh_po body a substrate
+coefficient of about -5e-4 per volt, so a unit near ground is 0.03 % longer
+than one at the ladder's 0.645 V. And at 110 and 125 C the switch junctions
+on the taps and the wells on TOP draw current that never reaches the base
+string, 0.93 nA at ff_hot, 125 C (0.07 %). Fix: the unit run reads the unit
+near ground and at 0.645 V, the ladder takes the unit at its mean potential,
+and the ladder run reads the current that reaches the top of the base string
+over 16 units. A first reading over one unit at the default tolerance came
+out at 0.45 nA at every temperature, because ngspice's default reltol of
+1e-3 left the 3 mV drop across a unit a few per cent uncertain, so every block
+deck now sets reltol to 1e-6. The model now agrees within 0.13 mV (tt),
+0.26 mV (ss_cold) and 0.17 mV (ff_hot) (model bench, commit eddaf88).

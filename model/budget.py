@@ -7,12 +7,17 @@ The LNA's phase moves by 1.5 degrees per 100 mV of Vc (the receiver-array
 calibration thesis, chapter 3, section 2.5.3), and long-range radar asks for
 0.1 degree (chapter 1, section 1.5).
 
-Drift, supply pickup and noise change VREF between two calibrations of the
-array and count against that limit. The trim residue and the mismatch left
-after trim are static, so the array's phase calibration removes them; they are
-listed with the absolute error.
+Drift, supply pickup, a slow supply shift and noise change VREF between two
+calibrations of the array and count against that limit. The error left after
+trim is static, so the array's phase calibration removes it; it is listed
+with the absolute error. The trim residue of the model is part of that error
+and is shown, not added.
 
-    python3 -m model.budget [run folder, default build/signoff/nouref/spec]
+Noise is taken over the specification's band, 10 Hz to 10 kHz, and above it
+up to 1 MHz, the band of the supply pickup, because the path to Vc is not
+filtered below 1 MHz here.
+
+    python3 -m model.budget [sign-off run folder] [drift mismatch run folder]
 """
 
 import math
@@ -26,12 +31,14 @@ from model import nouref, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "nouref" / "spec"
+DRIFT_RUN = ROOT / "build" / "signoff" / "drift_mismatch" / "spec"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 PHASE_PER_VOLT = 1.5 / 0.100  # degrees per volt of Vc
 PHASE_LIMIT = 0.1             # degrees
 DAC_FULL_SCALE = 1.0          # Vc over VREF at the top of the DAC string
 CHIRP_RIPPLE = 0.020          # V peak on VDD from the chirp logic, 10 kHz to 1 MHz (stated)
+SUPPLY_SHIFT = 1.98 - 1.62    # V, the whole supply range, as a slow drift between calibrations
 NOISE_PEAKS = 3.0             # peak over rms for noise
 
 
@@ -104,12 +111,12 @@ def sample_folders(run, bench, corner):
     return folders
 
 
-def drift_range(run, corner):
-    """Largest minus least VREF after trim over the drift bench's temperatures, in volts."""
-    values = [value for name, value in figures(Path(run, "drift", corner, "command.log")).items()
+def drift_range(folder):
+    """Largest minus least VREF after trim over a drift run's temperatures, in volts."""
+    values = [value for name, value in figures(Path(folder, "command.log")).items()
               if re.fullmatch(r"vref_m?\d+c_mv", name)]
     if len(values) < 2:
-        raise BudgetError(f"the drift run at {corner} holds fewer than two temperatures")
+        raise BudgetError(f"the drift run in {folder} holds fewer than two temperatures")
     return (max(values) - min(values)) / 1e3
 
 
@@ -126,23 +133,36 @@ def mismatch_after_trim(run, corner):
     return max(errors) / 100 * trim.CENTRE
 
 
-def budget(run=RUN):
-    """Rows of (entry, volts at VREF, where, source, counts between calibrations)."""
-    drift = worst({corner: drift_range(run, corner) for corner in CORNERS})
+def psrr_folders(run, corner):
+    """The psrr runs of a corner: its nominal run and any mismatch samples."""
+    return [Path(run, "psrr", corner)] + sorted(Path(run, "psrr").glob(f"{corner}_sample_*"))
+
+
+def budget(run=RUN, drift_run=DRIFT_RUN):
+    """Rows of (entry, (corner, volts at VREF), source, kind), kind between, static or shown."""
+    drift = worst({folder.name: drift_range(folder) for corner in CORNERS
+                   for folder in sample_folders(drift_run, "drift", corner)})
     residue = worst({corner: trim_residue(run, corner) for corner in CORNERS})
     mismatch = worst({corner: mismatch_after_trim(run, corner) for corner in CORNERS})
-    rejection = {corner: figure(Path(run, "psrr", corner, "command.log"), "worst_10khz_1mhz_db")
-                 for corner in CORNERS}
-    ripple = worst({corner: pickup(CHIRP_RIPPLE, value) for corner, value in rejection.items()})
-    noise = worst({corner: figure(Path(run, "noise", corner, "command.log"), "vn_uv") * 1e-6 * NOISE_PEAKS
-                   for corner in CORNERS})
+    ripple = worst({corner: pickup(CHIRP_RIPPLE, figure(Path(run, "psrr", corner, "command.log"),
+                                                       "worst_10khz_1mhz_db")) for corner in CORNERS})
+    shift = worst({folder.name: pickup(SUPPLY_SHIFT, figure(folder / "command.log", "dc_db"))
+                   for corner in CORNERS for folder in psrr_folders(run, corner)})
+    noise = {name: worst({corner: figure(Path(run, "noise", corner, "command.log"), name) * 1e-6 * NOISE_PEAKS
+                          for corner in CORNERS}) for name in ("vn_uv", "vn_10khz_1mhz_uv")}
     return [
-        ("drift after trim, -40 to 125 C, largest minus least", drift, "extracted core, drift bench", True),
+        ("drift after trim, -40 to 125 C, largest minus least, 10 mismatch samples per corner", drift,
+         "extracted core, make drift-mismatch", "between"),
         (f"supply pickup, {CHIRP_RIPPLE * 1e3:g} mV ripple at the worst PSRR from 10 kHz to 1 MHz", ripple,
-         "extracted core, psrr bench", True),
-        (f"noise 10 Hz to 10 kHz, {NOISE_PEAKS:g} x rms", noise, "extracted core, noise bench", True),
-        ("trim residue at 27 C, no mismatch", residue, "model, production search", False),
-        ("error after trim at 27 C, 30 mismatch samples", mismatch, "extracted core, trim bench", False),
+         "extracted core, psrr bench", "between"),
+        (f"supply shift of {SUPPLY_SHIFT:.2f} V at the worst PSRR at DC, mismatch included", shift,
+         "extracted core, psrr bench", "between"),
+        (f"noise 10 Hz to 10 kHz, {NOISE_PEAKS:g} x rms", noise["vn_uv"], "extracted core, noise bench", "between"),
+        (f"noise 10 kHz to 1 MHz, {NOISE_PEAKS:g} x rms", noise["vn_10khz_1mhz_uv"], "extracted core, noise bench",
+         "between"),
+        ("error after trim at 27 C, 30 mismatch samples per corner", mismatch, "extracted core, trim bench",
+         "static"),
+        ("of which trim residue without mismatch", residue, "model, production search", "shown"),
     ]
 
 
@@ -150,29 +170,29 @@ def table(rows):
     """The budget as an RST list-table."""
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 12 12 12 24", "",
              "   * - Entry", "     - VREF (mV)", "     - Vc (mV)", "     - Phase (deg)", "     - Source"]
-    dynamic = 0.0
-    total = 0.0
-    for entry, (corner, volts), source, between in rows:
-        lines += [f"   * - {entry} ({corner})", f"     - {volts * 1e3:.3f}", f"     - {to_control(volts) * 1e3:.3f}",
-                  f"     - {to_phase(volts):.4f}", f"     - {source}"]
-        total += volts
-        dynamic += volts if between else 0.0
-    lines += ["   * - between calibrations: drift, pickup and noise", f"     - {dynamic * 1e3:.3f}",
-              f"     - {to_control(dynamic) * 1e3:.3f}", f"     - {to_phase(dynamic):.4f}",
-              f"     - limit {PHASE_LIMIT:g} deg"]
-    lines += ["   * - absolute: every entry", f"     - {total * 1e3:.3f}", f"     - {to_control(total) * 1e3:.3f}",
-              f"     - {to_phase(total):.4f}", "     - sum"]
+    between = sum(volts for _, (_, volts), _, kind in rows if kind == "between")
+    static = sum(volts for _, (_, volts), _, kind in rows if kind == "static")
+
+    def row(entry, volts, source):
+        return [f"   * - {entry}", f"     - {volts * 1e3:.3f}", f"     - {to_control(volts) * 1e3:.3f}",
+                f"     - {to_phase(volts):.4f}", f"     - {source}"]
+
+    for entry, (where, volts), source, _ in rows:
+        lines += row(f"{entry} (worst: {where})", volts, source)
+    lines += row("between calibrations, sum of drift, pickup, shift and noise", between, f"limit {PHASE_LIMIT:g} deg")
+    lines += row("absolute, with the error after trim", between + static, "sum")
     return "\n".join(lines)
 
 
 def main(argv):
     run = Path(argv[0]) if argv else RUN
+    drift_run = Path(argv[1]) if len(argv) > 1 else DRIFT_RUN
     try:
-        rows = budget(run)
+        rows = budget(run, drift_run)
     except (BudgetError, nouref.ModelError, trim.TrimError, OSError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    print(f".. generated by python3 -m model.budget from {run}")
+    print(f".. generated by python3 -m model.budget from {run} and {drift_run}")
     print()
     print(table(rows))
     return 0

@@ -6,6 +6,7 @@
     V_TOP  = (m * I_core - I_leak) * 215.5 R_unit
     I_core = (VBE1(T) + V_ea(T)) / R1 + (dVBE(T) + V_ea(T)) / R0
     m      = m0 * (1 + lambda * (VA - V_TOP))
+    V_buf  = V_buf(T, I_PB),  I_PB = m * I_core / 3
 
 where VBE1 is Q1's VBE at the diode current the core runs, dVBE the
 difference to Q2's eight units at that current, V_ea the error amplifier's
@@ -13,7 +14,8 @@ offset (VB - VA), m the mirror ratio, which moves with the difference of the
 drain voltages of the branch devices (VA) and the output device (V_TOP),
 I_leak the current that the taps and wells of the ladder lose before the
 base string (taken as lost at TOP), ratio(code) the tap's share of the
-215.5-unit ladder and V_buf the buffer's offset. R0, R1 and the ladder are
+215.5-unit ladder and V_buf the buffer's offset at its bias, which the PB
+unit takes from the core as a third of one mirror finger. R0, R1 and the ladder are
 whole numbers of one res_xhigh_po unit, R_unit(T), so they enter by their
 design units. The kit gives the unit a substrate voltage coefficient, so the
 ladder takes the unit at its mean potential.
@@ -77,9 +79,11 @@ FILES = {
 NEEDED = {
     "unit":   ("unit_kohm", "unit_top_kohm"),
     "ladder": ("tap_ratio", "top_mv", "base_mv", "base_string_mv", "feed_ua"),
-    "core":   ("iout_ua", "core_mv", "vb_mv", "top_mv"),
-    "buffer": ("offset_uv",),
+    "core":   ("iout_ua", "core_mv", "vb_mv", "top_mv", "iout_lift_ua", "lift_mv"),
+    "buffer": ("offset_0p30_uv", "offset_0p40_uv", "offset_0p50_uv", "offset_0p60_uv"),
 }
+BIASES = (0.30e-6, 0.40e-6, 0.50e-6, 0.60e-6)   # PB currents of the buffer run
+PB_SHARE = 1 / 3              # NB is three mirror fingers' worth, so the PB unit carries a third of one
 
 
 def read_figures(path, names):
@@ -142,9 +146,8 @@ def check_levels(blocks):
         if not 0.5 < figures["unit_kohm"] < 10 or not 0.5 < figures["unit_top_kohm"] < 10:
             raise ModelError(f"the unit run at {temp:g} C reads {figures['unit_kohm']:g} kohm: no unit")
     for temp, figures in blocks["buffer"].items():
-        if abs(figures["offset_uv"]) > 20e3:
-            raise ModelError(f"the buffer run at {temp:g} C reads an offset of {figures['offset_uv']:g} uV: "
-                             "the buffer does not follow")
+        if any(abs(figures[name]) > 20e3 for name in NEEDED["buffer"]):
+            raise ModelError(f"the buffer run at {temp:g} C reads an offset above 20 mV: the buffer does not follow")
 
 
 def load_corner(folder, temps=TEMPERATURES):
@@ -180,25 +183,37 @@ def evaluate(coefficients, temp):
 
 @dataclasses.dataclass
 class Diode:
-    """VBE = a(T) + b(T) ln(I / 1 uA) + c(T) ln(I / 1 uA)^2, one row of a, b, c per temperature."""
+    """VBE(T, I) from the swept currents at each characterised temperature.
+
+    Between two swept currents VBE follows the diode law with the ideality of
+    that interval, that is, it runs straight in ln I. A quadratic in ln I over
+    the whole sweep missed VBE by up to 0.14 mV at the core's current.
+    """
     temps: np.ndarray
-    rows: np.ndarray
+    currents: np.ndarray      # one row of swept currents per temperature
+    volts: np.ndarray         # one row of VBE per temperature
+
+    def at(self, index, current):
+        logs = np.log(self.currents[index])
+        if not logs[0] <= math.log(current) <= logs[-1]:
+            raise ModelError(f"diode current {current!r} A lies outside the swept "
+                             f"{self.currents[index][0]:g} to {self.currents[index][-1]:g} A")
+        return float(np.interp(math.log(current), logs, self.volts[index]))
 
     def vbe(self, temp, current):
-        if current <= 0:
+        if not current > 0:
             raise ModelError(f"diode current {current!r} A")
-        row = np.array([np.interp(temp, self.temps, column) for column in self.rows.T])
-        log = math.log(current / 1e-6)
-        return float(row[0] + row[1] * log + row[2] * log * log)
+        upper = int(np.clip(np.searchsorted(self.temps, temp), 1, len(self.temps) - 1))
+        lower = upper - 1
+        share = (temp - self.temps[lower]) / (self.temps[upper] - self.temps[lower])
+        return (1 - share) * self.at(lower, current) + share * self.at(upper, current)
 
 
 def fit_diode(sweeps, column):
     temps = np.array(sorted(sweeps), dtype=float)
-    rows = []
-    for temp in temps:
-        currents, *volts = sweeps[temp]
-        rows.append(np.polynomial.polynomial.polyfit(np.log(currents / 1e-6), volts[column], 2))
-    return Diode(temps, np.array(rows))
+    currents = np.array([sweeps[temp][0] for temp in temps])
+    volts = np.array([sweeps[temp][1 + column] for temp in temps])
+    return Diode(temps, currents, volts)
 
 
 @dataclasses.dataclass
@@ -210,10 +225,10 @@ class Parameters:
     unit_top: np.ndarray      # R_unit(T) at the ladder's top potential (UNIT_TOP_VOLTS)
     ea_offset: np.ndarray     # V_ea(T) = VB - VA in volts: degree 2
     mirror: float             # m0, output current over branch current at equal drain voltages
-    mirror_slope: float       # lambda in 1/V
+    conductance: tuple        # (temps, lambda in 1/V) of the core runs
     ratio_error: float        # measured tap ratio at MODEL_CODE over its design value, minus 1
     leak: tuple               # (temps, I_leak in A) of the ladder runs
-    buffer_offset: np.ndarray # V_buf(T) in volts: degree 2
+    buffer_offset: np.ndarray # V_buf(T) in volts, degree 2, one row per PB current of BIASES
     r0_units: float = R0_UNITS
     r1_units: float = R1_UNITS
 
@@ -238,7 +253,9 @@ def solve_core(q1, q2, unit_ohm, ea_offset, temp, r0_units=R0_UNITS, r1_units=R1
     def balance(current):
         return q1.vbe(temp, current + ea_offset / r1) + ea_offset - q2.vbe(temp, current) - current * r0
 
-    low, high = 1e-9 + max(0.0, -ea_offset / r1), 50e-6
+    # the bracket is the swept range of both diodes
+    low = max(q1.currents.min(), q2.currents.min()) + max(0.0, -ea_offset / r1)
+    high = min(q1.currents.max(), q2.currents.max()) - max(0.0, ea_offset / r1)
     if not balance(low) > 0 > balance(high):
         raise ModelError(f"no diode current between {low:g} and {high:g} A balances the core at {temp:g} C")
     for _ in range(200):
@@ -272,18 +289,24 @@ def fit(blocks):
     ea_offset = polynomial(temps, [(blocks["core"][temp]["vb_mv"] - blocks["core"][temp]["core_mv"]) / 1e3
                                    for temp in temps], 2)
 
-    # mirror: the core's output current over the branch current the equations give,
-    # a straight line in the drain voltage difference VA - V_TOP
-    solved = [solve_core(q1, q2, evaluate(unit, temp), evaluate(ea_offset, temp), temp) for temp in temps]
-    ratio = [blocks["core"][temp]["iout_ua"] * 1e-6 / branch for temp, (branch, _, _) in zip(temps, solved)]
-    drain = [va - blocks["core"][temp]["top_mv"] / 1e3 for temp, (_, va, _) in zip(temps, solved)]
-    intercept, slope = np.polynomial.polynomial.polyfit(drain, ratio, 1)
+    # mirror: lambda from the output current's fall when the output device's drain rises,
+    # m0 from the output current over the branch current the equations give, at the trim
+    # temperature alone, so that no error with temperature is fitted away
+    core_runs = blocks["core"]
+    conductance = [(core_runs[temp]["iout_ua"] - core_runs[temp]["iout_lift_ua"])
+                   / (core_runs[temp]["iout_ua"] * core_runs[temp]["lift_mv"] / 1e3) for temp in temps]
+    ratios = []
+    for temp, slope in zip(temps, conductance):
+        branch, va, _ = solve_core(q1, q2, evaluate(unit, temp), evaluate(ea_offset, temp), temp)
+        ratios.append(core_runs[temp]["iout_ua"] * 1e-6 / branch / (1 + slope * (va - core_runs[temp]["top_mv"] / 1e3)))
+    mirror = float(np.interp(TRIM_TEMP, temps, ratios))
 
     ladder = blocks["ladder"]
-    ratios = [ladder[temp]["tap_ratio"] / tap_ratio(MODEL_CODE) - 1.0 for temp in temps]
-    buffer_offset = polynomial(temps, [blocks["buffer"][temp]["offset_uv"] / 1e6 for temp in temps], 2)
-    parameters = Parameters(q1, q2, unit, unit_top, ea_offset, float(intercept), float(slope / intercept),
-                            float(np.mean(ratios)), (), buffer_offset)
+    ratio_error = float(np.mean([ladder[temp]["tap_ratio"] / tap_ratio(MODEL_CODE) - 1.0 for temp in temps]))
+    buffer_offset = np.array([polynomial(temps, [blocks["buffer"][temp][name] / 1e6 for temp in temps], 2)
+                              for name in NEEDED["buffer"]])
+    parameters = Parameters(q1, q2, unit, unit_top, ea_offset, mirror,
+                            (np.array(temps, dtype=float), np.array(conductance)), ratio_error, (), buffer_offset)
 
     # leakage: the feed less the current that reaches the base string through its first 16 units
     leaks = []
@@ -303,35 +326,57 @@ def leakage(parameters, temp):
     return float(np.interp(temp, temps, leaks))
 
 
-def top_voltage(parameters, temp):
-    """V_TOP: the mirror's output less the ladder's leakage, through the 215.5-unit ladder.
+def mirror_lambda(parameters, temp):
+    """The mirror's output conductance over its current, 1/V, between the core runs' temperatures."""
+    return float(np.interp(temp, *parameters.conductance))
+
+
+def output(parameters, temp):
+    """(I_out, V_TOP): the mirror's output, and its current less the ladder's leakage through the ladder.
 
     m depends on V_TOP itself, so V_TOP (1 + m0 lambda I_core R_L) = (m0 (1 + lambda VA) I_core - I_leak) R_L.
     """
     branch, va = core(parameters, temp)
     ladder = parameters.ladder_ohm(temp)
-    m0, slope = parameters.mirror, parameters.mirror_slope
-    return ((m0 * (1 + slope * va) * branch - leakage(parameters, temp)) * ladder
-            / (1 + m0 * slope * branch * ladder))
+    m0, slope = parameters.mirror, mirror_lambda(parameters, temp)
+    top = ((m0 * (1 + slope * va) * branch - leakage(parameters, temp)) * ladder
+           / (1 + m0 * slope * branch * ladder))
+    return m0 * (1 + slope * (va - top)) * branch, top
+
+
+def buffer_offset(parameters, temp, bias):
+    """V_buf at a temperature and PB current, between the buffer runs' bias points."""
+    offsets = [evaluate(row, temp) for row in parameters.buffer_offset]
+    if not BIASES[0] <= bias <= BIASES[-1]:
+        raise ModelError(f"a PB current of {bias * 1e6:.3f} uA at {temp:g} C lies outside the buffer runs")
+    return float(np.interp(bias, BIASES, offsets))
 
 
 def vref(parameters, temp, code=MODEL_CODE):
     """VREF in volts at a temperature and trim code."""
+    current, top = output(parameters, temp)
     ratio = tap_ratio(code) * (1.0 + parameters.ratio_error)
-    return ratio * top_voltage(parameters, temp) + evaluate(parameters.buffer_offset, temp)
+    return ratio * top + buffer_offset(parameters, temp, PB_SHARE * current)
 
 
 def worst_difference(model, transistors):
-    """(temperature, model - transistors) where |model - transistors| is largest; both {temp: volts}."""
+    """(point, model - transistors) where |model - transistors| is largest; both {point: volts}."""
     if not model or sorted(model) != sorted(transistors):
-        raise ModelError("the model and the transistors cover different temperatures")
+        raise ModelError("the model and the transistors cover different points")
     temp = max(model, key=lambda known: abs(model[known] - transistors[known]))
     return temp, model[temp] - transistors[temp]
 
 
 def slope(parameters, temp=TRIM_TEMP, step=1.0, code=MODEL_CODE):
-    """dVREF/dT in volts per degree, by a central difference."""
-    return (vref(parameters, temp + step, code) - vref(parameters, temp - step, code)) / (2 * step)
+    """dVREF/dT in volts per degree of the core's sum at the tap, by a central difference.
+
+    The buffer's offset is left out, because its runs span only the PB
+    currents near the design.
+    """
+    def tap(at):
+        return tap_ratio(code) * (1.0 + parameters.ratio_error) * output(parameters, at)[1]
+
+    return (tap(temp + step) - tap(temp - step)) / (2 * step)
 
 
 def zero_tc_r1_units(parameters, temp=TRIM_TEMP):

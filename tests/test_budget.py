@@ -35,7 +35,7 @@ def write_log(folder, text):
 def test_drift_range(tmp_path):
     write_log(tmp_path / "drift" / "tt", "drift_ppm = 10\ncode = 16\nvref_m40c_mv = 600.5\n"
                                          "vref_27c_mv = 600.0\nvref_125c_mv = 599.2\n")
-    assert budget.drift_range(tmp_path, "tt") == pytest.approx(1.3e-3)
+    assert budget.drift_range(tmp_path / "drift" / "tt") == pytest.approx(1.3e-3)
 
 
 def test_mismatch_after_trim_takes_the_largest_magnitude(tmp_path):
@@ -46,7 +46,7 @@ def test_mismatch_after_trim_takes_the_largest_magnitude(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(budget.BudgetError, match="missing"):
-        budget.drift_range(tmp_path, "ss_cold")
+        budget.drift_range(tmp_path / "drift" / "ss_cold")
     with pytest.raises(budget.BudgetError, match="no mismatch samples"):
         budget.mismatch_after_trim(tmp_path, "ss_cold")
 
@@ -58,3 +58,17 @@ def test_garbled_figure_fails(tmp_path):
     write_log(tmp_path / "noise" / "tt", "vref_mv = 600\n")
     with pytest.raises(budget.BudgetError, match="no vn_uv"):
         budget.figure(tmp_path / "noise" / "tt" / "command.log", "vn_uv")
+
+
+def test_table_sums_between_calibrations_and_shows_the_residue_apart():
+    rows = [("drift", ("tt", 2e-3), "extracted", "between"),
+            ("pickup", ("ss_cold", 1e-3), "extracted", "between"),
+            ("after trim", ("ff_hot", 1.5e-3), "extracted", "static"),
+            ("residue", ("tt", 1.4e-3), "model", "shown")]
+    text = budget.table(rows)
+    lines = text.split("\n")
+    between = lines.index("   * - between calibrations, sum of drift, pickup, shift and noise")
+    assert lines[between + 1] == "     - 3.000"
+    assert lines[between + 3] == "     - 0.0450"
+    absolute = lines.index("   * - absolute, with the error after trim")
+    assert lines[absolute + 1] == "     - 4.500"

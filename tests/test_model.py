@@ -33,8 +33,14 @@ def diode_sweep(temp, ideal=False):
     return currents, vbe1, vbe1 - nouref.thermal_voltage(temp) * LN8
 
 
-def blocks(mirror=0.5, ea_offset=0.0, buffer_offset=0.0, leak=0.0, ratio_error=0.0, ideal=False):
-    """Block results of a core built exactly as the model's equations, R1 = 198 and R0 = 25.5 units."""
+def blocks(mirror=0.5, ea_offset=0.0, buffer_offset=0.0, leak=0.0, ratio_error=0.0, ideal=False, conductance=0.0,
+           tilt=0.0):
+    """Block results of a core built exactly as the model's equations, R1 = 198 and R0 = 25.5 units.
+
+    conductance is the mirror's lambda; tilt makes the core's output current
+    err by that fraction per degree from 27 C, as a core that is not the
+    design would.
+    """
     result = {name: {} for name in nouref.FILES}
     for temp in TEMPS:
         result["pnp"][temp] = diode_sweep(temp, ideal)
@@ -47,15 +53,19 @@ def blocks(mirror=0.5, ea_offset=0.0, buffer_offset=0.0, leak=0.0, ratio_error=0
         else:
             va = linear_vbe(temp)
         branch = va / r1 + diode
-        top = (mirror * branch - leak) * nouref.LADDER_UNITS * UNIT
-        result["core"][temp] = {"iout_ua": mirror * branch * 1e6, "core_mv": va * 1e3,
-                                "vb_mv": (va + ea_offset) * 1e3, "top_mv": top * 1e3}
+        top = 0.645
+        for _ in range(50):
+            current = mirror * (1 + conductance * (va - top)) * branch * (1 + tilt * (temp - 27.0))
+            top = (current - leak) * nouref.LADDER_UNITS * UNIT
+        lifted = current * (1 - conductance * 0.05)
+        result["core"][temp] = {"iout_ua": current * 1e6, "core_mv": va * 1e3, "vb_mv": (va + ea_offset) * 1e3,
+                                "top_mv": top * 1e3, "iout_lift_ua": lifted * 1e6, "lift_mv": 50.0}
         feed = 1.4e-6
         result["ladder"][temp] = {"tap_ratio": nouref.tap_ratio(16) * (1 + ratio_error),
                                   "top_mv": (feed - leak) * nouref.LADDER_UNITS * UNIT * 1e3,
                                   "base_mv": (feed - leak) * 184 * UNIT * 1e3,
                                   "base_string_mv": (feed - leak) * 16 * UNIT * 1e3, "feed_ua": feed * 1e6}
-        result["buffer"][temp] = {"offset_uv": buffer_offset * 1e6}
+        result["buffer"][temp] = {name: buffer_offset * 1e6 for name in nouref.NEEDED["buffer"]}
     return result
 
 
@@ -89,10 +99,27 @@ def test_slope_sign_follows_r1():
 
 
 def test_mirror_ratio_found_and_not_doubled():
-    parameters = nouref.fit(blocks(mirror=0.25))
-    assert parameters.mirror == pytest.approx(0.25, rel=1e-6)
-    assert parameters.mirror_slope == pytest.approx(0.0, abs=1e-6)
-    assert nouref.vref(parameters, 27.0) == pytest.approx(expected_vref(27.0, 0.25), rel=1e-6)
+    parameters = nouref.fit(blocks(mirror=0.45))
+    assert parameters.mirror == pytest.approx(0.45, rel=1e-6)
+    assert nouref.vref(parameters, 27.0) == pytest.approx(expected_vref(27.0, 0.45), rel=1e-6)
+
+
+def test_output_conductance_read_and_followed():
+    parameters = nouref.fit(blocks(conductance=0.02))
+    assert float(np.interp(80.0, *parameters.conductance)) == pytest.approx(0.02, rel=1e-6)
+    assert parameters.mirror == pytest.approx(0.5, rel=1e-6)
+    assert nouref.vref(parameters, -40.0) != pytest.approx(expected_vref(-40.0), rel=1e-4)
+
+
+@pytest.mark.parametrize("tilt", [2e-5, -2e-5])
+def test_a_core_error_with_temperature_is_not_fitted_away(tilt):
+    # a core whose output current errs by 2e-5 per degree reads 0.2 % off at 125 C, and
+    # the model, which takes only m0 at 27 C from it, must stay on the design and show the gap
+    parameters = nouref.fit(blocks(tilt=tilt))
+    transistors = expected_vref(125.0) * (1 + tilt * 98.0)
+    assert nouref.vref(parameters, 125.0) == pytest.approx(expected_vref(125.0), rel=1e-6)
+    gap = abs(nouref.vref(parameters, 125.0) / transistors - 1.0)
+    assert gap == pytest.approx(abs(tilt) * 98.0, rel=0.05)
 
 
 def test_ideal_diodes_give_the_textbook_ptat_current():

@@ -56,3 +56,10 @@ def test_spread_is_the_code_16_error():
 def test_nonsense_measurement_fails():
     with pytest.raises(trim.TrimError):
         trim.search(lambda code: float("nan"))
+
+
+def test_predicted_code_uses_the_ratio_to_code_16():
+    # 0.5925 V at code 16 needs 1.0025 * 0.6 / 0.5925 = 1.01519 of the 200-unit length: code 18.54, so 19.
+    # Taking code 16 as a factor of 1 would give 18.
+    assert trim.predicted_code(0.5925) == 19
+    assert 0.5925 * trim.factor(19) / trim.factor(16) == pytest.approx(0.60137, abs=1e-5)
