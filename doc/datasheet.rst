@@ -288,7 +288,7 @@ by at most 10.1 mV. During the supply ramp, before the buffer's output stage
 turns on, VREF rises and falls back by up to 120 mV. In two of 30 mismatch
 samples at ss_cold the start-up re-armed after the buffer had let go, and
 VREF rose to 67 and 72 mV before it was pulled back to 0 V. That case stays
-open (doc/failures.rst, 2.7).
+open (design failures, 2.7).
 
 .. image:: drift.png
 

@@ -105,7 +105,7 @@ A second reading of the plan gave one case.
      - serious
      - The case held on the first cut without any offset: with the diodes
        off VA equals VB exactly, and the EA held the core in that dead zone
-       against the sink (doc/failures.rst, 2.2). The threshold device was
+       against the sink (design failures, 2.2). The threshold device was
        narrowed so that the sink stays fully on past the dead zone. A sink
        stronger than the second stage's full pull-up was tried and made the
        core relax in and out of start-up, because the Miller capacitor holds
@@ -141,7 +141,7 @@ the cases A1 to B3. The plan was then fixed and built.
        supply ramp ends near 390 mV with the start-up half on. The same
        state is the plateau near 400 mV in every locked corner's start-up.
      - serious
-     - The start-up's own loop oscillated near 5.3 MHz (doc/failures.rst,
+     - The start-up's own loop oscillated near 5.3 MHz (design failures,
        2.5). The threshold is now a Schmitt trigger, the kick ramps both ways,
        and RESUME holds the EA's first stage at VDD while the start-up is
        active.
@@ -185,7 +185,7 @@ the cases A1 to B3. The plan was then fixed and built.
      - serious
      - 5 fF estimated wire loads on trip and state. The kick's weak
        pull-down uses lvt devices, because a regular nfet of 0.42/20 stopped
-       every transient at ss, -40 C (doc/failures.rst, 2.6).
+       every transient at ss, -40 C (design failures, 2.6).
      - rows startup_time and crossed_startup_time; make startup-grid
    * - B1
      - The wells on TOP still couple supply ripple, through the gates of the
@@ -194,7 +194,7 @@ the cases A1 to B3. The plan was then fixed and built.
        figure at ss_cold.
      - minor
      - None. The locked rows keep their margin and the plan's claim is
-       corrected (doc/failures.rst, 5.2).
+       corrected (design failures, 5.2).
      - rows psrr_dc and psrr_1mhz; the psrr bench prints 10 kHz to 1 MHz
    * - B2
      - The taps span 0.856 to 1.0 of TOP, not 0.92 to 1.0 as the plan said.
@@ -215,7 +215,7 @@ the cases A1 to B3. The plan was then fixed and built.
 ===================================
 
 The start-up of section 3 still let VREF overshoot to about 1.0 V
-(doc/failures.rst, 2.7). Its repair changed the architecture again: the EA's
+(design failures, 2.7). Its repair changed the architecture again: the EA's
 first stage held at a biased copy of its second stage rather than at VDD, a
 current-limited sink, a power-up boost on PB, and a MIM on TOP. That plan
 went to one reviewer who had no part in it, with the specification. The
@@ -244,7 +244,7 @@ benches on the changed circuit; make check and make dip run them.
      - C2 and C3 fixed, which leaves two releases at the -40 C corners and
        one elsewhere. Gating the release on PB's detector gave one release
        but let VREF pass its final value by up to 106 mV, so it was not
-       kept (doc/failures.rst, 2.7). The buffer is held until about 2 us
+       kept (design failures, 2.7). The buffer is held until about 2 us
        after a release that holds, so a second release does not move VREF.
      - rows startup_time, crossed_startup_time, startup_skew_up_time and
        startup_skew_down_time; make startup-grid; make startup-mismatch
@@ -277,7 +277,7 @@ benches on the changed circuit; make check and make dip run them.
        GATE once xms5 limits the sink. At ff, 125 C, 1.98 V xms5 drew
        0.235 nA against the 0.138 nA reported.
      - low
-     - The bench reads xms5 (doc/failures.rst, 5.9).
+     - The bench reads xms5 (design failures, 5.9).
      - rows startup_off and crossed_startup_off
 
 5. Review of the model and the budget

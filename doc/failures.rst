@@ -396,12 +396,15 @@ The first fit took the mirror ratio m as one number per corner. The model
 then ran 1.2 mV below the transistors at -40 C and 1.1 mV above them at
 125 C (model bench at tt, error_mv = 1.20 against the 1.5 mV row). Cause:
 the ratio of the core's output current to the branch current that the
-equations give fell from 0.5012 to 0.4995 over temperature, in step with the
-drain voltages. VA falls from 846 to 589 mV while TOP stays near 645 mV, so
-the branch devices and the output device see drain voltages that differ by
-+200 to -56 mV, and the 8 um devices still show channel-length modulation.
-Fix: m = m0 (1 + lambda (VA - V_TOP)), fitted on the core run (lambda = 0.013
-to 0.014 per volt). The error fell to 0.38 mV at tt.
+equations gave fell from 0.5012 to 0.4995 over temperature. Part of that is
+real: VA falls from 846 to 589 mV while TOP stays near 645 mV, so the branch
+devices and the output device see drain voltages that differ by +200 to
+-56 mV. A straight-line fit of m against VA - V_TOP brought the error to
+0.38 mV, but the review of the model (design review, section 5, M1) showed that such a fit takes
+up any core error linear in temperature. Fix: the core run also lifts the
+output device's drain by 50 mV and reads lambda = 0.0061 to 0.0069 per volt
+from the fall of its current, and m0 is taken at 27 C alone. The error then
+rose to 0.75 mV at tt, which 6.5 explains.
 
 6.2 Ladder at a false solution
 ------------------------------
@@ -438,5 +441,20 @@ and the ladder run reads the current that reaches the top of the base string
 over 16 units. A first reading over one unit at the default tolerance came
 out at 0.45 nA at every temperature, because ngspice's default reltol of
 1e-3 left the 3 mV drop across a unit a few per cent uncertain, so every block
-deck now sets reltol to 1e-6. The model now agrees within 0.13 mV (tt),
-0.26 mV (ss_cold) and 0.17 mV (ff_hot) (model bench, commit eddaf88).
+deck now sets reltol to 1e-6.
+
+6.5 VBE fitted over the whole sweep
+-----------------------------------
+
+With nothing fitted over temperature the model missed by 0.75 mV at 125 C
+(model bench at tt, on the extracted and on the schematic core alike). Ammeters in a
+scratch copy of the schematic core at -40 and 125 C gave Q1's current and
+R1's current directly, and Q1's VBE at that current read from the pnp run's
+table matched VA to 1 uV, while the model's VBE was 92 uV high at -40 C and
+135 uV low at 125 C. Cause: VBE was a quadratic in ln I over the whole sweep
+from 0.2 to 4 uA, which bends away from the diode law at both ends and so
+misplaced the diode current by -0.22 to +0.13 %. Fix: VBE runs straight in ln
+I between neighbouring swept currents, 0.1 uA apart, and a current outside
+the sweep is an error. The model then agrees within 0.06 mV at tt on the
+extracted core, at code 16 and at codes 0, 15, 17 and 31.
+
