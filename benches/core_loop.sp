@@ -13,7 +13,7 @@ rsup   sup   vdd   10
 xcore  vdd   0     eaout gate  top  pb resume nouref_core
 xstart vdd   0     gate  resume settled nouref_startup
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
-xbuf   vdd   0     tap   vref  vref pb settled nouref_buf
+xbuf   vdd   0     bufin vref  vref pb settled nouref_buf
 cwgate gate  0     10f
 cwres  resume 0    10f
 cwset  settled 0   10f
@@ -22,6 +22,11 @@ cwtap  tap   0     20f
 cwpb   pb    0     30f
 cwref  vref  0     50f
 xctop  top   0     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrtap1 tap   filter1 0   sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrtap2 filter1 filter2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrtap3 filter2 bufin 0   sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xctap  bufin 0     sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+cwin   bufin 0     10f
 vinj   gate  eaout dc 0 ac 1
 iinj   0     gate  dc 0 ac 0
 .nodeset v(xcore.va)=0.75 v(xcore.vb)=0.75 v(gate)=0.85 v(top)=0.65 v(xstart.kick)=0 v(xstart.trip)=0 v(xstart.state)=0 v(xstart.sense)=0.95

@@ -367,8 +367,8 @@ budget.
        follows the core current by -27 % to +10 % over temperature. The
        buffer's offset moves by about 100 uV per 0.1 uA at ff, 125 C.
      - minor
-     - The buffer run reads its offset at four PB currents from 0.30 to
-       0.60 uA, and the model takes the offset at a third of the mirror
+     - The buffer run reads its offset at five PB currents from 0.25 to
+       0.85 uA, and the model takes the offset at a third of the mirror
        finger's current.
      - row model_agreement
    * - M9

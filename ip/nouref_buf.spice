@@ -7,8 +7,16 @@
 * ------------------------------------------------------------------------------
 * Bias from PB
 * ------------------------------------------------------------------------------
-xmtail  tail   PB     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=2   l=2    m=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   ; 2 uA tail, 4 PB units
-xmload  OUT    PB     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=2   l=2    m=30  ad=0.58  as=0.58  pd=4.58   ps=4.58   ; 15 uA output load, 30 PB units
+* Above the crossover the load passes any ripple of VDD - PB straight to VREF,
+* and PB carries about -30 dB of it at 1 MHz. The load and tail therefore take
+* their gate from bias, PB low-pass filtered towards VDD. Only gates hang on
+* bias, so the resistor carries no current and bias sits exactly at PB.
+xrpb1   PB     bias1  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=50      ; 0.37 Mohm a piece, no DC current to match
+xrpb2   bias1  bias2  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=50
+xrpb3   bias2  bias   VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=50      ; 1.1 Mohm in all
+xcpb    bias   VDD    sky130_fd_pr__cap_mim_m3_1   w=32    l=32      ; 2 pF, pole near 50 kHz with the load gates
+xmtail  tail   bias   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=2   l=2    m=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   ; 2 uA tail, 4 PB units
+xmload  OUT    bias   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=2   l=2    m=30  ad=0.58  as=0.58  pd=4.58   ps=4.58   ; 15 uA output load, 30 PB units
 
 * ------------------------------------------------------------------------------
 * Input pair and mirror load

@@ -80,9 +80,9 @@ NEEDED = {
     "unit":   ("unit_kohm", "unit_top_kohm"),
     "ladder": ("tap_ratio", "top_mv", "base_mv", "base_string_mv", "feed_ua"),
     "core":   ("iout_ua", "core_mv", "vb_mv", "top_mv", "iout_lift_ua", "lift_mv"),
-    "buffer": ("offset_0p30_uv", "offset_0p40_uv", "offset_0p50_uv", "offset_0p60_uv"),
+    "buffer": ("offset_0p25_uv", "offset_0p40_uv", "offset_0p55_uv", "offset_0p70_uv", "offset_0p85_uv"),
 }
-BIASES = (0.30e-6, 0.40e-6, 0.50e-6, 0.60e-6)   # PB currents of the buffer run
+BIASES = (0.25e-6, 0.40e-6, 0.55e-6, 0.70e-6, 0.85e-6)   # PB currents of the buffer run
 PB_SHARE = 1 / 3              # NB is three mirror fingers' worth, so the PB unit carries a third of one
 
 

@@ -94,7 +94,7 @@ pair at a gm/ID of 26.7 to 28.6 per volt. Both planted faults are caught.
 VREF rises to its final value without passing it at every corner, in the
 start-up grid and over the mismatch samples. In two of 30 mismatch samples at
 ss_cold a late re-arm of the start-up pulled VREF back to 0 V from 67 and
-72 mV before its final rise; that case stays open (doc/failures.rst, 2.7).
+72 mV before its final rise; that case stays open (design failures, 2.7).
 
 ## Set-up
 
