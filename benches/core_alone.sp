@@ -19,8 +19,10 @@ xrload load  ret   0     sky130_fd_pr__res_high_po  w=0.35 l=212
 * The start-up bench proves that the core leaves its zero-current state. From
 * a plain op the bipolars can stay nearly off with VA = VB = e2 (ss_cold), and
 * at ff_hot the op found that state too until det and detb, which switch PB's
-* power-up boost, were set to where they rest.
+* power-up boost, were set to where they rest. Once the EA's sinks moved to
+* their own line NS, tt found it as well until NB and NS were set too.
 .nodeset v(xcore.va)=0.8 v(xcore.vb)=0.8 v(xcore.e2)=0.75 v(gate)=0.7 v(xcore.det)=1.6 v(xcore.detb)=0
+.nodeset v(xcore.nb)=0.6 v(xcore.ns)=0.77
 
 .control
 set num_threads=1

@@ -28,8 +28,9 @@ rp1    p1    t1    1k
 rp0    p0    t0    1k
 
 * As in core_alone.sp: from a plain op the bipolars can stay nearly off, and
-* at ff_hot only det and detb set where they rest keep the op off that state.
+* only det, detb, NB and NS set where they rest keep the op off that state.
 .nodeset v(xcore.va)=0.8 v(xcore.vb)=0.8 v(xcore.e2)=0.75 v(gate)=0.7 v(xcore.det)=1.6 v(xcore.detb)=0
+.nodeset v(xcore.nb)=0.6 v(xcore.ns)=0.77
 
 .control
 set num_threads=1

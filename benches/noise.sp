@@ -33,6 +33,7 @@ op
 let vref_mv = v(vref)*1000
 echo "figure vref_mv = $&vref_mv"
 noise v(vref) vsup dec 20 10 10k
+setplot noise1
 wrdata noise.wave onoise_spectrum
 setplot noise2
 let vn_uv = onoise_total*1e6

@@ -458,3 +458,64 @@ I between neighbouring swept currents, 0.1 uA apart, and a current outside
 the sweep is an error. The model then agrees within 0.06 mV at tt on the
 extracted core, at code 16 and at codes 0, 15, 17 and 31.
 
+
+7. Stretch rows
+===============
+
+Each stretch row had up to three recorded attempts. Attempt figures come
+from single bench runs named in each note, on the schematic core where the
+change touched the core.
+
+7.1 Output noise
+----------------
+
+At the start the row read 122 to 130 uV rms against 80 uV (signoff run of
+nouref.toml, commit 6f6f7e2). A breakdown of the noise bench's deck at tt,
+each device's integrated noise summed by group, put 110 uV of the 122 in the
+EA's four folding sinks (nfet_01v8 4/8), mostly 1/f, because each side's
+sinks had 1.6 times the gm of its half of the input pair. The pair gave
+33 uV, the EA's PMOS load 23 uV, the buffer 15 uV and the resistors of the
+core and ladder 21 uV. The output density was 9.3 uV/rtHz at 10 Hz and
+0.82 uV/rtHz at 10 kHz.
+
+* Attempt 1: 64 res_xhigh_po units under each side's sinks, with the sinks'
+  gates on a new line from one PB unit. 64.7 uV at tt and 77.7 uV at ff_hot
+  (noise bench, schematic). A first sizing that lifted the cascode bias by
+  the whole drop left the pair 0.11 V from triode at ff_hot and read
+  88.4 uV there; the cascode bias then moved to a tap of the new string.
+* Attempt 2: attempt 1 with the pair doubled to 160/0.5 and the cascodes at
+  16/2. 60.5 uV at tt and 73.4 uV at ff_hot, but at ss_cold VREF rose to
+  80 mV, fell back to 0 V and rose again (startup bench, schematic). Cause:
+  the sinks' bias waited for PB, and the folding nodes' late fall pulled
+  the core current under the start-up's re-arm level. Not kept.
+* Attempt 3: attempt 2 with the sinks' bias taken from a fifth core mirror
+  finger, so it comes up with the core current. 60.1 uV at tt and 73.0 uV
+  at ff_hot, start-up at ss_cold 27.7 us with a 0.1 mV fall (schematic).
+  Kept, and drawn (section 11 of the datasheet gives the drawn figures).
+
+7.2 PSRR at 1 MHz
+-----------------
+
+At the start the row read 30.2 dB at ss_cold to 32.8 dB against 36 dB. A
+split of the 1 MHz ripple, with the buffer taken as a linear block of three
+inputs (TAP, PB and its own VDD) and each input quieted in turn, showed the
+buffer's own path at -30 dB of VDD and the path through TAP at -36 to
+-46 dB. The buffer's load and tail take their gate from PB, which carries
+-30 dB of VDD at 1 MHz, and above the buffer's crossover that ripple reaches
+VREF almost unattenuated (psrr deck copies at the three corners).
+
+* Attempt 1: the buffer's load and tail gate fed from PB through 1.1 Mohm
+  with 2 pF to VDD. 43.1, 41.0 and 36.3 dB at ss_cold, tt and ff_hot (psrr
+  bench), only 0.3 dB over the row at ff_hot, where the path through TAP
+  then set the figure.
+* Attempt 2: attempt 1 and TAP fed to the buffer through 0.37 Mohm into
+  4 pF. 44.0 to 46.7 dB, but start-up at ss_cold took 50.6 us against the
+  50 us limit (startup bench), because the core current charges the 4 pF
+  through the ladder. Not kept.
+* Attempt 3: attempt 1 and TAP fed through 1.1 Mohm into 1.4 pF. 44.1, 44.8
+  and 46.9 dB, start-up at ss_cold 38.9 us, step peak 0.81 to 1.04 mV, noise
+  unchanged (psrr, startup, step and noise benches at ss_cold and tt). Kept.
+
+Between 100 and 300 kHz the path through TAP still sets a worst point of
+33.8 to 39.6 dB. That part comes from the core's own rejection above its
+loop crossover, so only a change to the core would move it.

@@ -61,6 +61,8 @@ xrs3  VDD   s3    VSS   nouref_degen
 xm3   IOUT  GATE  s3    VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; output, one finger (m = 0.5)
 xrs4  VDD   s4    VSS   nouref_degen
 xm4   NB    GATE  s4    VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; bias copy, one finger
+xrs5  VDD   s5    VSS   nouref_degen
+xm5   NS    GATE  s5    VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; EA sink bias, one finger
 
 * GATE held to VDD at high frequency
 xmcg  VDD   GATE  VDD   VDD   sky130_fd_pr__pfet_01v8     w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; about 0.9 pF, swamps ground-side wiring
@@ -119,6 +121,6 @@ xcpb  PB    VDD   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                          
 * ------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------
-xea   VDD   VSS   VB    VA    EAOUT PB    NB    RESUME nouref_ea
+xea   VDD   VSS   VB    VA    EAOUT PB    NB    NS    RESUME nouref_ea
 
 .ends nouref_core

@@ -7,28 +7,67 @@
 * of the PMOS load and INP on its output side: the folded pair and the
 * inverting second stage make two inversions.
 
-.subckt nouref_ea VDD VSS INP INN OUT PB NB RESUME
+* The sink strings are built of nouref_unit16 from nouref_unit.spice, which
+* the core includes ahead of this file.
+
+.subckt nouref_ea VDD VSS INP INN OUT PB NB NS RESUME
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
 xmt   tail  PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; two PB units, 0.95 uA
-xmpn  folda INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5 ad=11.6  as=11.6  pd=87.2  ps=87.2  nf=4 ; weak inversion, area for offset
-xmpp  foldb INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5 ad=11.6  as=11.6  pd=87.2  ps=87.2  nf=4 ; matched to xmpn
+xmpn  folda INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=23.2  as=23.2  pd=174.4 ps=174.4 nf=8 ; weak inversion, 160 um halves the 1/f power of 80
+xmpp  foldb INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=23.2  as=23.2  pd=174.4 ps=174.4 nf=8 ; matched to xmpn
 
 * ------------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * ------------------------------------------------------------------------------
-xmsa1 folda NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; long sink, low mismatch
-xmsa2 folda NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmsb1 foldb NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmsb2 foldb NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmca  loada NC    folda VSS   sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; cascode, weak inversion
-xmcb  first NC    foldb VSS   sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Undegenerated, the sinks gave 80 % of the output noise power, 1/f and
+* thermal alike, because their gm was 1.6 times the pair's. The 64 units
+* under each side put gm times R near 2, so the sinks' own noise power falls
+* tenfold and the string's thermal noise takes its place.
+xmsa1 folda NS    sa    VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; long sink, low mismatch
+xmsa2 folda NS    sa    VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmsb1 foldb NS    sb    VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmsb2 foldb NS    sb    VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrsa1 sa    sa1   VSS   nouref_unit16                                                                      ; 64 units, 136 kohm, 0.13 V at 0.96 uA
+xrsa2 sa1   sa2   VSS   nouref_unit16
+xrsa3 sa2   sa3   VSS   nouref_unit16
+xrsa4 sa3   VSS   VSS   nouref_unit16
+xrsb1 sb    sb1   VSS   nouref_unit16                                                                      ; matched to xrsa
+xrsb2 sb1   sb2   VSS   nouref_unit16
+xrsb3 sb2   sb3   VSS   nouref_unit16
+xrsb4 sb3   VSS   VSS   nouref_unit16
 
-* cascode gate bias
+* The pair sits 0.2 V from triode at ff, 125 C, so its output conductance
+* sets the folding node and passes the cascodes' gate noise to the output.
+* Hence the cascodes' area.
+xmca  loada NC    folda VSS   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58  ; weak inversion, eight times the area of 4/1 for 1/f
+xmcb  first NC    foldb VSS   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Sink and cascode gate bias
+* ------------------------------------------------------------------------------
+
+* NS takes the 1.43 uA of a core mirror finger, so the sinks come up with the
+* core current. Fed from a PB unit they waited for PB at ss, -40 C, the
+* folding nodes rose to 1.5 V meanwhile, and their fall after release pulled
+* the core current under the re-arm level.
+*
+* The 16 units at the foot of xmns's string also carry xmnc, so 38 units drop
+* what a side's 64 drop at two fingers, and NC rises by half the sinks' drop.
+* With xmnc on the full drop the pair was left 0.11 V at ff, 125 C and the
+* cascodes' 1/f noise doubled.
+xmns1 NS    NS    sns   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; three sink fingers, 0.48 uA each
+xmns2 NS    NS    sns   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmns3 NS    NS    sns   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrsn1 sns   sn1   VSS   nouref_unit16                                                                      ; 22 units for xmns alone
+xrsn2 sn1   sn2   VSS   nouref_unit4
+xrsn3 sn2   sn3   VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41
+xrsn4 sn3   snc   VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41
+xrsn5 snc   VSS   VSS   nouref_unit16                                                                      ; 16 units shared with xmnc
 xmpc  NC    PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=2   l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   ; one PB unit
-xmnc  NC    NC    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1   l=16  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; weak diode lifts NC above the sinks' saturation
+xmnc  NC    NC    snc   VSS   sky130_fd_pr__nfet_01v8     w=1   l=16  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; weak diode lifts NC above the sinks' saturation
 
 * ------------------------------------------------------------------------------
 * PMOS mirror load

@@ -61,15 +61,23 @@ BOOST  = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("miva",  N,     0.42, 1,  "detb",  "det",   "VSS"),
           ("mbsw",  N,     1,   1,   "PB",    "detb",  "boost")]
 
+# Sinks in the order S A B S B A S with their bias fingers (S). The cascodes
+# follow as four 4/2 fingers a side in ABBA BAAB, so the row keeps the sinks'
+# height.
 FOLD   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
-          ("msa1",  N,     4,   8,   "folda", "NB",    "VSS"),
-          ("msb1",  N,     4,   8,   "foldb", "NB",    "VSS"),
-          ("msb2",  N,     4,   8,   "foldb", "NB",    "VSS"),
-          ("msa2",  N,     4,   8,   "folda", "NB",    "VSS"),
+          ("mns1",  N,     4,   8,   "NS",    "NS",    "sns"),
+          ("msa1",  N,     4,   8,   "folda", "NS",    "sa"),
+          ("msb1",  N,     4,   8,   "foldb", "NS",    "sb"),
+          ("mns2",  N,     4,   8,   "NS",    "NS",    "sns"),
+          ("msb2",  N,     4,   8,   "foldb", "NS",    "sb"),
+          ("msa2",  N,     4,   8,   "folda", "NS",    "sa"),
+          ("mns3",  N,     4,   8,   "NS",    "NS",    "sns"),
           ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
-          ("mca",   N,     4,   1,   "loada", "NC",    "folda"),
-          ("mcb",   N,     4,   1,   "first", "NC",    "foldb"),
-          ("mnc",   N,     1,   16,  "NC",    "NC",    "VSS")]
+          ("dummy", N,     4,   2,   "VSS",   "VSS",   "VSS"),
+          *[("mca", N,     4,   2,   "loada", "NC",    "folda") if side == "A" else
+            ("mcb", N,     4,   2,   "first", "NC",    "foldb") for side in "ABBABAAB"],
+          ("dummy", N,     4,   2,   "VSS",   "VSS",   "VSS"),
+          ("mnc",   N,     1,   16,  "NC",    "NC",    "snc")]
 
 MIRROR = [("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("m1a",   PLVT,  4,   8,   "VA",    "GATE",  "s1"),
@@ -77,6 +85,7 @@ MIRROR = [("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("m3",    PLVT,  4,   8,   "IOUT",  "GATE",  "s3"),
           ("m4",    PLVT,  4,   8,   "NB",    "GATE",  "s4"),
+          ("m5",    PLVT,  4,   8,   "NS",    "GATE",  "s5"),
           ("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("m2b",   PLVT,  4,   8,   "VB",    "GATE",  "s2"),
           ("m1b",   PLVT,  4,   8,   "VA",    "GATE",  "s1"),
@@ -104,11 +113,11 @@ LOAD   = [("mt",    PLVT,  4,   2,   "tail",  "PB",    "VDD"),
           ("mrepd", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
           ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD")]
 
-# xmpn (A) and xmpp (B) as four fingers each, common centroid ABBA BAAB
+# xmpn (A) and xmpp (B) as eight fingers each, common centroid ABBA BAAB BAAB ABBA
 A      =  ("mpn",   PLVT,  20,  0.5, "folda", "VA",    "tail")
 B      =  ("mpp",   PLVT,  20,  0.5, "foldb", "VB",    "tail")
 D      =  ("dummy", PLVT,  20,  0.5, "tail",  "tail",  "tail")
-PAIR   = [D, A, B, B, A, B, A, A, B, D]
+PAIR   = [D, A, B, B, A, B, A, A, B, B, A, A, B, A, B, B, A, D]
 
 # res_xhigh_po unit, its heads, and the pitches of the array
 UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
@@ -116,7 +125,7 @@ UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
 MIM_SIZE, PB_MIM_SIZE = 60.0, 32.0
 
 # Trunks in met3 on the left, one column per net
-TRUNK_PITCH, TRUNKS = 0.8, 24
+TRUNK_PITCH, TRUNKS = 0.8, 31
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -259,15 +268,23 @@ def snake(rows, count, first=1):
 # R1 and R2 take rows in ABBA order on either side of R0 in row 6, so the
 # three strings share one centroid. RS2 starts on its upper head to leave the
 # lower band of row 13 to RS1. R0 ends in two units in parallel (half a unit).
-#            name   from    to       units                               jump column  flip
-STRINGS = [("R1",  "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 33),      0,           False),
-           ("R2",  "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 33),     1,           False),
-           ("R0",  "VB",   "e2",    snake((6,), 27),                     0,           False),
-           ("RS1", "VDD",  "s1",    snake((13,), 16),                    0,           False),
-           ("RS2", "VDD",  "s2",    snake((13,), 16, 17),                0,           True),
-           ("RS3", "VDD",  "s3",    snake((14,), 32),                    0,           False),
-           ("RS4", "VDD",  "s4",    snake((15,), 32),                    0,           False),
-           ("RZ",  "zero", "EAOUT", snake((16,), 8),                     0,           False)]
+# The EA's sink strings and RS5, which feeds their bias line, continue rows 0
+# to 11 from slot 34, RSA and RSB again in ABBA order about row 6. RSN1 and
+# RSN2 are xmns's string above and below the tap snc, and RSN1 fills row 6.
+#            name    from    to       units                               jump column  flip
+STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 33),      0,           False),
+           ("R2",   "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 33),     1,           False),
+           ("R0",   "VB",   "e2",    snake((6,), 27),                     0,           False),
+           ("RS1",  "VDD",  "s1",    snake((13,), 16),                    0,           False),
+           ("RS2",  "VDD",  "s2",    snake((13,), 16, 17),                0,           True),
+           ("RS3",  "VDD",  "s3",    snake((14,), 32),                    0,           False),
+           ("RS4",  "VDD",  "s4",    snake((15,), 32),                    0,           False),
+           ("RZ",   "zero", "EAOUT", snake((16,), 8),                     0,           False),
+           ("RS5",  "VDD",  "s5",    snake((0, 1), 16, 34),               3,           False),
+           ("RSA",  "sa",   "VSS",   snake((2, 5, 7, 10), 16, 34),        2,           False),
+           ("RSB",  "sb",   "VSS",   snake((3, 4, 8, 9), 16, 34),         3,           False),
+           ("RSN1", "sns",  "snc",   snake((6,), 22, 28),                 0,           True),
+           ("RSN2", "snc",  "VSS",   snake((11,), 16, 34),                0,           False)]
 PARALLEL = {"R0": 2}
 
 
@@ -512,14 +529,18 @@ def trunks(top, tracks):
 
 def main():
     top = Block("nouref_core")
+
+    # The pair stands beside the capacitors because the fold tier has no room
+    # left for it, and its drains reach the folding nodes over two long trunks.
     tiers = [[resistor_array(), bipolar_array()],
              [mos_row("nouref_core_bias", BIAS, "VSS")],
              [mos_row("nouref_core_boost", BOOST, "VSS")],
-             [mos_row("nouref_core_fold", FOLD, "VSS"), mos_row("nouref_core_pair", PAIR, "tail", well=True)],
+             [mos_row("nouref_core_fold", FOLD, "VSS")],
              [mos_row("nouref_core_mirror", MIRROR, "VDD", well=True)],
              [mos_row("nouref_core_load", LOAD, "VDD", well=True)],
              [mim("nouref_core_miller", MIM_SIZE, "first", "zero"),
-              mim("nouref_core_pbcap", PB_MIM_SIZE, "PB", "VDD")]]
+              mim("nouref_core_pbcap", PB_MIM_SIZE, "PB", "VDD"),
+              mos_row("nouref_core_pair", PAIR, "tail", well=True)]]
     x0 = TRUNKS * TRUNK_PITCH + 3.0
 
     # tracks of the tier below, then of the tier above, in each channel
