@@ -27,10 +27,9 @@ rp2    p2    t2    1k
 rp1    p1    t1    1k
 rp0    p0    t0    1k
 
-* As in core_alone.sp: from a plain op the bipolars can stay nearly off, and
-* only det, detb, NB and NS set where they rest keep the op off that state.
-.nodeset v(xcore.va)=0.8 v(xcore.vb)=0.8 v(xcore.e2)=0.75 v(gate)=0.7 v(xcore.det)=1.6 v(xcore.detb)=0
-.nodeset v(xcore.nb)=0.6 v(xcore.ns)=0.77
+* benches/model.py starts every point from a solved one: the first from the
+* whole reference's operating point, because from nodesets alone the op found
+* the core's zero-current state at ff_hot.
 
 .control
 set num_threads=1

@@ -126,6 +126,14 @@ class Solver:
         return self.point(code, temp, name)["vref_mv"] / 1000.0
 
     def first_guess(self, body, code, temp, name):
+        if self.deck != DECK:
+            # A deck that wires the core alone started at ff_hot in the core's zero-current
+            # state from every nodeset tried, so it starts from the whole reference's
+            # solution, whose nets it names without the xdut prefix.
+            whole = Solver(self.run)
+            code_body = re.sub(r"(?m)^\.param code\s*=.*$", f".param code   = {code}", runner.deck_body(DECK))
+            nodes = whole.first_guess(code_body, code, temp, f"{name}_whole")
+            return {node[len("xdut."):]: volts for node, volts in nodes.items() if node.startswith("xdut.")}
         if self.core_nodes is None:
             return self.solve(self.run, body, None, f"{name}_c{code:02d}_t{temp:g}_zero", code, temp)[1]
         seed = copy.copy(self.run)

@@ -157,8 +157,8 @@ The table gives the grid's settling time in µs, from the same run.
 |---|---|
 | ip/ | one block per file, each written by hand |
 | layout/ | `nouref_core.py`, the klayout.db script that draws the core into build/layout/ |
-| benches/ | plain ngspice decks, the runner, the trim and drift commands, waveform measurements |
-| model/ | the production trim search (the rest of the model is not built yet) |
+| benches/ | plain ngspice decks, the runner, the trim, drift and model commands, the model's block decks (`model_*.sp`), waveform measurements |
+| model/ | `nouref.py` (VREF against temperature and code from block runs), `trim.py` (the production trim search), `budget.py` (error and noise to the varactor and to phase), `area.py` (device-area estimate), `two_temperature.py` (study of a hot second trim step) |
 | signoff/ | `nouref.toml` (every locked row, core extracted), `nouref_core.toml` (the drawn core: DRC, LVS, extraction), `crossings.toml` (corners the locked file does not hold, on the schematic), the locked `nouref.limits.toml`, and `pending` |
 | tests/ | Python tests; `cases/` holds inputs written here, `faults/` the planted faults |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, design review, design failures, the plots and `plots.py` and `core_layout.py`, which draw them |
