@@ -116,7 +116,8 @@ class Solver:
         body = re.sub(r"(?m)^\.param code\s*=.*$", f".param code   = {code}", runner.deck_body(self.deck))
         guess = self.nearest(temp)
         if guess is None:
-            guess = self.first_guess(body, code, temp, name)
+            # at ff_hot the seed from zero reached the zero-current state at 20 C, never at 27 C
+            guess = self.first_guess(body, code, TRIM_TEMP, name)
         figures, nodes = self.solve(self.run, body, guess, f"{name}_c{code:02d}_t{temp:g}", code, temp)
         self.solved[temp] = nodes
         return figures

@@ -370,6 +370,27 @@ run, five times longer). The runner voided the run, as it must. No bench
 was changed. The next two designs (c55af02 and 6f6f7e2) removed the quick
 release and re-arm, and all 60 mismatch samples of each ran.
 
+5.11 Core-alone operating point with the sink line NS
+-----------------------------------------------------
+
+Once the EA's folding sinks took their gate from NS, the core_alone bench
+found the zero-current state again, first at tt (GATE at 1.70 V, NB and NS at
+0.15 V). Setting NB, NS and PB then lost ff_hot, and PB as VDD - 0.45 V lost
+ss_cold, so a PB level that suits every corner was not found. Fix: the deck
+sets NB at 0.6 V and NS at 0.77 V, where both rest within about 50 mV at every
+locked corner, and leaves PB free. It gives 1.048, 1.411 and 2.070 uA at
+ss_cold, tt and ff_hot (signoff run of nouref_core.toml). The trial runs
+had to use signoff's own .spiceinit, because without it true gmin stepping
+took a different path and passed decks that failed under signoff.
+
+5.12 Noise spectrum written from the wrong plot
+-----------------------------------------------
+
+The noise bench wrote onoise_spectrum for the plots while ngspice had
+already made noise2, the integrated plot, the current one. Every noise run
+printed its figure and then failed on "no such vector", so the runner voided
+it. Fix: the deck selects noise1 before wrdata.
+
 1.5 PSRR at 1 MHz on the extracted core
 ---------------------------------------
 
@@ -420,11 +441,17 @@ unit or buffer run far from any working level before it fits anything.
 6.3 Core run in its zero-current state
 --------------------------------------
 
-The first core run at ff_hot reported VA = 9 uV. Cause: like the trim deck,
-it began with gmin stepping from zero, which at ff_hot lands in the core's
-zero-current state. Fix: the core run starts with a plain operating point from
-the nodesets of core_alone.sp (5.8), and later temperatures from the nearest
-solved one.
+The first core run at ff_hot reported VA = 9 uV, the core's zero-current
+state. A plain operating point from the nodesets of core_alone.sp (5.8) fixed
+it until the EA's sinks moved to NS, after which ff_hot fell into that state
+again (model bench at ff_hot, commit 1654b6a), and so did the whole
+reference's gmin stepping from zero at 20 C, which had been the first point.
+Cause: the sink line gives the zero-current state a wider basin, and gmin
+stepping ends in it at some temperatures. Fix: like the trim and drift
+benches, both runs of the model bench solve their first point at 27 C, from
+the schematic core's gmin stepping on the whole reference, and the core run
+takes that solution as its starting point. Every later temperature starts
+from the nearest one solved.
 
 6.4 Substrate coefficient and ladder leakage
 --------------------------------------------

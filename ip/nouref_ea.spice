@@ -7,8 +7,8 @@
 * of the PMOS load and INP on its output side: the folded pair and the
 * inverting second stage make two inversions.
 
-* The sink strings are built of nouref_unit16 from nouref_unit.spice, which
-* the core includes ahead of this file.
+* The sink strings use the unit strings of nouref_unit.spice, which the core
+* includes ahead of this file.
 
 .subckt nouref_ea VDD VSS INP INN OUT PB NB NS RESUME
 
@@ -16,7 +16,7 @@
 * Input pair and tail
 * ------------------------------------------------------------------------------
 xmt   tail  PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; two PB units, 0.95 uA
-xmpn  folda INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=23.2  as=23.2  pd=174.4 ps=174.4 nf=8 ; weak inversion, 160 um halves the 1/f power of 80
+xmpn  folda INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=23.2  as=23.2  pd=174.4 ps=174.4 nf=8 ; weak inversion, twice the area of 80/0.5 halves the 1/f power
 xmpp  foldb INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=23.2  as=23.2  pd=174.4 ps=174.4 nf=8 ; matched to xmpn
 
 * ------------------------------------------------------------------------------
@@ -48,7 +48,6 @@ xmcb  first NC    foldb VSS   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64  a
 * ------------------------------------------------------------------------------
 * Sink and cascode gate bias
 * ------------------------------------------------------------------------------
-
 * NS takes the 1.43 uA of a core mirror finger, so the sinks come up with the
 * core current. Fed from a PB unit they waited for PB at ss, -40 C, the
 * folding nodes rose to 1.5 V meanwhile, and their fall after release pulled

@@ -64,6 +64,9 @@ BOOST  = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
 # Sinks in the order S A B S B A S with their bias fingers (S). The cascodes
 # follow as four 4/2 fingers a side in ABBA BAAB, so the row keeps the sinks'
 # height.
+CA     =  ("mca",   N,     4,   2,   "loada", "NC",    "folda")
+CB     =  ("mcb",   N,     4,   2,   "first", "NC",    "foldb")
+CD     =  ("dummy", N,     4,   2,   "VSS",   "VSS",   "VSS")
 FOLD   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("mns1",  N,     4,   8,   "NS",    "NS",    "sns"),
           ("msa1",  N,     4,   8,   "folda", "NS",    "sa"),
@@ -73,10 +76,7 @@ FOLD   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("msa2",  N,     4,   8,   "folda", "NS",    "sa"),
           ("mns3",  N,     4,   8,   "NS",    "NS",    "sns"),
           ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
-          ("dummy", N,     4,   2,   "VSS",   "VSS",   "VSS"),
-          *[("mca", N,     4,   2,   "loada", "NC",    "folda") if side == "A" else
-            ("mcb", N,     4,   2,   "first", "NC",    "foldb") for side in "ABBABAAB"],
-          ("dummy", N,     4,   2,   "VSS",   "VSS",   "VSS"),
+          CD, CA, CB, CB, CA, CB, CA, CA, CB, CD,
           ("mnc",   N,     1,   16,  "NC",    "NC",    "snc")]
 
 MIRROR = [("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
