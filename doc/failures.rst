@@ -88,7 +88,7 @@ A pfet_01v8 of 0.42/20 stopped ngspice at ss (Pclm negative in the model card).
 Fix: the always-on pull-up uses two pfet_01v8_lvt of 0.42/20 in series.
 
 2.5 Oscillation at power-up at ff, -40 C, 1.98 V
------------------------------------------------
+------------------------------------------------
 
 At ff, -40 C, 1.98 V with resistors and capacitors low (inside the specified
 ranges, not a locked corner) the first cut never reached its operating point.
@@ -546,3 +546,33 @@ VREF almost unattenuated (psrr deck copies at the three corners).
 Between 100 and 300 kHz the path through TAP still sets a worst point of
 33.8 to 39.6 dB. That part comes from the core's own rejection above its
 loop crossover, so only a change to the core would move it.
+
+7.3 PSRR at DC over mismatch
+----------------------------
+
+The project's own row on PSRR at DC over 30 mismatch samples at ss_cold read
+46.3 dB in its worst sample, with two samples under 50 dB (signoff run of
+nouref.toml on commit dd80fa9), while every nominal corner reads 60.4 dB or
+more. An AC run of the worst sample at 1 Hz gave 1.13 mV of VB - VA per volt
+of VDD, against 0.024 mV/V nominal, and 4.9 mV/V at VREF: the EA's offset
+moves with the supply once its halves are mismatched, and the core carries
+VB - VA to VREF about four times over. The EA's tail (4/2), its cascode bias
+(2/2) and its pair (L = 0.5 µm) all see VDD or the tail node across short
+channels.
+
+* Attempt 1: the degenerated folding sinks of 7.1, landed for noise. Before
+  them 11 of 30 samples were under 50 dB, the worst at 44.5 dB (psrr bench,
+  30 samples at ss_cold, commit f077146), and after them two, the worst at
+  46.3 dB.
+* Attempt 2: the EA's tail at 16/8 in place of 4/2, on the schematic core.
+  The worst sample rose from 45.6 dB with six under 50 dB to 48.5 dB with
+  one (psrr bench, 30 samples at ss_cold, schematic, against the schematic
+  of dd80fa9). Not drawn.
+* Attempt 3: attempt 2 with the cascode bias device xmpc at 8/8 in place of
+  2/2, so that NC moves less with VDD. 48.1 dB with two samples under 50 dB
+  (psrr bench, 30 samples at ss_cold, schematic), no better than attempt 2,
+  so the cascode bias is not the path. Not drawn.
+
+What is left points at the pair itself (L = 0.5 µm, where its drains follow
+the folding nodes) or at the PMOS load's matching, which only a change to
+the drawn EA would reach. The row stays open with its best figure.

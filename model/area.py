@@ -86,8 +86,8 @@ def netlist(name):
                   (folder / f"{name}.spice").read_text())
 
 
-def block_area(cells, name, seen=()):
-    """(device area less MIM, MIM area) of a subcircuit, its instances expanded."""
+def block_area(cells, name, seen=(), own=False):
+    """(device area less MIM, MIM area) of a subcircuit, its instances expanded, or only its own devices."""
     if name in seen:
         raise AreaError(f"{name} instantiates itself")
     if name not in cells:
@@ -98,6 +98,8 @@ def block_area(cells, name, seen=()):
             plates += device_area(model, values)
         elif model.startswith("sky130_fd_pr__"):
             devices += device_area(model, values)
+        elif own:
+            continue
         else:
             inner = block_area(cells, model, seen + (name,))
             devices += values.get("m", 1.0) * inner[0]
@@ -108,6 +110,7 @@ def block_area(cells, name, seen=()):
 def estimate(drawn_core):
     """{block: (device area, estimated layout area)} and the scale taken from the drawn core."""
     areas = {name: block_area(subcircuits(netlist(name)), name) for name in BLOCKS}
+    areas["nouref"] = block_area(subcircuits(netlist("nouref")), "nouref", own=True)
     devices, plates = areas["nouref_core"]
     if drawn_core <= plates:
         raise AreaError(f"a drawn core of {drawn_core:g} um2 can't hold its {plates:g} um2 of MIM")
@@ -140,6 +143,7 @@ def main(argv):
         shown = drawn if name == "nouref_core" else layout
         total += shown
         label = "drawn" if name == "nouref_core" else "estimate"
+        name = "top level" if name == "nouref" else name
         print(f"{name:16s} device {device:9.0f} um2   layout {shown:9.0f} um2 ({label})")
     print(f"{'nouref':16s} {'':23s}layout {total:9.0f} um2 (drawn core plus estimates)")
     return 0
