@@ -80,7 +80,11 @@ is named, and the datasheet (doc/datasheet.rst) gives each figure's source.
 | Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.064 to 0.131 mV | model |
 | Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 57.1 to 72.4 µV rms, met | noise |
 
-«CI»
+`.ci/run` on a clean clone of commit 9ce5c5b (the circuits and benches of
+dd80fa9; the commits between changed documents, the pending list and the
+area estimate), with an empty HOME, exited 0 in 1553 s: `SIGNOFF OPEN` for
+nouref.toml, open only on the pending row, and `SIGNOFF PASS` for
+crossings.toml and nouref_core.toml, with the same tables as the run above.
 
 signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
 KLayout and Magic, an LVS match, 48 319 µm² with 3 615 fF of extracted wire
@@ -159,7 +163,7 @@ here, with the commit whose sources they ran.
 | `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 21.2 to 41.3 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.2 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 0.6 µV. Once VDD was up, VREF fell back by at most 6.9 mV (fs, -40 °C, 1.62 V); during the ramp it rose and fell back by up to 116 mV (fs, 125 °C, 1.62 V); commit 1654b6a, whose circuits are those of dd80fa9 |
 | `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 35.5 to 42.7 µs, injection at most 0.023 nA. ff, -40 °C, 1.98 V: 30 of 30 started, settling 21.8 to 24.3 µs. No sample fell back towards 0 V. In both sets VREF dips for about 1 µs just after it first reaches its final value, by up to 28 mV (ss_cold) and 33 mV (ff, -40 °C), and in seven samples it passed its final value by 1.2 to 8.1 mV before that dip; commit 1654b6a |
 | `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4; one of 30 samples (ss_cold, sample 10) exceeds 60 ppm/°C (the drift row itself is set without mismatch and holds at every corner); codes 9 to 21; commit dd80fa9 |
-| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | «sweep» |
+| `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | 21.3 ppm/°C (tt), 32.1 (ss_cold), 10.3 (ff_hot), all under 60; at tt the point at -35 °C failed Newton from its neighbour's solution and dynamic gmin stepping, and true gmin stepping took about 15 minutes on a loaded machine, against seconds for the others; its 600.56 mV lies between its neighbours' 600.51 and 600.59 mV; commit dd80fa9 |
 | `make dip` | supply held at 0.8 V for 5 µs after start, then restored, extracted core | VREF fell to 423 mV (tt), 360 (ss_cold) and 443 (ff_hot) during the dip and came back to 600.11, 600.71 and 599.86 mV; at ss_cold the value before the dip, 600.60 mV, is read from 50 to 60 µs while VREF still settles from its 39.6 µs start-up; commit dd80fa9 |
 | `python3 -m model.two_temperature` | the model's study of a second measurement at 110 °C and a slope trim of R0 in whole units, on the samples of `make drift-mismatch` | worst drift over the ten samples of each corner falls from 57.7 to 36.6 ppm/°C (tt), 73.7 to 28.1 (ss_cold) and 49.4 to 36.0 (ff_hot); the step picks -1, 0 or +1 units of R0 and made two of 30 samples worse; commit dd80fa9 |
 
