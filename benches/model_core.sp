@@ -34,6 +34,9 @@ rp0    p0    t0    1k
 .control
 set num_threads=1
 op
+
+* every node, ahead of the figures, so that the next temperature can start from here
+print all
 let iout_ua = i(vmeter)*1e6
 let core_mv = v(xcore.va)*1000
 let vb_mv = v(xcore.vb)*1000
@@ -43,8 +46,6 @@ echo "figure core_mv = $&core_mv"
 echo "figure vb_mv = $&vb_mv"
 echo "figure top_mv = $&top_mv"
 
-* every node, so that the next temperature can start from here
-print all
 
 * the output device's drain 50 mV higher: the mirror's output conductance
 alter vmeter dc = 0.05

@@ -109,6 +109,11 @@ def resistor_width(words):
     return None
 
 
+def body_width(width):
+    """Effective body width in um, with the model card's current crowding below 0.69 um."""
+    return width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
+
+
 def with_body_noise(text, sheet):
     """(text, count): a noise voltage of each res_xhigh_po body in series with it.
 
@@ -125,7 +130,7 @@ def with_body_noise(text, sheet):
         length = re.search(rf"(?i)\sl\s*=\s*({NUMBER})", line)
         if width is None or not length or len(words) < 5:
             raise BenchError(f"res_xhigh_po without a width and a plain l: {line.strip()}")
-        body = sheet * (float(length[1]) - HEAD_LENGTH) / (width - 0.056)
+        body = sheet * (float(length[1]) - HEAD_LENGTH) / body_width(width)
         name, first, second = words[0], words[1], words[2]
         lines.append(" ".join([name, first, f"{name}_body", *words[3:]]))
         lines.append(f"e{name} {name}_body {second} {name}_noise 0 1")
@@ -200,10 +205,14 @@ class Run:
         self.count = 0
 
     def deck(self, body, name, temp=None, extra="", body_noise=False, ea_offset=None):
-        """Write a deck at temp (default: the corner's) and return its path."""
+        """Write a deck at temp (default: the corner's) and return its path.
+
+        The top level goes into the cells file with the leaf cells, so that its
+        own res_xhigh_po (the TAP filter) gets the body coefficient and noise too.
+        """
         temp = self.temp if temp is None else temp
         factor = body_factor(temp, self.sheet)
-        netlist, self.count = scale_netlist(self.netlist, factor)
+        netlist, self.count = scale_netlist(self.netlist + "\n" + TOP_LEVEL.read_text(), factor)
         body = scale_netlist(body, factor)[0]
         if ea_offset is not None:
             netlist = with_ea_offset(netlist, ea_offset)
@@ -220,7 +229,6 @@ class Run:
             f"* {name} at {temp:g} C, res_xhigh_po body x{factor:.5f}",
             with_temperature(self.header, temp),
             f'.include "{cells}"',
-            f'.include "{TOP_LEVEL}"',
             body,
             ".end",
             ""]))

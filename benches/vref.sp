@@ -32,6 +32,9 @@ rp0    p0    t0    1k
 .control
 set num_threads=1
 op
+
+* every node, ahead of the figures, so that the next point of the same run can start from here
+print all
 let vref_mv = v(vref)*1000
 let top_mv = v(xdut.top)*1000
 let kick_mv = v(xdut.xstart.kick)*1000
@@ -40,8 +43,5 @@ echo "figure vref_mv = $&vref_mv"
 echo "figure top_mv = $&top_mv"
 echo "figure kick_mv = $&kick_mv"
 echo "figure core_mv = $&core_mv"
-
-* every node, so that the next point of the same run can start from here
-print all
 .endc
 .end

@@ -391,6 +391,20 @@ already made noise2, the integrated plot, the current one. Every noise run
 printed its figure and then failed on "no such vector", so the runner voided
 it. Fix: the deck selects noise1 before wrdata.
 
+5.13 TAP filter outside the runner's reach
+------------------------------------------
+
+A read of the runner after the TAP filter landed found that the runner
+restored the body coefficient and added body noise only in the leaf cells
+that signoff hands over, and included ip/nouref.spice as it stands. The
+filter's three res_xhigh_po at the top level therefore kept their 27 C body
+and made no body noise, so the noise bench left out about 13 uV rms of their
+thermal noise. The body-noise source also took the body width without the
+model card's current crowding below 0.69 um, 8 % low in resistance for the
+0.35 um filter units. Fix: the runner writes the top level into each run's
+cells file with the leaf cells and treats its resistors the same way, and
+the body width takes the crowding term. Both have tests.
+
 1.5 PSRR at 1 MHz on the extracted core
 ---------------------------------------
 

@@ -206,3 +206,23 @@ def test_nodesets_that_fit_nothing_fail():
     body = "xcore vdd 0 eaout gate top pb resume nouref_core\n.control\nop\n.endc\n"
     with pytest.raises(runner.BenchError):
         runner.with_nodesets(body, {"vdd": 1.8})
+
+
+def test_narrow_body_noise_takes_the_current_crowding():
+    # w = 0.35 um: weff = 0.35 - 0.056 - 0.0672 * 0.34 = 0.2712 um
+    text, _ = runner.with_body_noise("xr1 a b VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50\n", 2000)
+    body = 2000 * (50 - 0.0592) / 0.271152
+    assert f"rxr1n xr1_noise 0 {body:.2f}" in text
+
+
+def test_deck_restores_the_top_level_resistors(tmp_path):
+    header_path = header(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nouref_core a b\nxr1 a b 0 sky130_fd_pr__res_xhigh_po w=1.41 l=1.41\n.ends\n")
+    run = runner.Run(tmp_path, header_path, netlist)
+    deck = run.deck("vsup a 0 1\n", "probe", body_noise=True)
+    cells = (tmp_path / "probe.cells.spice").read_text()
+    top = sum(1 for line in runner.TOP_LEVEL.read_text().split("\n") if "res_xhigh_po" in line and line.startswith("x"))
+    assert top > 0 and run.count == 1 + top
+    assert "xrtap1_noise" in cells
+    assert str(runner.TOP_LEVEL) not in deck.read_text()
