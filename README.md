@@ -48,10 +48,11 @@ are schematics.
 
 ## Results
 
-Every figure below comes from `make check` on the sources of commit dd80fa9:
-`signoff run` of signoff/nouref.toml ended `SIGNOFF FAIL` on one row of the
-project's own (PSRR at DC over mismatch), which now stands in signoff/pending,
-and signoff/nouref_core.toml and signoff/crossings.toml ended `SIGNOFF PASS`.
+Every figure below comes from `.ci/run` on a clean clone of commit 2e1d8bf,
+with an empty HOME, which exited 0 in 1841 s: `signoff run` of
+signoff/nouref.toml ended `SIGNOFF OPEN`, open only on one row of the
+project's own (PSRR at DC over mismatch), which stands in signoff/pending, and
+signoff/nouref_core.toml and signoff/crossings.toml ended `SIGNOFF PASS`.
 The rows of signoff/nouref.toml simulate the core extracted from its layout,
 with its wire capacitance, and the other blocks as schematics; signoff's own
 table calls this "on the schematic" because not every block is drawn. The
@@ -68,23 +69,23 @@ is named, and the datasheet (doc/datasheet.rst) gives each figure's source.
 | Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -3.47 to +4.59 % | trim |
 | PSRR at DC | ≥ 50 dB | 60.4 dB (ss_cold) to 76.8 dB | psrr |
 | PSRR at DC, 30 mismatch samples at ss_cold (project row) | ≥ 50 dB | 46.3 dB, two samples under 50 dB, **missed** | psrr |
-| PSRR at 1 MHz | ≥ 26 dB | 44.0 dB (ss_cold) to 46.6 dB | psrr |
+| PSRR at 1 MHz | ≥ 26 dB | 44.0 dB (ss_cold) to 47.6 dB | psrr |
 | PSRR at 1 MHz (stretch) | ≥ 36 dB | 44.0 dB, met | psrr |
-| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.70 to 1.15 mV | step |
-| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.58 µs (ff_hot); within 1 mV throughout at tt and ss_cold | step |
-| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 21.6 to 39.6 µs (worst ss_cold) | startup |
+| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.65 to 1.29 mV | step |
+| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.63 µs (ff_hot); within 1 mV throughout at tt and ss_cold | step |
+| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 20.7 to 40.8 µs (worst ss_cold) | startup |
 | Start-up injection after start | ≤ 1 nA | 0.23 nA (ff_hot) or less | startup |
 | Supply current with the DAC string, tt | ≤ 40 µA | 37.7 µA | supply |
 | Core loop phase margin | ≥ 45° | 52.1° (ff_hot) to 58.3° | core_loop |
 | Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 64.5° (ff_hot) to 72.0° | buffer_loop |
 | Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.064 to 0.131 mV | model |
-| Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 57.1 to 72.4 µV rms, met | noise |
+| Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 58.7 to 73.6 µV rms, met | noise |
 
-`.ci/run` on a clean clone of commit 9ce5c5b (the circuits and benches of
-dd80fa9; the commits between changed documents, the pending list and the
-area estimate), with an empty HOME, exited 0 in 1553 s: `SIGNOFF OPEN` for
-nouref.toml, open only on the pending row, and `SIGNOFF PASS` for
-crossings.toml and nouref_core.toml, with the same tables as the run above.
+The commit before it, 9ce5c5b, had passed `.ci/run` the same way (1553 s).
+2e1d8bf then made the runner restore the body coefficient and noise of the
+TAP filter's resistors at the top level, which moved the noise, PSRR at
+1 MHz, step and start-up figures by up to 1.6 µV, 1.0 dB, 0.14 mV and
+1.3 µs; the DC figures did not move.
 
 signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
 KLayout and Magic, an LVS match, 48 319 µm² with 3 615 fF of extracted wire
@@ -92,8 +93,8 @@ capacitance, and its own row (output current into a fixed res_high_po, 1.05
 to 2.07 µA against 1.01 to 2.14 µA). signoff/crossings.toml passes at seven
 crossed corners on the schematic (VREF 597.0 to 601.2 mV, core loop margin
 53.3° to 59.8°, buffer margin 64.3° to 72.4°), with start-up at ff, -40 °C,
-1.98 V in 23.4 µs and start-up with the EA pair skewed by 8 mV at ss_cold in
-37.6 and 38.5 µs. All four planted faults are caught.
+1.98 V in 23.5 µs and start-up with the EA pair skewed by 8 mV at ss_cold in
+39.0 and 40.0 µs. All four planted faults are caught.
 
 ## The model
 
@@ -160,9 +161,9 @@ here, with the commit whose sources they ran.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 21.2 to 41.3 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.2 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 0.6 µV. Once VDD was up, VREF fell back by at most 6.9 mV (fs, -40 °C, 1.62 V); during the ramp it rose and fell back by up to 116 mV (fs, 125 °C, 1.62 V); commit 1654b6a, whose circuits are those of dd80fa9 |
-| `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 35.5 to 42.7 µs, injection at most 0.023 nA. ff, -40 °C, 1.98 V: 30 of 30 started, settling 21.8 to 24.3 µs. No sample fell back towards 0 V. In both sets VREF dips for about 1 µs just after it first reaches its final value, by up to 28 mV (ss_cold) and 33 mV (ff, -40 °C), and in seven samples it passed its final value by 1.2 to 8.1 mV before that dip; commit 1654b6a |
-| `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4; one of 30 samples (ss_cold, sample 10) exceeds 60 ppm/°C (the drift row itself is set without mismatch and holds at every corner); codes 9 to 21; commit dd80fa9 |
+| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 20.6 to 40.1 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.2 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 2 µV. Once VDD was up, VREF fell back by at most 5.1 mV (ff, -40 °C, 1.62 V); during the ramp it rose and fell back by up to 116 mV (fs, 125 °C, 1.62 V); commit 2e1d8bf |
+| `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 37.3 to 44.4 µs, injection at most 0.020 nA. ff, -40 °C, 1.98 V: 30 of 30 started, settling 22.0 to 25.1 µs. No sample fell back towards 0 V. In both sets VREF dips for about 1 µs just after it first reaches its final value, by up to 23 mV (ss_cold) and 29 mV (ff, -40 °C), and one sample at ss_cold first passed its final value by 3.1 mV; commit 2e1d8bf |
+| `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4; one of 30 samples (ss_cold, sample 10) exceeds 60 ppm/°C (the drift row itself is set without mismatch and holds at every corner); codes 9 to 21; commit 2e1d8bf (the same figures as on dd80fa9) |
 | `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | 21.3 ppm/°C (tt), 32.1 (ss_cold), 10.3 (ff_hot), all under 60; at tt the point at -35 °C failed Newton from its neighbour's solution and dynamic gmin stepping, and true gmin stepping took about 15 minutes on a loaded machine, against seconds for the others; its 600.56 mV lies between its neighbours' 600.51 and 600.59 mV; commit dd80fa9 |
 | `make dip` | supply held at 0.8 V for 5 µs after start, then restored, extracted core | VREF fell to 423 mV (tt), 360 (ss_cold) and 443 (ff_hot) during the dip and came back to 600.11, 600.71 and 599.86 mV; at ss_cold the value before the dip, 600.60 mV, is read from 50 to 60 µs while VREF still settles from its 39.6 µs start-up; commit dd80fa9 |
 | `python3 -m model.two_temperature` | the model's study of a second measurement at 110 °C and a slope trim of R0 in whole units, on the samples of `make drift-mismatch` | worst drift over the ten samples of each corner falls from 57.7 to 36.6 ppm/°C (tt), 73.7 to 28.1 (ss_cold) and 49.4 to 36.0 (ff_hot); the step picks -1, 0 or +1 units of R0 and made two of 30 samples worse; commit dd80fa9 |
@@ -171,11 +172,11 @@ The table gives the grid's settling time in µs, from the same run.
 
 | Process | -40 °C, 1.62 V | -40 °C, 1.98 V | 27 °C, 1.62 V | 27 °C, 1.98 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
 |---|---|---|---|---|---|---|
-| tt | 30.7 | 27.8 | 28.2 | 26.3 | 27.7 | 26.2 |
-| ss, high | 37.7 | 33.5 | 34.4 | 33.0 | 33.8 | 31.0 |
-| ff, low | 24.3 | 23.4 | 23.1 | 21.2 | 22.8 | 21.4 |
-| sf | 41.3 | 30.9 | 29.9 | 30.2 | 28.5 | 26.2 |
-| fs | 29.0 | 27.6 | 28.5 | 26.4 | 28.3 | 27.0 |
+| tt | 32.7 | 29.0 | 28.2 | 26.3 | 26.4 | 24.9 |
+| ss, high | 39.1 | 37.5 | 34.4 | 33.0 | 32.0 | 29.3 |
+| ff, low | 25.0 | 23.5 | 23.1 | 21.2 | 21.9 | 20.6 |
+| sf | 40.1 | 31.5 | 29.9 | 30.2 | 27.2 | 25.0 |
+| fs | 30.0 | 28.6 | 28.5 | 26.4 | 27.2 | 25.9 |
 
 ## Contents
 
