@@ -5,12 +5,27 @@ NOUREF core_alone: core output current into a fixed resistor, EAOUT tied to GATE
 * ------------------------------------------------------------------------------
 * Supply, DUT and load
 * ------------------------------------------------------------------------------
+.param vlogic = 1.8
+.param slope  = 0
+.param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
 vret   ret   0     dc 0.3
-xcore  vdd   0     gate  gate  iout  pb    vdd   nouref_core
+xcore  vdd   0     gate  gate  iout  pb    vdd   s4 s3 s2 s1 s0 nouref_core
 vmeter iout  load  dc 0
 xrload load  ret   0     sky130_fd_pr__res_high_po  w=0.35 l=212
+
+* slope pins through 1 kohm, two's complement
+vq4    q4    0     {vlogic*floor(uslope/16)}
+vq3    q3    0     {vlogic*(floor(uslope/8)-2*floor(uslope/16))}
+vq2    q2    0     {vlogic*(floor(uslope/4)-2*floor(uslope/8))}
+vq1    q1    0     {vlogic*(floor(uslope/2)-2*floor(uslope/4))}
+vq0    q0    0     {vlogic*(uslope-2*floor(uslope/2))}
+rq4    q4    s4    1k
+rq3    q3    s3    1k
+rq2    q2    s2    1k
+rq1    q1    s1    1k
+rq0    q0    s0    1k
 
 * The load returns to 0.3 V, not to ground. The core current doubles from
 * ss_cold to ff_hot with the res_xhigh_po bodies while res_high_po moves by

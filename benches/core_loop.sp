@@ -7,10 +7,12 @@ NOUREF core_loop: core loop gain by double injection at EAOUT-GATE
 * ------------------------------------------------------------------------------
 .param vlogic = 1.8
 .param code   = 16
+.param slope  = 0
+.param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
 * blocks wired as in ip/nouref.spice, with the EAOUT-GATE joint opened for injection
-xcore  vdd   0     eaout gate  top  pb resume nouref_core
+xcore  vdd   0     eaout gate  top  pb resume s4 s3 s2 s1 s0 nouref_core
 xstart vdd   0     gate  resume settled nouref_startup
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
 xbuf   vdd   0     bufin vref  vref pb settled nouref_buf
@@ -44,6 +46,18 @@ rp3    p3    t3    1k
 rp2    p2    t2    1k
 rp1    p1    t1    1k
 rp0    p0    t0    1k
+
+* slope pins through 1 kohm, two's complement
+vq4    q4    0     {vlogic*floor(uslope/16)}
+vq3    q3    0     {vlogic*(floor(uslope/8)-2*floor(uslope/16))}
+vq2    q2    0     {vlogic*(floor(uslope/4)-2*floor(uslope/8))}
+vq1    q1    0     {vlogic*(floor(uslope/2)-2*floor(uslope/4))}
+vq0    q0    0     {vlogic*(uslope-2*floor(uslope/2))}
+rq4    q4    s4    1k
+rq3    q3    s3    1k
+rq2    q2    s2    1k
+rq1    q1    s1    1k
+rq0    q0    s0    1k
 
 .control
 set num_threads=1

@@ -9,9 +9,11 @@ NOUREF model_core: core output current into the trim ladder, start-up released
 * code 16 is the core's own load, and vmeter reads the current into it.
 .param vlogic = 1.8
 .param code   = 16
+.param slope  = 0
+.param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
-xcore  vdd   0     gate  gate  iout  pb    vdd   nouref_core
+xcore  vdd   0     gate  gate  iout  pb    vdd   s4 s3 s2 s1 s0 nouref_core
 vmeter iout  top   dc 0
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
 
@@ -26,6 +28,18 @@ rp3    p3    t3    1k
 rp2    p2    t2    1k
 rp1    p1    t1    1k
 rp0    p0    t0    1k
+
+* slope pins through 1 kohm, two's complement
+vq4    q4    0     {vlogic*floor(uslope/16)}
+vq3    q3    0     {vlogic*(floor(uslope/8)-2*floor(uslope/16))}
+vq2    q2    0     {vlogic*(floor(uslope/4)-2*floor(uslope/8))}
+vq1    q1    0     {vlogic*(floor(uslope/2)-2*floor(uslope/4))}
+vq0    q0    0     {vlogic*(uslope-2*floor(uslope/2))}
+rq4    q4    s4    1k
+rq3    q3    s3    1k
+rq2    q2    s2    1k
+rq1    q1    s1    1k
+rq0    q0    s0    1k
 
 * benches/model.py starts every point from a solved one: the first from the
 * whole reference's operating point, because from nodesets alone the op found

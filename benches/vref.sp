@@ -7,9 +7,11 @@ NOUREF vref: operating-point VREF at one code, for the trim search and drift
 * ------------------------------------------------------------------------------
 .param vlogic = 1.8
 .param code   = 16
+.param slope  = 0
+.param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
-xdut   vdd   0     vref  t4 t3 t2 t1 t0 nouref
+xdut   vdd   0     vref  t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 
@@ -24,6 +26,18 @@ rp3    p3    t3    1k
 rp2    p2    t2    1k
 rp1    p1    t1    1k
 rp0    p0    t0    1k
+
+* slope pins through 1 kohm, two's complement
+vq4    q4    0     {vlogic*floor(uslope/16)}
+vq3    q3    0     {vlogic*(floor(uslope/8)-2*floor(uslope/16))}
+vq2    q2    0     {vlogic*(floor(uslope/4)-2*floor(uslope/8))}
+vq1    q1    0     {vlogic*(floor(uslope/2)-2*floor(uslope/4))}
+vq0    q0    0     {vlogic*(uslope-2*floor(uslope/2))}
+rq4    q4    s4    1k
+rq3    q3    s3    1k
+rq2    q2    s2    1k
+rq1    q1    s1    1k
+rq0    q0    s0    1k
 
 .nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.8 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
 * From zero only gmin stepping avoids the string's false solution

@@ -2,12 +2,12 @@
 * nouref.spice: NOUREF top level
 * ==============================================================================
 
-.subckt nouref VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt nouref VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xcore  VDD VSS GATE GATE TOP PB RESUME nouref_core
+xcore  VDD VSS GATE GATE TOP PB RESUME SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0 nouref_core
 xstart VDD VSS GATE RESUME SETTLED nouref_startup
 xtrim  VDD VSS TOP TAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 nouref_trim
 xbuf   VDD VSS BUFIN VREF VREF PB SETTLED nouref_buf

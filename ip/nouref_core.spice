@@ -3,14 +3,19 @@
 * ==============================================================================
 
 .include nouref_unit.spice
+.include nouref_driver.spice
 .include nouref_ea.spice
 
 * ------------------------------------------------------------------------------
 * Resistor strings
 * ------------------------------------------------------------------------------
 
-* R1 and R2: 198 units (12 x 16 + 4 + 2)
-.subckt nouref_ctat a b sub
+* R1 and R2: 184 fixed units (11 x 16 + 2 x 4) over the slope segments
+* R1 = R2 = 200 + s units for slope code s. The block-run model of the first
+* cut (R0 25.5, R1 198) put the least box drift at tt at R1 = 201 to 202
+* units, but R1 alone would have lowered VREF at code 16 by 1.3 %. R0 and
+* R1 are therefore both scaled by 0.99, which keeps that ratio and the level.
+.subckt nouref_ctat a b sub g16 g8 g4 g2 g1
 xs1  a   n1  sub nouref_unit16
 xs2  n1  n2  sub nouref_unit16
 xs3  n2  n3  sub nouref_unit16
@@ -22,13 +27,35 @@ xs8  n7  n8  sub nouref_unit16
 xs9  n8  n9  sub nouref_unit16
 xs10 n9  n10 sub nouref_unit16
 xs11 n10 n11 sub nouref_unit16
-xs12 n11 n12 sub nouref_unit16
-xs13 n12 n13 sub nouref_unit4
-xr1  n13 n14 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
-xr2  n14 b   sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xs12 n11 n12 sub nouref_unit4
+xs13 n12 m16 sub nouref_unit4
+
+* slope segments at the VSS end, each shorted by its switch
+xg16 m16 m8  sub nouref_unit16
+xg8a m8  m8b sub nouref_unit4
+xg8b m8b m4  sub nouref_unit4
+xg4  m4  m2  sub nouref_unit4
+xg2a m2  m2b sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xg2b m2b m1  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xg1  m1  b   sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xw16 m16 g16 m8  sub nouref_slope_switch
+xw8  m8  g8  m4  sub nouref_slope_switch
+xw4  m4  g4  m2  sub nouref_slope_switch
+xw2  m2  g2  m1  sub nouref_slope_switch
+xw1  m1  g1  b   sub nouref_slope_switch
 .ends nouref_ctat
 
-* R0: 25.5 units (16 + 4 + 4 + 1 + two in parallel)
+* Slope switch, two fingers
+* On-resistance is highest against the unit at ss, 1.62 V, 125 C with the
+* resistors low, where one unit is about 1.40 kohm: 60 um gives about 20 ohm
+* there (1.4 % of a unit). Off at ff, 125 C it leaks about 0.5 nA across a
+* 16-unit segment, 0.03 % of the string current.
+.subckt nouref_slope_switch a g b sub
+xma a g b sub sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; short channel, least on-resistance
+xmb a g b sub sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+.ends nouref_slope_switch
+
+* R0: 25.25 units (16 + 4 + 4 + 1 + four in parallel)
 .subckt nouref_ptat a b sub
 xs1 a  n1 sub nouref_unit16
 xs2 n1 n2 sub nouref_unit4
@@ -36,6 +63,8 @@ xs3 n2 n3 sub nouref_unit4
 xr1 n3 n4 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xr2 n4 b  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 xr3 n4 b  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr4 n4 b  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr5 n4 b  sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 .ends nouref_ptat
 
 * Degeneration for one mirror finger: 32 units, 68 kohm, about 0.1 V
@@ -48,7 +77,16 @@ xs2 n1 b  sub nouref_unit16
 * Core
 * ------------------------------------------------------------------------------
 
-.subckt nouref_core VDD VSS EAOUT GATE IOUT PB RESUME
+.subckt nouref_core VDD VSS EAOUT GATE IOUT PB RESUME SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0
+
+* slope bit drivers
+* Code s in two's complement: the 16-unit segment is shorted while SLOPE4 is
+* high, each lower segment while its bit is low, so R1 = R2 = 200 + s units.
+xd4 VDD VSS SLOPE4 s4_bar s4_buf nouref_driver
+xd3 VDD VSS SLOPE3 s3_bar s3_buf nouref_driver
+xd2 VDD VSS SLOPE2 s2_bar s2_buf nouref_driver
+xd1 VDD VSS SLOPE1 s1_bar s1_buf nouref_driver
+xd0 VDD VSS SLOPE0 s0_bar s0_buf nouref_driver
 
 * mirror: one finger is 1.43 uA through 32 units
 xrs1  VDD   s1    VSS   nouref_unit16                                                                 ; two fingers share half a degeneration
@@ -69,7 +107,7 @@ xmcg  VDD   GATE  VDD   VDD   sky130_fd_pr__pfet_01v8     w=10 l=10 ad=2.9 as=2.
 
 * branch A: Q1 with R1
 xq1   VSS   VSS   VA    sky130_fd_pr__pnp_05v5_W0p68L0p68
-xr1   VA    VSS   VSS   nouref_ctat
+xr1   VA    VSS   VSS   s4_buf s3_bar s2_bar s1_bar s0_bar nouref_ctat
 
 * branch B: eight Q2 units under R0, with R2
 xr0   VB    e2    VSS   nouref_ptat
@@ -81,7 +119,7 @@ xq2e  VSS   VSS   e2    sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2f  VSS   VSS   e2    sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2g  VSS   VSS   e2    sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2h  VSS   VSS   e2    sky130_fd_pr__pnp_05v5_W0p68L0p68
-xr2   VB    VSS   VSS   nouref_ctat
+xr2   VB    VSS   VSS   s4_buf s3_bar s2_bar s1_bar s0_bar nouref_ctat
 
 * ------------------------------------------------------------------------------
 * Bias branch: NB and PB follow the core current

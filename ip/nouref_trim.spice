@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include nouref_unit.spice
+.include nouref_driver.spice
 
 * ------------------------------------------------------------------------------
 * Base section
@@ -26,19 +27,6 @@ xs13 n12 b   sub nouref_unit4
 .ends nouref_trim_base
 
 * ------------------------------------------------------------------------------
-* Bit driver
-* ------------------------------------------------------------------------------
-
-* The pins are only gate loads, so a 1.8 V pin level on a 1.98 V supply
-* leaves the high-threshold PMOS off and draws leakage only.
-.subckt nouref_trim_driver VDD VSS pin bar buf
-xmbn bar pin VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long, low leakage when hot
-xmbp bar pin VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; high VT, off with pin 0.2 V low
-xmrn buf bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; restores true phase to rails
-xmrp buf bar VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  ; long, low leakage when hot
-.ends nouref_trim_driver
-
-* ------------------------------------------------------------------------------
 * Two-way tap switch
 * ------------------------------------------------------------------------------
 
@@ -57,11 +45,11 @@ xp1 out select_bar in1 well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 
 .subckt nouref_trim VDD VSS TOP TAP T4 T3 T2 T1 T0
 
 * bit drivers
-xd4 VDD VSS T4 t4_bar t4_buf nouref_trim_driver
-xd3 VDD VSS T3 t3_bar t3_buf nouref_trim_driver
-xd2 VDD VSS T2 t2_bar t2_buf nouref_trim_driver
-xd1 VDD VSS T1 t1_bar t1_buf nouref_trim_driver
-xd0 VDD VSS T0 t0_bar t0_buf nouref_trim_driver
+xd4 VDD VSS T4 t4_bar t4_buf nouref_driver
+xd3 VDD VSS T3 t3_bar t3_buf nouref_driver
+xd2 VDD VSS T2 t2_bar t2_buf nouref_driver
+xd1 VDD VSS T1 t1_bar t1_buf nouref_driver
+xd0 VDD VSS T0 t0_bar t0_buf nouref_driver
 
 * resistor string
 * Tap c sits 184.5 + c units above VSS, and TOP is tap 31.
