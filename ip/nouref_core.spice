@@ -45,14 +45,19 @@ xw2  m2  g2  m1  sub nouref_slope_switch
 xw1  m1  g1  b   sub nouref_slope_switch
 .ends nouref_ctat
 
-* Slope switch, two fingers
+* Slope switch, six fingers
 * On-resistance is highest against the unit at ss, 1.62 V, 125 C with the
-* resistors low, where one unit is about 1.40 kohm: 60 um gives about 20 ohm
-* there (1.4 % of a unit). Off at ff, 125 C it leaks about 0.5 nA across a
-* 16-unit segment, 0.03 % of the string current.
+* resistors low, where one unit is about 1.40 kohm: 60 um gives about 19 ohm
+* there (1.3 % of a unit). Off at ff, 1.98 V, 125 C a switch passes about
+* 20 pA along its channel, but its junctions draw up to 0.55 nA to VSS, 2.1 nA
+* from a string's five, 0.1 % of the string current.
 .subckt nouref_slope_switch a g b sub
-xma a g b sub sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; short channel, least on-resistance
-xmb a g b sub sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xma a g b sub sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; short channel, least on-resistance
+xmb a g b sub sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; six of 10 in place of two of 30 keep the drawn row 13 um tall
+xmc a g b sub sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd a g b sub sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xme a g b sub sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmf a g b sub sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends nouref_slope_switch
 
 * R0: 25.25 units (16 + 4 + 4 + 1 + four in parallel)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "nouref_core.gds"
 KIT_GDS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "gds" / "sky130_fd_pr.gds"
 PNP = "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"
-PORTS = ["VDD", "VSS", "EAOUT", "GATE", "IOUT", "PB", "RESUME"]
+PORTS = ["VDD", "VSS", "EAOUT", "GATE", "IOUT", "PB", "RESUME", "SLOPE4", "SLOPE3", "SLOPE2", "SLOPE1", "SLOPE0"]
 
 LAYERS = {
     "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20), "rpoly": (66, 13),
@@ -119,13 +119,49 @@ B      =  ("mpp",   PLVT,  20,  0.5, "foldb", "VB",    "tail")
 D      =  ("dummy", PLVT,  20,  0.5, "tail",  "tail",  "tail")
 PAIR   = [D, A, B, B, A, B, A, A, B, B, A, A, B, A, B, B, A, D]
 
+# Slope switches of R1 (a) and R2 (b), six fingers each, and their bit
+# drivers. A segment hangs between the net named by its size and the next.
+FINGERS = 6
+SWITCH = [("wa16",  N,     10,   0.15, "a16",    "s4_buf", "a8"),
+          ("wb16",  N,     10,   0.15, "b16",    "s4_buf", "b8"),
+          ("wa8",   N,     10,   0.15, "a8",     "s3_bar", "a4"),
+          ("wb8",   N,     10,   0.15, "b8",     "s3_bar", "b4"),
+          ("wa4",   N,     10,   0.15, "a4",     "s2_bar", "a2"),
+          ("wb4",   N,     10,   0.15, "b4",     "s2_bar", "b2"),
+          ("wa2",   N,     10,   0.15, "a2",     "s1_bar", "a1"),
+          ("wb2",   N,     10,   0.15, "b2",     "s1_bar", "b1"),
+          ("wa1",   N,     10,   0.15, "a1",     "s0_bar", "VSS"),
+          ("wb1",   N,     10,   0.15, "b1",     "s0_bar", "VSS")]
+
+DRIVEN = [("mbn4",  N,     0.42, 1,    "s4_bar", "SLOPE4", "VSS"),
+          ("mbn3",  N,     0.42, 1,    "s3_bar", "SLOPE3", "VSS"),
+          ("mbn2",  N,     0.42, 1,    "s2_bar", "SLOPE2", "VSS"),
+          ("mbn1",  N,     0.42, 1,    "s1_bar", "SLOPE1", "VSS"),
+          ("mbn0",  N,     0.42, 1,    "s0_bar", "SLOPE0", "VSS"),
+          ("mrn4",  N,     0.42, 1,    "s4_buf", "s4_bar", "VSS"),
+          ("mrn3",  N,     0.42, 1,    "s3_buf", "s3_bar", "VSS"),
+          ("mrn2",  N,     0.42, 1,    "s2_buf", "s2_bar", "VSS"),
+          ("mrn1",  N,     0.42, 1,    "s1_buf", "s1_bar", "VSS"),
+          ("mrn0",  N,     0.42, 1,    "s0_buf", "s0_bar", "VSS")]
+
+DRIVEP = [("mbp4",  P,     1,    1,    "s4_bar", "SLOPE4", "VDD"),
+          ("mbp3",  P,     1,    1,    "s3_bar", "SLOPE3", "VDD"),
+          ("mbp2",  P,     1,    1,    "s2_bar", "SLOPE2", "VDD"),
+          ("mbp1",  P,     1,    1,    "s1_bar", "SLOPE1", "VDD"),
+          ("mbp0",  P,     1,    1,    "s0_bar", "SLOPE0", "VDD"),
+          ("mrp4",  P,     1,    1,    "s4_buf", "s4_bar", "VDD"),
+          ("mrp3",  P,     1,    1,    "s3_buf", "s3_bar", "VDD"),
+          ("mrp2",  P,     1,    1,    "s2_buf", "s2_bar", "VDD"),
+          ("mrp1",  P,     1,    1,    "s1_buf", "s1_bar", "VDD"),
+          ("mrp0",  P,     1,    1,    "s0_buf", "s0_bar", "VDD")]
+
 # res_xhigh_po unit, its heads, and the pitches of the array
 UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
 
 MIM_SIZE, PB_MIM_SIZE = 60.0, 32.0
 
 # Trunks in met3 on the left, one column per net
-TRUNK_PITCH, TRUNKS = 0.8, 31
+TRUNK_PITCH, TRUNKS = 0.8, 52
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -169,8 +205,10 @@ def via1(block, x, y):
 
 
 def via2(block, x, y):
+    """The met2 landing stays inside a 0.32 track, so tracks 0.46 apart can pass it."""
     block.square("via2", x, y, 0.2)
-    block.square("met2", x, y, 0.38)
+    x, y = nm(x) / 1000, nm(y) / 1000
+    block.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
     block.square("met3", x, y, 0.38)
 
 
@@ -212,6 +250,9 @@ def mos(block, x, model, w, l, drain, gate, source):
     # gate and its contact head below the diffusion
     left, right, centre = x + 0.29, x + 0.29 + l, x + 0.29 + l / 2
     block.box("poly", left, -0.55, right, w + 0.13)
+
+    # a gate narrower than its contact widens under it
+    block.box("poly", min(left, centre - 0.135), -0.55, max(right, centre + 0.135), -0.22)
     count = int((l - 0.27) / 0.34) + 1
     start = centre - (0.17 + (count - 1) * 0.34) / 2
     end = start + 0.17 + (count - 1) * 0.34
@@ -223,7 +264,8 @@ def mos(block, x, model, w, l, drain, gate, source):
     block.box("met1", centre - 0.16, -0.53, centre + 0.16, -0.24)
     block.down.append((gate, centre, -0.24, "met1", 0.32))
 
-    # source and drain columns
+    # source and drain columns, narrower stubs on a short channel for met1 spacing
+    stub = min(0.32, l + 0.11)
     rows = int((w - 0.29) / 0.34) + 1
     bottom = (w - 0.17 - (rows - 1) * 0.34) / 2
     cuts = int((rows - 1) * 0.34 / 0.36) + 1
@@ -234,7 +276,7 @@ def mos(block, x, model, w, l, drain, gate, source):
         block.box("li", column - 0.085, bottom - 0.08, column + 0.085, w - bottom + 0.08)
         for i in range(cuts):
             block.box("mcon", column - 0.085, first + i * 0.36, column + 0.085, first + i * 0.36 + 0.17)
-        block.up.append((net, column, first - 0.06, "met1", 0.32))
+        block.up.append((net, column, first - 0.06, "met1", stub))
     return length
 
 
@@ -266,26 +308,35 @@ def snake(rows, count, first=1):
 
 
 # R1 and R2 take rows in ABBA order on either side of R0 in row 6, so the
-# three strings share one centroid. RS2 starts on its upper head to leave the
-# lower band of row 13 to RS1. R0 ends in two units in parallel (half a unit).
-# The EA's sink strings and RS5, which feeds their bias line, continue rows 0
-# to 11 from slot 34, RSA and RSB again in ABBA order about row 6. RSN1 and
-# RSN2 are xmns's string above and below the tap snc, and RSN1 fills row 6.
-#            name    from    to       units                               jump column  flip
-STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 33),      0,           False),
-           ("R2",   "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 33),     1,           False),
-           ("R0",   "VB",   "e2",    snake((6,), 27),                     0,           False),
-           ("RS1",  "VDD",  "s1",    snake((13,), 16),                    0,           False),
-           ("RS2",  "VDD",  "s2",    snake((13,), 16, 17),                0,           True),
-           ("RS3",  "VDD",  "s3",    snake((14,), 32),                    0,           False),
-           ("RS4",  "VDD",  "s4",    snake((15,), 32),                    0,           False),
-           ("RZ",   "zero", "EAOUT", snake((16,), 8),                     0,           False),
-           ("RS5",  "VDD",  "s5",    snake((0, 1), 16, 34),               3,           False),
-           ("RSA",  "sa",   "VSS",   snake((2, 5, 7, 10), 16, 34),        2,           False),
-           ("RSB",  "sb",   "VSS",   snake((3, 4, 8, 9), 16, 34),         3,           False),
-           ("RSN1", "sns",  "snc",   snake((6,), 22, 28),                 0,           True),
-           ("RSN2", "snc",  "VSS",   snake((11,), 16, 34),                0,           False)]
-PARALLEL = {"R0": 2}
+# three strings share one centroid. Each holds 215 units in six rows of 36
+# slots, so its first row starts at slot 2. Their slope segments are the
+# last 31 units, in the same slots of rows 12 and 11. All five taps of a
+# string fall on one band, which is why a band holds five tracks. RS2 starts
+# on its upper head to leave the lower band of row 13 to RS1. R0 ends in four
+# units in parallel. The EA's sink strings and RS5, which feeds their bias
+# line, continue rows 0 to 11 from slot 37, RSA and RSB again in ABBA order
+# about row 6. RSN1 and RSN2 are xmns's string above and below the tap snc,
+# and RSN1 fills row 6. RSN2 ends on the upper band of row 11 to leave the
+# lower one to R2's taps.
+#            name    from    to       units                                   jump column  flip
+STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 36)[1:],      0,           False),
+           ("R2",   "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 36)[1:],     1,           False),
+           ("R0",   "VB",   "e2",    snake((6,), 29),                         0,           False),
+           ("RS1",  "VDD",  "s1",    snake((13,), 16),                        0,           False),
+           ("RS2",  "VDD",  "s2",    snake((13,), 16, 17),                    0,           True),
+           ("RS3",  "VDD",  "s3",    snake((14,), 32),                        0,           False),
+           ("RS4",  "VDD",  "s4",    snake((15,), 32),                        0,           False),
+           ("RZ",   "zero", "EAOUT", snake((16,), 8),                         0,           False),
+           ("RS5",  "VDD",  "s5",    snake((0, 1), 16, 37),                   3,           False),
+           ("RSA",  "sa",   "VSS",   snake((2, 5, 7, 10), 16, 37),            2,           False),
+           ("RSB",  "sb",   "VSS",   snake((3, 4, 8, 9), 16, 37),             3,           False),
+           ("RSN1", "sns",  "snc",   snake((6,), 22, 30),                     0,           True),
+           ("RSN2", "snc",  "VSS",   snake((11,), 16, 37),                    0,           True)]
+PARALLEL = {"R0": 4}
+
+# slope taps, by the units above them
+TAPS = {"R1": {184: "a16", 200: "a8", 208: "a4", 212: "a2", 214: "a1"},
+        "R2": {184: "b16", 200: "b8", 208: "b4", 212: "b2", 214: "b1"}}
 
 
 def resistor_array():
@@ -305,8 +356,8 @@ def resistor_array():
     def track(row, slot, band):
         x, y = head(row, slot, band)
         tracks[row, band] += 1
-        assert tracks[row, band] <= 3, f"band {row} {band} is full"
-        y += 0.35 + (tracks[row, band] - 1) * 0.73
+        assert tracks[row, band] <= 5, f"band {row} {band} is full"
+        y += 0.16 + (tracks[row, band] - 1) * 0.46
         via1(block, x, y)
         return x, y
 
@@ -346,6 +397,8 @@ def resistor_array():
             strap(elements[-1][0][0], [slot for _, slot in elements[-1]], end)
         terminal(start, *elements[0][0], other[band(0, flip)])
         terminal(finish, *elements[-1][-1], end)
+        for above, net in TAPS.get(name, {}).items():
+            terminal(net, *elements[above][0], band(above - 1, flip))
 
     # end dummies, heads tied to the ring
     for row, slots in rows.items():
@@ -532,7 +585,11 @@ def main():
 
     # The pair stands beside the capacitors because the fold tier has no room
     # left for it, and its drains reach the folding nodes over two long trunks.
+    # The slope switches sit next to the array to keep the ten tap trunks short.
+    switches = [device for device in SWITCH for _ in range(FINGERS)]
     tiers = [[resistor_array(), bipolar_array()],
+             [mos_row("nouref_core_slope", switches + DRIVEN, "VSS"),
+              mos_row("nouref_core_slope_pmos", DRIVEP, "VDD", well=True)],
              [mos_row("nouref_core_bias", BIAS, "VSS")],
              [mos_row("nouref_core_boost", BOOST, "VSS")],
              [mos_row("nouref_core_fold", FOLD, "VSS")],
