@@ -10,8 +10,8 @@ SIM        := $(SIGNOFF) sim signoff/nouref.toml
 CROSSED    := $(SIGNOFF) sim signoff/crossings.toml
 GRID       := tt,ss_cold,ff_cold_hv,sf,fs
 
-.PHONY: all deps layout test check sim sweep drift-mismatch startup-mismatch startup-grid dip budget area plots \
-        layout-plot clean
+.PHONY: all deps layout test check sim sweep drift-mismatch two-temperature-mismatch slope-sweep startup-mismatch \
+        startup-grid dip budget area plots layout-plot clean
 
 all: layout
 
@@ -58,6 +58,14 @@ sweep: layout
 # Drift after trim over ten mismatch samples at each corner
 drift-mismatch: layout
 	$(SIM) drift --corner tt,ss_cold,ff_hot --samples 10 --out build/signoff/drift_mismatch
+
+# The two-temperature step on the samples of drift-mismatch, with the drift of the 27 C trim alone
+two-temperature-mismatch: layout
+	$(SIM) two_temperature_before --corner tt,ss_cold,ff_hot --samples 10 --out build/signoff/two_temperature_mismatch
+
+# Every slope code on three mismatch samples at each corner, against the model's pick
+slope-sweep: layout
+	$(SIM) slope_sweep --corner tt,ss_cold,ff_hot --samples 3 --out build/signoff/slope_sweep
 
 # Thirty mismatch samples at each of the two corners that start slowest
 startup-mismatch: layout

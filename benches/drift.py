@@ -13,8 +13,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, runner  # noqa: E402
-from benches.trim import TRIM_TEMP, Solver, trimmed  # noqa: E402
+from benches import measure, spice  # noqa: E402
+from benches.solver import TRIM_TEMP, Solver  # noqa: E402
+from benches.trim import trimmed  # noqa: E402
 from model import trim  # noqa: E402
 
 
@@ -29,7 +30,7 @@ def main(argv=None):
     parser.add_argument("--step", type=int, default=15, help="temperature step in C")
     args = parser.parse_args(argv)
     try:
-        solver = Solver(runner.Run())
+        solver = Solver(spice.Run())
         result = trimmed(solver)
         points = temperatures(args.step)
 
@@ -39,7 +40,7 @@ def main(argv=None):
             volts[temp] = solver.vref(result.code, temp, "drift")
         values = [volts[temp] for temp in points]
         drift = measure.box_drift_ppm(points, values)
-    except (runner.BenchError, trim.TrimError, measure.MeasureError, ValueError, OSError) as error:
+    except (spice.BenchError, trim.TrimError, measure.MeasureError, ValueError, OSError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
     print(f"drift_ppm = {drift:.4f}")

@@ -6,6 +6,8 @@ import math
 import re
 from pathlib import Path
 
+from model.nouref import box_drift_ppm  # noqa: F401
+
 
 class MeasureError(ValueError):
     """A waveform or sweep that can't give the figure asked for."""
@@ -105,19 +107,6 @@ def largest_fall(times, values):
         highest = max(highest, value)
         fall = max(fall, highest - value)
     return fall
-
-
-def box_drift_ppm(temperatures, values):
-    """Box-method drift: (max - min) / (mean * span) in ppm per degree."""
-    if len(temperatures) != len(values) or len(values) < 2:
-        raise MeasureError("need two or more temperatures with one value each")
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise MeasureError("every value must be finite and positive")
-    span = max(temperatures) - min(temperatures)
-    if span <= 0:
-        raise MeasureError("the temperatures span nothing")
-    mean = sum(values) / len(values)
-    return (max(values) - min(values)) / (mean * span) * 1e6
 
 
 # ------------------------------------------------------------------------------

@@ -46,6 +46,7 @@ LADDER_UNITS = 215.5          # TOP to VSS; tap c sits 184.5 + c units above VSS
 TAP_UNITS = 184.5
 BASE_UNITS = 16               # top of the base string read by the ladder run
 MODEL_CODE = 16               # code of the ladder and core runs
+SLOPES = range(-16, 16)       # slope code s, R1 = R2 = R1_UNITS + s
 TEMPERATURES = tuple(range(-40, 126, 15))
 UNIT_TOP_VOLTS = 0.645        # potential of the second unit run, near the ladder's top
 TRIM_TEMP = 27.0
@@ -63,6 +64,18 @@ def tap_ratio(code):
     """Design share of the ladder at a tap."""
     trim.factor(code)
     return (TAP_UNITS + code) / LADDER_UNITS
+
+
+def slope_switches(slope):
+    """Switches on in R1 (and R2) at a slope code.
+
+    The 16-unit segment is shorted while SLOPE4 is high, each lower segment
+    while its bit is low, so code 0 runs with four switches on.
+    """
+    if slope not in SLOPES:
+        raise ModelError(f"slope code {slope} is outside {SLOPES[0]} to {SLOPES[-1]}")
+    bits = slope % 32
+    return (bits >> 4) + sum(1 for bit in range(4) if not bits >> bit & 1)
 
 
 # ------------------------------------------------------------------------------
@@ -193,20 +206,35 @@ class Diode:
     currents: np.ndarray      # one row of swept currents per temperature
     volts: np.ndarray         # one row of VBE per temperature
 
+    def __post_init__(self):
+        self.logs = np.log(self.currents)
+
     def at(self, index, current):
-        logs = np.log(self.currents[index])
+        logs = self.logs[index]
         if not logs[0] <= math.log(current) <= logs[-1]:
             raise ModelError(f"diode current {current!r} A lies outside the swept "
                              f"{self.currents[index][0]:g} to {self.currents[index][-1]:g} A")
         return float(np.interp(math.log(current), logs, self.volts[index]))
 
     def vbe(self, temp, current):
+        """VBE on the parabola through the three runs nearest in temperature.
+
+        Straight lines between runs left out VBE's own curvature and read VREF
+        0.025 mV low at 27 C, midway between the runs at 20 and 35 C.
+        """
         if not current > 0:
             raise ModelError(f"diode current {current!r} A")
-        upper = int(np.clip(np.searchsorted(self.temps, temp), 1, len(self.temps) - 1))
-        lower = upper - 1
-        share = (temp - self.temps[lower]) / (self.temps[upper] - self.temps[lower])
-        return (1 - share) * self.at(lower, current) + share * self.at(upper, current)
+        nearest = sorted(np.argsort(np.abs(self.temps - temp), kind="stable")[:3])
+        if len(nearest) < 3:
+            raise ModelError(f"{len(self.temps)} temperatures can't place VBE on a parabola")
+        value = 0.0
+        for index in nearest:
+            weight = 1.0
+            for other in nearest:
+                if other != index:
+                    weight *= (temp - self.temps[other]) / (self.temps[index] - self.temps[other])
+            value += weight * self.at(index, current)
+        return float(value)
 
 
 def fit_diode(sweeps, column):
@@ -231,6 +259,7 @@ class Parameters:
     buffer_offset: np.ndarray # V_buf(T) in volts, degree 2, one row per PB current of BIASES
     r0_units: float = R0_UNITS
     r1_units: float = R1_UNITS
+    slope_code: int = 0
 
     def unit_ohm(self, temp):
         return evaluate(self.unit, temp)
@@ -243,6 +272,12 @@ class Parameters:
     def ladder_ohm(self, temp):
         """The 215.5 units, each at its own potential: their mean lies halfway between ground and V_TOP."""
         return LADDER_UNITS * (evaluate(self.unit, temp) + evaluate(self.unit_top, temp)) / 2
+
+
+def with_slope(parameters, slope):
+    """The parameters of the same corner at another slope code."""
+    slope_switches(slope)
+    return dataclasses.replace(parameters, r1_units=R1_UNITS + slope, slope_code=slope)
 
 
 def solve_core(q1, q2, unit_ohm, ea_offset, temp, r0_units=R0_UNITS, r1_units=R1_UNITS):
@@ -260,6 +295,8 @@ def solve_core(q1, q2, unit_ohm, ea_offset, temp, r0_units=R0_UNITS, r1_units=R1
         raise ModelError(f"no diode current between {low:g} and {high:g} A balances the core at {temp:g} C")
     for _ in range(200):
         middle = math.sqrt(low * high)
+        if not low < middle < high:
+            break
         if balance(middle) > 0:
             low = middle
         else:
@@ -357,6 +394,19 @@ def vref(parameters, temp, code=MODEL_CODE):
     current, top = output(parameters, temp)
     ratio = tap_ratio(code) * (1.0 + parameters.ratio_error)
     return ratio * top + buffer_offset(parameters, temp, PB_SHARE * current)
+
+
+def box_drift_ppm(temperatures, values):
+    """Box-method drift: (max - min) / (mean * span) in ppm per degree."""
+    if len(temperatures) != len(values) or len(values) < 2:
+        raise ModelError("need two or more temperatures with one value each")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ModelError("every value must be finite and positive")
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise ModelError("the temperatures span nothing")
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / (mean * span) * 1e6
 
 
 def worst_difference(model, transistors):

@@ -1,121 +1,148 @@
 # ==============================================================================
-# two_temperature.py: study of a hot second trim step on R0
+# two_temperature.py: two-temperature production step, level and slope
 # ==============================================================================
-"""What a second production measurement at a hot temperature and a slope trim
-of R0 in whole units would give. The circuit for that trim is not built.
+"""The slope code comes from the model of the part's corner, corrected by
+the part's own readings at 27 and 110 C, never from a slope read between
+those two points alone: VREF(T) is curved, and its least box drift over -40
+to 125 C does not lie where VREF(110 C) equals VREF(27 C).
 
-Each sample's VREF(T) after the 27 C trim comes from the drift runs over
-mismatch (make drift-mismatch). The model of the same corner gives how VREF(T)
-moves when R0 gains or loses whole units. The step measures VREF at 27 C and
-at HOT, picks the number of units whose predicted slope change best cancels
-the measured slope, and trims the code again at 27 C.
+    python3 -m model.two_temperature BLOCK_RUNS CODE VREF_27C_MV VREF_110C_MV
 
-    python3 -m model.two_temperature [drift runs] [model runs]
+BLOCK_RUNS is one corner's run folder of the model or two_temperature bench.
 """
 
 import dataclasses
-import re
+import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure  # noqa: E402
-from model import budget, nouref, trim  # noqa: E402
+from model import nouref, trim  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-DRIFT_RUN = ROOT / "build" / "signoff" / "drift_mismatch" / "spec"
-MODEL_RUN = ROOT / "build" / "signoff" / "nouref" / "spec"
 HOT = 110.0
-STEPS = range(-3, 4)          # whole units of R0 the slope trim may add or take away
+DRIFT_TEMPS = tuple(float(temp) for temp in nouref.TEMPERATURES)
 
 
-def curve(log):
-    """({temp: volts} after trim, code) of one drift run."""
-    values = budget.figures(log)
-    points = {}
-    for name, value in values.items():
-        found = re.fullmatch(r"vref_(m?)(\d+)c_mv", name)
-        if found:
-            points[(-1 if found[1] else 1) * float(found[2])] = value / 1e3
-    if len(points) < 2 or "code" not in values:
-        raise budget.BudgetError(f"{log} holds no trimmed curve")
-
-    # the drift runs skip 27 C, where the trim measures: taken between its neighbours
-    temps = sorted(points)
-    points[nouref.TRIM_TEMP] = float(np.interp(nouref.TRIM_TEMP, temps, [points[temp] for temp in temps]))
-    return points, int(values["code"])
+def reading(volts, where):
+    """A measured VREF in volts; a missing or nonsense reading stops the step."""
+    if volts is None or not isinstance(volts, (int, float)) or not math.isfinite(volts) or not volts > 0:
+        raise nouref.ModelError(f"no usable VREF reading at {where}: {volts!r}")
+    return float(volts)
 
 
-def shifts(parameters, temps):
-    """{units: {temp: VREF with R0 changed by units over VREF as built}} from the model at code 16."""
-    built = {temp: nouref.vref(parameters, temp) for temp in temps}
-    result = {}
-    for units in STEPS:
-        changed = dataclasses.replace(parameters, r0_units=parameters.r0_units + units)
-        result[units] = {temp: nouref.vref(changed, temp) / built[temp] for temp in temps}
-    return result
+def least(values):
+    """Key of the smallest value, {key: value}; equal values go to the key nearest zero."""
+    if not values:
+        raise nouref.ModelError("nothing to choose from")
+    return min(values, key=lambda key: (values[key], abs(key), key))
 
 
-def retrim(points, code, scale):
-    """The curve scaled by the model's change, then trimmed again at 27 C by the production search."""
-    changed = {temp: volts * scale[temp] for temp, volts in points.items()}
-    at_trim = changed[nouref.TRIM_TEMP]
-    result = trim.search(lambda new: at_trim * trim.factor(new) / trim.factor(code))
-    return {temp: volts * trim.factor(result.code) / trim.factor(code) for temp, volts in changed.items()}
+# ------------------------------------------------------------------------------
+# The part against the model
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Deviation:
+    """The part's VREF over the model's, 1 + offset + tilt (T - 27 C)."""
+    offset: float
+    tilt: float
+
+    def factor(self, temp):
+        return 1.0 + self.offset + self.tilt * (temp - nouref.TRIM_TEMP)
 
 
-def step(points, code, moves, hot=HOT):
-    """(units, curve after the step): the R0 change whose predicted slope best cancels the measured one."""
-    if hot not in points or nouref.TRIM_TEMP not in points:
-        raise budget.BudgetError(f"the curve lacks {nouref.TRIM_TEMP:g} or {hot:g} C")
-    measured = points[hot] / points[nouref.TRIM_TEMP] - 1.0
+def deviation(parameters, code, cold, hot, hot_temp=HOT):
+    """The deviation fixed by the two readings at the first code and slope code 0.
 
-    def left(units):
-        scale = moves[units]
-        return abs(measured + scale[hot] / scale[nouref.TRIM_TEMP] - 1.0)
+    It is taken as a relative error, straight in T and the same at every
+    slope code. Mismatch of the pnp pair, of R0 and of the EA mostly errs
+    the PTAT current, which the slope code leaves alone, and the mirror and
+    the ladder err as a gain, so the error moves little with the code. Its
+    curvature is not known from two readings and is taken as none.
+    """
+    cold = reading(cold, f"{nouref.TRIM_TEMP:g} C")
+    hot = reading(hot, f"{hot_temp:g} C")
+    built = nouref.with_slope(parameters, 0)
+    cold_error = cold / nouref.vref(built, nouref.TRIM_TEMP, code) - 1.0
+    hot_error = hot / nouref.vref(built, hot_temp, code) - 1.0
+    return Deviation(cold_error, (hot_error - cold_error) / (hot_temp - nouref.TRIM_TEMP))
 
-    units = min(moves, key=left)
-    return units, retrim(points, code, {temp: moves[units][temp] / moves[units][nouref.TRIM_TEMP]
-                                        for temp in points})
+
+def curve(parameters, part, code, slope, temps=DRIFT_TEMPS):
+    """{temp: VREF} that the part is predicted to give at a code and slope code."""
+    sloped = nouref.with_slope(parameters, slope)
+    return {temp: nouref.vref(sloped, temp, code) * part.factor(temp) for temp in temps}
 
 
 def drift(points):
     temps = sorted(points)
-    return measure.box_drift_ppm(temps, [points[temp] for temp in temps])
+    return nouref.box_drift_ppm(temps, [points[temp] for temp in temps])
 
 
-def study(drift_run=DRIFT_RUN, model_run=MODEL_RUN):
-    """{corner: [(sample, drift before, units, drift after)]}."""
-    result = {}
-    temps = tuple(float(temp) for temp in nouref.TEMPERATURES) + (nouref.TRIM_TEMP,)
-    for corner in budget.CORNERS:
-        parameters = nouref.fit(nouref.load_corner(Path(model_run, "model", corner)))
-        moves = shifts(parameters, temps)
-        rows = []
-        for folder in budget.sample_folders(drift_run, "drift", corner):
-            points, code = curve(folder / "command.log")
-            units, after = step(points, code, moves)
-            rows.append((folder.name, drift(points), units, drift(after)))
-        result[corner] = rows
-    return result
+# ------------------------------------------------------------------------------
+# The step
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Step:
+    code_first: int           # level code of insertion 1
+    cold: float               # VREF at 27 C, code_first, slope code 0
+    hot: float                # VREF at 110 C, the same codes
+    slope: int                # slope code picked
+    code: int                 # level code picked
+    drifts: dict              # {slope code: predicted box drift in ppm/C} at code_first
+    predicted: dict           # {temp: predicted VREF} at code and slope, with 27 C
+
+    @property
+    def drift_ppm(self):
+        return drift({temp: volts for temp, volts in self.predicted.items() if temp in DRIFT_TEMPS})
+
+    @property
+    def error_pct(self):
+        return trim.error_pct(self.predicted[nouref.TRIM_TEMP])
+
+
+def pick(parameters, code_first, cold, hot):
+    """The slope and level codes from the two readings at code_first and slope code 0."""
+    cold = reading(cold, f"{nouref.TRIM_TEMP:g} C")
+    hot = reading(hot, f"{HOT:g} C")
+    part = deviation(parameters, code_first, cold, hot)
+    drifts = {slope: drift(curve(parameters, part, code_first, slope)) for slope in nouref.SLOPES}
+    slope = least(drifts)
+
+    # the level search of insertion 1, run again on predicted values at 27 C
+    sloped = nouref.with_slope(parameters, slope)
+    level = trim.search(lambda code: nouref.vref(sloped, nouref.TRIM_TEMP, code) * part.factor(nouref.TRIM_TEMP))
+    predicted = curve(parameters, part, level.code, slope, DRIFT_TEMPS + (nouref.TRIM_TEMP,))
+    return Step(code_first, cold, hot, slope, level.code, drifts, predicted)
+
+
+def production(parameters, cold, hot):
+    """The whole step, with cold(code) and hot(code) reading VREF in volts at 27 and 110 C, slope code 0."""
+    first = trim.search(cold)
+    return pick(parameters, first.code, first.volts, hot(first.code))
+
+
+def corner_parameters(folder):
+    """The model fitted from one corner's block runs (benches/model.py fills the folder)."""
+    return nouref.fit(nouref.load_corner(folder))
 
 
 def main(argv):
+    if len(argv) != 4:
+        print("usage: python3 -m model.two_temperature BLOCK_RUNS CODE VREF_27C_MV VREF_110C_MV", file=sys.stderr)
+        return 2
     try:
-        result = study(*(Path(arg) for arg in argv))
-    except (budget.BudgetError, nouref.ModelError, trim.TrimError, measure.MeasureError, OSError) as error:
+        parameters = corner_parameters(Path(argv[0]))
+        step = pick(parameters, int(argv[1]), float(argv[2]) / 1e3, float(argv[3]) / 1e3)
+    except (nouref.ModelError, trim.TrimError, ValueError, OSError) as error:
         print(f"two_temperature: {error}", file=sys.stderr)
         return 1
-    print(f"sample                   drift before  R0 units  drift after (ppm/C), second measurement at {HOT:g} C")
-    for corner, rows in result.items():
-        for sample, before, units, after in rows:
-            print(f"{sample:24s} {before:12.2f}  {units:+8d}  {after:11.2f}")
-        befores = [row[1] for row in rows]
-        afters = [row[3] for row in rows]
-        print(f"{corner:24s} worst {max(befores):6.2f}  {'':8s}  worst {max(afters):5.2f}")
+    print(f"slope_code = {step.slope}")
+    print(f"code = {step.code}")
+    print(f"predicted_drift_ppm = {step.drift_ppm:.4f}")
+    print(f"predicted_error_pct = {step.error_pct:.5f}")
     return 0
 
 

@@ -53,13 +53,6 @@ def test_time_that_does_not_rise_fails():
         measure.peak_deviation([0, 2, 1], [0, 0, 0], 0, 0, 2)
 
 
-def test_box_drift():
-    # 1 mV over 165 C on a 0.6 V mean is 10.1 ppm per degree
-    assert measure.box_drift_ppm([-40, 42.5, 125], [0.5995, 0.6, 0.6005]) == pytest.approx(1e-3 / 0.6 / 165 * 1e6)
-    with pytest.raises(measure.MeasureError):
-        measure.box_drift_ppm([-40, 125], [0.6, float("nan")])
-
-
 def write_wave(path, times, values):
     path.write_text("\n".join(f" {time:.9e}  {value:.9e} " for time, value in zip(times, values)) + "\n")
 

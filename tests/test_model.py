@@ -250,3 +250,10 @@ def test_core_left_off_fails(tmp_path):
     write_corner(tmp_path, result)
     with pytest.raises(nouref.ModelError, match="the core is off"):
         nouref.load_corner(tmp_path)
+
+
+def test_box_drift():
+    # 1 mV over 165 C on a 0.6 V mean is 10.1 ppm per degree
+    assert nouref.box_drift_ppm([-40, 42.5, 125], [0.5995, 0.6, 0.6005]) == pytest.approx(1e-3 / 0.6 / 165 * 1e6)
+    with pytest.raises(nouref.ModelError):
+        nouref.box_drift_ppm([-40, 125], [0.6, float("nan")])

@@ -1,0 +1,206 @@
+# ==============================================================================
+# solver.py: operating points at trim and slope codes
+# ==============================================================================
+
+import copy
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+
+TRIM_TEMP = 27.0
+DECK = spice.ROOT / "benches" / "vref.sp"
+SLOPES = range(-16, 16)
+
+# One slope code moves TOP by about 2 mV and one degree moves VA by about
+# 2 mV, so a code and a degree count alike when the nearest solved point is
+# chosen.
+DEGREES_PER_SLOPE_CODE = 1.0
+
+# Nodes left out of a starting point: the trim and slope pins, their bit
+# drivers and the tap tree change with the codes, and a node held on the
+# wrong rail stops Newton's first steps.
+MOVING = re.compile(r"^(p\d|t\d|q\d|s\d|xdut\.xtrim\.|(xdut\.)?xcore\.(xd\d|s\d_b))", re.I)
+NODE = re.compile(rf"^([A-Za-z_][\w.]*) = ({spice.NUMBER})$", re.M)
+
+
+def node_voltages(log_text):
+    """{node: volts} from the deck's 'print all', less device-internal nodes and branch currents."""
+    nodes = {name: float(value) for name, value in NODE.findall(log_text)
+             if "#" not in name and not name.startswith("figure")}
+    if not nodes:
+        raise spice.BenchError("the deck printed no node voltages")
+    return nodes
+
+
+def starting_point(nodes):
+    """.nodeset lines for every node that does not move with the codes, and a tighter tolerance."""
+    lines = [f".nodeset v({name})={volts:.9g}" for name, volts in nodes.items() if not MOVING.match(name)]
+    return "\n".join([".option reltol=1e-5", *lines])
+
+
+def with_codes(body, code, slope=0):
+    """The deck with its .param code and .param slope lines set; a deck without either fails."""
+    if slope not in SLOPES:
+        raise spice.BenchError(f"slope code {slope} is outside {SLOPES[0]} to {SLOPES[-1]}")
+    for name, value in (("code", code), ("slope", slope)):
+        body, count = re.subn(rf"(?m)^\.param {name}\s*=.*$", f".param {name:6s}= {value}", body)
+        if count != 1:
+            raise spice.BenchError(f"the deck sets .param {name} {count} times, not once")
+    return body
+
+
+def point_name(name, code, temp, slope=0):
+    """Deck name of a point; slope code 0 keeps the names the model's block files use."""
+    label = "" if slope == 0 else f"_s{'m' if slope < 0 else ''}{abs(slope)}"
+    return f"{name}_c{code:02d}{label}_t{temp:g}"
+
+
+# ------------------------------------------------------------------------------
+# Extracted core
+# ------------------------------------------------------------------------------
+CORE = re.compile(r"(?ims)^\.subckt\s+nouref_core\s.*?^\.ends\b[^\n]*")
+
+
+def schematic_core():
+    """nouref_core as drawn from ip/, with its EA and unit strings, for a starting point only."""
+    folder = spice.ROOT / "ip"
+    return re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: (folder / match[1]).read_text(),
+                  (folder / "nouref_core.spice").read_text())
+
+
+def extracted_core_nodes(netlist):
+    """Lower-case names of the nets inside an extracted nouref_core, or None for a schematic core."""
+    found = CORE.search(netlist)
+    if not found:
+        raise spice.BenchError("the netlist holds no nouref_core subcircuit")
+    if re.search(r"(?im)^x\w*\s.*\snouref_ea\s*$", found[0]):
+        return None
+    nodes = set()
+    for line in found[0].replace("\n+", " ").split("\n")[1:]:
+        words = line.split()
+        if words and words[0][0] in "xXmMqQrR":
+            nodes.update(word.lower() for word in words[1:] if "=" not in word and not word.startswith("sky130"))
+    return nodes
+
+
+def mapped_to_extracted(nodes, core_nodes):
+    """Schematic node voltages under the extracted core's names (x1.n becomes x1_n), where it has them.
+
+    The core is xdut.xcore in a deck of the whole reference and xcore in a
+    deck that wires the core alone.
+    """
+    mapped = {}
+    for name, volts in nodes.items():
+        found = re.match(r"^((?:xdut\.)?xcore\.)(.*)$", name)
+        if not found:
+            mapped[name] = volts
+            continue
+        local = found[2].replace(".", "_")
+        if local.lower() in core_nodes:
+            mapped[f"{found[1]}{local}"] = volts
+    return mapped
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+
+class Solver:
+    """Operating points of one corner and sample, each started from the nearest one solved before.
+
+    From zero an operating point of the extracted core needs gmin stepping,
+    which took from 15 s to over 10 minutes, against 3 to 7 s by Newton from a
+    nearby solution. The first point of a run therefore starts from the
+    schematic core's operating point at the same corner, its nodes renamed as
+    the extraction names them, and every later point from the nearest point
+    solved before, in temperature and slope code. Every figure comes from a
+    solution at the tight tolerance.
+
+    The deck is benches/vref.sp, or a block deck that holds the core (its
+    figures lack vref_mv, so the runner's window is not applied).
+    """
+
+    def __init__(self, run, deck=DECK, whole=None):
+        self.run = run
+        self.deck = deck
+        self.reference = deck == DECK
+        self.solved = {}
+        self.starts = {}
+        self.whole = whole
+        self.core_nodes = extracted_core_nodes(run.netlist)
+
+    def nearest(self, temp, slope=0):
+        if not self.solved:
+            return None
+        key = min(self.solved, key=lambda known: abs(known[0] - temp)
+                  + DEGREES_PER_SLOPE_CODE * abs(known[1] - slope))
+        return self.solved[key]
+
+    def point(self, code, temp=TRIM_TEMP, name="vref", slope=0):
+        """The deck's figures at a code, slope code and temperature, from an operating point checked
+        for a false solution."""
+        body = with_codes(spice.deck_body(self.deck), code, slope)
+        guess = self.nearest(temp, slope)
+        if guess is None:
+            # at ff_hot the seed from zero reached the zero-current state at 20 C, never at 27 C
+            guess = self.first_guess(code, slope, TRIM_TEMP, name)
+        figures, nodes = self.solve(self.run, body, guess, point_name(name, code, temp, slope), code, temp)
+        self.solved[(temp, slope)] = nodes
+        return figures
+
+    def vref(self, code, temp=TRIM_TEMP, name="vref", slope=0):
+        """VREF in volts at a code and slope code."""
+        return self.point(code, temp, name, slope)["vref_mv"] / 1000.0
+
+    def first_guess(self, code, slope, temp, name):
+        """Nodes of the whole reference solved without a starting point, once a solver.
+
+        At ff_hot one such solve took over 5 minutes, so a block deck's solver
+        takes them from the whole reference's solver it is given.
+        """
+        if self.deck != DECK:
+            # A deck that wires the core alone started at ff_hot in the core's zero-current
+            # state from every nodeset tried, so it starts from the whole reference's
+            # solution, whose nets it names without the xdut prefix.
+            whole = self.whole or Solver(self.run)
+            nodes = whole.first_guess(code, slope, temp, f"{name}_whole")
+            return {node[len("xdut."):]: volts for node, volts in nodes.items() if node.startswith("xdut.")}
+        key = (code, slope, temp)
+        if key not in self.starts:
+            body = with_codes(spice.deck_body(DECK), code, slope)
+            label = point_name(name, code, temp, slope)
+            if self.core_nodes is None:
+                self.starts[key] = self.solve(self.run, body, None, f"{label}_zero", code, temp)[1]
+            else:
+                seed = copy.copy(self.run)
+                seed.netlist = CORE.sub(lambda match: schematic_core(), self.run.netlist, count=1)
+                nodes = self.solve(seed, body, None, f"{label}_seed", code, temp)[1]
+                self.starts[key] = mapped_to_extracted(nodes, self.core_nodes)
+        return self.starts[key]
+
+    def solve(self, run, body, guess, name, code, temp):
+        if guess is not None:
+            if re.search(r"(?m)^\.option noopiter", body):
+                body = re.sub(r"(?m)^\.option noopiter.*$", lambda match: starting_point(guess), body)
+            else:
+                body = re.sub(r"(?im)^\.control\s*$", lambda match: starting_point(guess) + "\n.control", body, count=1)
+        deck = run.deck(body, name, temp)
+        figures = run.simulate(deck, reference=self.reference)
+        if figures.get("kick_mv", 0.0) > 100:
+            raise spice.BenchError(f"the start-up is still active at code {code}, {temp:g} C: a false operating point")
+        if not 300 < figures.get("core_mv", 0.0) < 1000:
+            raise spice.BenchError(f"VA is {figures.get('core_mv', 0.0):.1f} mV at code {code}, {temp:g} C: "
+                                   "a false operating point")
+        return figures, node_voltages(deck.with_suffix(".log").read_text())
+
+
+def seed_nodes(run):
+    """Node voltages to start a bench's own operating point from: code 16, slope code 0 at the run's corner.
+
+    The names are those of benches/vref.sp, where the blocks sit inside xdut.
+    """
+    return Solver(run).first_guess(16, 0, run.temp, "seed")
