@@ -66,18 +66,6 @@ def tap_ratio(code):
     return (TAP_UNITS + code) / LADDER_UNITS
 
 
-def slope_switches(slope):
-    """Switches on in R1 (and R2) at a slope code.
-
-    The 16-unit segment is shorted while SLOPE4 is high, each lower segment
-    while its bit is low, so code 0 runs with four switches on.
-    """
-    if slope not in SLOPES:
-        raise ModelError(f"slope code {slope} is outside {SLOPES[0]} to {SLOPES[-1]}")
-    bits = slope % 32
-    return (bits >> 4) + sum(1 for bit in range(4) if not bits >> bit & 1)
-
-
 # ------------------------------------------------------------------------------
 # Block results
 # ------------------------------------------------------------------------------
@@ -259,7 +247,6 @@ class Parameters:
     buffer_offset: np.ndarray # V_buf(T) in volts, degree 2, one row per PB current of BIASES
     r0_units: float = R0_UNITS
     r1_units: float = R1_UNITS
-    slope_code: int = 0
 
     def unit_ohm(self, temp):
         return evaluate(self.unit, temp)
@@ -276,8 +263,9 @@ class Parameters:
 
 def with_slope(parameters, slope):
     """The parameters of the same corner at another slope code."""
-    slope_switches(slope)
-    return dataclasses.replace(parameters, r1_units=R1_UNITS + slope, slope_code=slope)
+    if slope not in SLOPES:
+        raise ModelError(f"slope code {slope} is outside {SLOPES[0]} to {SLOPES[-1]}")
+    return dataclasses.replace(parameters, r1_units=R1_UNITS + slope)
 
 
 def solve_core(q1, q2, unit_ohm, ea_offset, temp, r0_units=R0_UNITS, r1_units=R1_UNITS):

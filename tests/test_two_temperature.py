@@ -192,7 +192,7 @@ def test_a_missing_corner_fails(tmp_path):
                                                ("unit", "-40", "figure unit_kohm = nan\nfigure unit_top_kohm = 2\n")])
 def test_a_garbled_block_result_fails(tmp_path, block, temp, text):
     write_corner(tmp_path, blocks(curved=True))
-    assert two_temperature.corner_parameters(tmp_path).slope_code == 0
+    assert two_temperature.corner_parameters(tmp_path).r1_units == nouref.R1_UNITS
     (tmp_path / nouref.FILES[block].format(temp=temp)).write_text(text)
     with pytest.raises(nouref.ModelError):
         two_temperature.corner_parameters(tmp_path)
@@ -205,8 +205,7 @@ def test_a_missing_block_result_fails(tmp_path):
         two_temperature.corner_parameters(tmp_path)
 
 
-def test_slope_switches_follow_the_bits():
-    # code 0 shorts the four lower segments, -16 all five, +15 none
-    assert [nouref.slope_switches(slope) for slope in (-16, -1, 0, 1, 15)] == [5, 1, 4, 3, 0]
-    with pytest.raises(nouref.ModelError):
-        nouref.slope_switches(16)
+def test_a_slope_code_outside_the_pins_fails(straight):
+    for slope in (-17, 16):
+        with pytest.raises(nouref.ModelError):
+            nouref.with_slope(straight, slope)
