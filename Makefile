@@ -10,7 +10,7 @@ SIM        := $(SIGNOFF) sim signoff/nouref.toml
 CROSSED    := $(SIGNOFF) sim signoff/crossings.toml
 GRID       := tt,ss_cold,ff_cold_hv,sf,fs
 
-.PHONY: all deps layout test check sim sweep drift-mismatch two-temperature-mismatch slope-sweep startup-mismatch \
+.PHONY: all deps layout test check sim sweep recentre drift-mismatch two-temperature-mismatch slope-sweep startup-mismatch \
         startup-grid dip budget area plots layout-plot clean
 
 all: layout
@@ -75,6 +75,12 @@ startup-mismatch: layout
 # Every process at 1.62 and 1.98 V and at -40, 27 and 125 C, thirty runs
 startup-grid:
 	$(CROSSED) startup --corner $(GRID) --at vdd=1.62,1.98 --at temp=-40,27,125 --out build/signoff/grid
+
+# Drift after trim with R1 = R2 at 199, 200 and 201 units
+recentre: layout
+	$(SIM) drift --corner tt,ss_cold,ff_hot --out build/signoff/recentre_mid
+	$(SIM) drift_slope_down --corner tt,ss_cold,ff_hot --out build/signoff/recentre_down
+	$(SIM) drift_slope_up --corner tt,ss_cold,ff_hot --out build/signoff/recentre_up
 
 dip: layout
 	$(SIM) dip --corner tt,ss_cold,ff_hot

@@ -15,7 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, spice  # noqa: E402
 from benches.solver import TRIM_TEMP, Solver  # noqa: E402
-from benches.trim import trimmed  # noqa: E402
 from model import trim  # noqa: E402
 
 
@@ -28,16 +27,17 @@ def temperatures(step):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Box-method drift after trim at 27 C.")
     parser.add_argument("--step", type=int, default=15, help="temperature step in C")
+    parser.add_argument("--slope", type=int, default=0, help="slope code, -16 to 15")
     args = parser.parse_args(argv)
     try:
         solver = Solver(spice.Run())
-        result = trimmed(solver)
+        result = trim.search(lambda code: solver.vref(code, slope=args.slope))
         points = temperatures(args.step)
 
         # outward from the trim temperature, each point from its nearest neighbour
         volts = {}
         for temp in sorted(points, key=lambda point: abs(point - TRIM_TEMP)):
-            volts[temp] = solver.vref(result.code, temp, "drift")
+            volts[temp] = solver.vref(result.code, temp, "drift", args.slope)
         values = [volts[temp] for temp in points]
         drift = measure.box_drift_ppm(points, values)
     except (spice.BenchError, trim.TrimError, measure.MeasureError, ValueError, OSError) as error:
@@ -45,6 +45,7 @@ def main(argv=None):
         return 1
     print(f"drift_ppm = {drift:.4f}")
     print(f"code = {result.code}")
+    print(f"slope_code = {args.slope}")
     for temp, volts in zip(points, values):
         print(f"vref_{'m' if temp < 0 else ''}{abs(temp)}c_mv = {volts * 1000:.4f}")
     return 0

@@ -379,3 +379,73 @@ budget.
      - A supply-shift entry over 1.62 to 1.98 V at the worst PSRR at DC,
        mismatch samples included; the residue is shown and not added.
      - make budget; tests/test_budget.py
+
+6. Review of the slope trim and power-down plan
+===============================================
+
+The plan for a slope trim with a two-temperature production step, and for
+power-down with a ready flag, went to one reviewer who had no part in it,
+with the requirements, the plan, the netlists, the datasheet and the design
+failures. The reviewer worked cases by reading and calculation and reported
+the findings S1 to S5. S1 was checked by running the model of the landed
+design against R1. S2 and S3 belong to the power-down work, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The slope code was centred on the built ratio (R1 = R2 = 198 units),
+       3 to 5 units below the least drift at tt and ss_cold (model of the
+       landed design, 6.7 ppm/C a unit). At ss_cold the nominal part already
+       needed about +5 codes, and the ten mismatch samples spread by up to
+       42 ppm/C more, so a code of -8 to +7 ran out at the top.
+     - serious
+     - R1 = R2 re-centred on the least drift at tt, with R0 scaled with it so
+       that the level holds (section 8.1 of the design failures); the range
+       is five bits, -16 to +15, from each drift-mismatch sample's best code.
+     - drift at the three corners; two_temperature_drift and
+       two_temperature_error; make two-temperature-mismatch
+   * - S2
+     - Power-down fights the start-up's pull-ups: with GATE at VDD the
+       trigger sits active and its kick pull-up and a forced-off output stage
+       draw about 0.5 and 10 uA against 0.1 uA.
+     - serious
+     - A PD-driven PMOS opens the kick's pull-up and an NMOS clamps kick; the
+       buffer's output NMOS holds VREF low; det pulled low.
+     - Not built yet. Power-down rows (supply current in power-down,
+       wake-up, mode changes) come with the power-down work.
+   * - S3
+     - A plain RC delay for READY falls by only a third within a 1 us PD
+       pulse, so READY stays high while VREF is at 0 V.
+     - serious
+     - Only the rising edge is timed; an NMOS empties the delay's capacitor
+       while SETTLED is low or PD is high.
+     - Not built yet. READY's fall within 0.5 us comes with the power-down
+       work.
+   * - S4
+     - One slope code moves VREF(110 C) - VREF(27 C) by 0.33 mV, while
+       model_agreement allows 1.5 mV at s = 0 only. An earlier fit of the
+       model passed it while 1.2 mV off at the ends of the range, which
+       would move s by about three codes.
+     - serious
+     - A project row holds the model's VREF(110 C) - VREF(27 C) within
+       0.1 mV of the transistors' at s = -16, 0 and +15, and a recorded
+       run compares the model's pick with a transistor sweep of every code.
+     - model_slope at the three corners; make slope-sweep
+   * - S5
+     - The switches' on-resistance was judged at ff_hot. At ss, 1.62 V,
+       125 C with resistors low the overdrive is 1.14 V against 1.66 V and
+       the unit is 1.40 kohm, so a switch sized for 2 % at ff_hot reads
+       2.6 to 3.5 %.
+     - minor
+     - Switches sized at that crossing (nfet_01v8, 60/0.15 each) and the
+       core run there.
+     - crossed_slope_switch and crossed_slope_span at ss_hot_rlow in
+       crossings.toml

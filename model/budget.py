@@ -17,7 +17,11 @@ Noise is taken over the specification's band, 10 Hz to 10 kHz, and above it
 up to 1 MHz, the band of the supply pickup, because the path to Vc is not
 filtered below 1 MHz here.
 
-    python3 -m model.budget [sign-off run folder] [drift mismatch run folder]
+Drift enters in two modes: after the 27 C level trim alone, and after the
+two-temperature step that also sets the slope code. Every other entry is the
+same in both.
+
+    python3 -m model.budget [sign-off run] [drift mismatch run] [two-temperature mismatch run]
 """
 
 import math
@@ -32,7 +36,9 @@ from model import nouref, trim  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "nouref" / "spec"
 DRIFT_RUN = ROOT / "build" / "signoff" / "drift_mismatch" / "spec"
+STEP_RUN = ROOT / "build" / "signoff" / "two_temperature_mismatch" / "spec"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+MODES = ("trim", "step")
 
 PHASE_PER_VOLT = 1.5 / 0.100  # degrees per volt of Vc
 PHASE_LIMIT = 0.1             # degrees
@@ -138,10 +144,18 @@ def psrr_folders(run, corner):
     return [Path(run, "psrr", corner)] + sorted(Path(run, "psrr").glob(f"{corner}_sample_*"))
 
 
-def budget(run=RUN, drift_run=DRIFT_RUN):
-    """Rows of (entry, (corner, volts at VREF), source, kind), kind between, static or shown."""
-    drift = worst({folder.name: drift_range(folder) for corner in CORNERS
-                   for folder in sample_folders(drift_run, "drift", corner)})
+def budget(run=RUN, drift_run=DRIFT_RUN, step_run=STEP_RUN):
+    """Rows of (entry, {mode: (corner, volts at VREF)}, source, kind), kind between, static or shown.
+
+    The modes are "trim", the 27 C level trim alone, and "step", the
+    two-temperature step.
+    """
+    drift = {
+        "trim": worst({folder.name: drift_range(folder) for corner in CORNERS
+                       for folder in sample_folders(drift_run, "drift", corner)}),
+        "step": worst({folder.name: drift_range(folder) for corner in CORNERS
+                       for folder in sample_folders(step_run, "two_temperature_before", corner)}),
+    }
     residue = worst({corner: trim_residue(run, corner) for corner in CORNERS})
     mismatch = worst({corner: mismatch_after_trim(run, corner) for corner in CORNERS})
     ripple = worst({corner: pickup(CHIRP_RIPPLE, figure(Path(run, "psrr", corner, "command.log"),
@@ -150,49 +164,61 @@ def budget(run=RUN, drift_run=DRIFT_RUN):
                    for corner in CORNERS for folder in psrr_folders(run, corner)})
     noise = {name: worst({corner: figure(Path(run, "noise", corner, "command.log"), name) * 1e-6 * NOISE_PEAKS
                           for corner in CORNERS}) for name in ("vn_uv", "vn_10khz_1mhz_uv")}
+
+    def both(value):
+        return {mode: value for mode in MODES}
+
     return [
-        ("drift after trim, -40 to 125 C, largest minus least, 10 mismatch samples per corner", drift,
-         "extracted core, make drift-mismatch", "between"),
-        (f"supply pickup, {CHIRP_RIPPLE * 1e3:g} mV ripple at the worst PSRR from 10 kHz to 1 MHz", ripple,
+        ("drift, -40 to 125 C, largest minus least, 10 mismatch samples per corner", drift,
+         "extracted core, make drift-mismatch (27 C trim) and make two-temperature-mismatch (step)", "between"),
+        (f"supply pickup, {CHIRP_RIPPLE * 1e3:g} mV ripple at the worst PSRR from 10 kHz to 1 MHz", both(ripple),
          "extracted core, psrr bench", "between"),
-        (f"supply shift of {SUPPLY_SHIFT:.2f} V at the worst PSRR at DC, mismatch included", shift,
+        (f"supply shift of {SUPPLY_SHIFT:.2f} V at the worst PSRR at DC, mismatch included", both(shift),
          "extracted core, psrr bench", "between"),
-        (f"noise 10 Hz to 10 kHz, {NOISE_PEAKS:g} x rms", noise["vn_uv"], "extracted core, noise bench", "between"),
-        (f"noise 10 kHz to 1 MHz, {NOISE_PEAKS:g} x rms", noise["vn_10khz_1mhz_uv"], "extracted core, noise bench",
+        (f"noise 10 Hz to 10 kHz, {NOISE_PEAKS:g} x rms", both(noise["vn_uv"]), "extracted core, noise bench",
          "between"),
-        ("error after trim at 27 C, 30 mismatch samples per corner", mismatch, "extracted core, trim bench",
+        (f"noise 10 kHz to 1 MHz, {NOISE_PEAKS:g} x rms", both(noise["vn_10khz_1mhz_uv"]),
+         "extracted core, noise bench", "between"),
+        ("error after trim at 27 C, 30 mismatch samples per corner", both(mismatch), "extracted core, trim bench",
          "static"),
-        ("of which trim residue without mismatch", residue, "model, production search", "shown"),
+        ("of which trim residue without mismatch", both(residue), "model, production search", "shown"),
     ]
 
 
+def total(rows, mode, kinds):
+    return sum(values[mode][1] for _, values, _, kind in rows if kind in kinds)
+
+
 def table(rows):
-    """The budget as an RST list-table."""
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 12 12 12 24", "",
-             "   * - Entry", "     - VREF (mV)", "     - Vc (mV)", "     - Phase (deg)", "     - Source"]
-    between = sum(volts for _, (_, volts), _, kind in rows if kind == "between")
-    static = sum(volts for _, (_, volts), _, kind in rows if kind == "static")
+    """The budget of both modes as an RST list-table, in mV at VREF and degrees of LNA phase."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 36 10 10 10 10 24", "",
+             "   * - Entry", "     - 27 C trim (mV)", "     - 27 C trim (deg)", "     - Step (mV)",
+             "     - Step (deg)", "     - Source"]
 
     def row(entry, volts, source):
-        return [f"   * - {entry}", f"     - {volts * 1e3:.3f}", f"     - {to_control(volts) * 1e3:.3f}",
-                f"     - {to_phase(volts):.4f}", f"     - {source}"]
+        cells = [f"   * - {entry}"]
+        for mode in MODES:
+            cells += [f"     - {volts[mode] * 1e3:.3f}", f"     - {to_phase(volts[mode]):.4f}"]
+        return cells + [f"     - {source}"]
 
-    for entry, (where, volts), source, _ in rows:
-        lines += row(f"{entry} (worst: {where})", volts, source)
+    for entry, values, source, _ in rows:
+        where = " / ".join(dict.fromkeys(values[mode][0] for mode in MODES))
+        lines += row(f"{entry} (worst: {where})", {mode: values[mode][1] for mode in MODES}, source)
+    between = {mode: total(rows, mode, ("between",)) for mode in MODES}
     lines += row("between calibrations, sum of drift, pickup, shift and noise", between, f"limit {PHASE_LIMIT:g} deg")
-    lines += row("absolute, with the error after trim", between + static, "sum")
+    lines += row("absolute, with the error after trim", {mode: total(rows, mode, ("between", "static"))
+                                                          for mode in MODES}, "sum")
     return "\n".join(lines)
 
 
 def main(argv):
-    run = Path(argv[0]) if argv else RUN
-    drift_run = Path(argv[1]) if len(argv) > 1 else DRIFT_RUN
+    folders = [Path(arg) for arg in argv] + [RUN, DRIFT_RUN, STEP_RUN][len(argv):]
     try:
-        rows = budget(run, drift_run)
+        rows = budget(*folders[:3])
     except (BudgetError, nouref.ModelError, trim.TrimError, OSError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    print(f".. generated by python3 -m model.budget from {run} and {drift_run}")
+    print(f".. generated by python3 -m model.budget from {', '.join(str(folder) for folder in folders[:3])}")
     print()
     print(table(rows))
     return 0

@@ -151,17 +151,20 @@ def check_levels(blocks):
             raise ModelError(f"the buffer run at {temp:g} C reads an offset above 20 mV: the buffer does not follow")
 
 
-def load_corner(folder, temps=TEMPERATURES):
-    """Every block result of one corner's run folder, by block and temperature."""
+def load_corner(folder, temps=TEMPERATURES, names=tuple(FILES)):
+    """The block results of one corner's run folder, by block and temperature; every block unless named."""
     folder = Path(folder)
     if not folder.is_dir():
         raise ModelError(f"no run folder {folder}")
+    unknown = set(names) - set(FILES)
+    if unknown:
+        raise ModelError(f"no block {', '.join(sorted(unknown))}")
     blocks = {block: {} for block in FILES}
     for temp in temps:
         label = f"{temp:g}"
-        blocks["pnp"][temp] = read_sweep(folder / FILES["pnp"].format(temp=label))
-        for block, names in NEEDED.items():
-            blocks[block][temp] = read_figures(folder / FILES[block].format(temp=label), names)
+        for block in names:
+            path = folder / FILES[block].format(temp=label)
+            blocks[block][temp] = read_sweep(path) if block == "pnp" else read_figures(path, NEEDED[block])
     check_levels(blocks)
     return blocks
 
@@ -252,13 +255,39 @@ class Parameters:
         return evaluate(self.unit, temp)
 
     def unit_at(self, temp, volts):
-        """R_unit at a potential above the substrate, by the substrate coefficient of the two unit runs."""
-        ground, top = evaluate(self.unit, temp), evaluate(self.unit_top, temp)
-        return ground + (top - ground) * volts / UNIT_TOP_VOLTS
+        return unit_at(self.unit, self.unit_top, temp, volts)
 
     def ladder_ohm(self, temp):
-        """The 215.5 units, each at its own potential: their mean lies halfway between ground and V_TOP."""
-        return LADDER_UNITS * (evaluate(self.unit, temp) + evaluate(self.unit_top, temp)) / 2
+        return ladder_ohm(self.unit, self.unit_top, temp)
+
+
+def unit_at(unit, unit_top, temp, volts):
+    """R_unit at a potential above the substrate, by the substrate coefficient of the two unit runs."""
+    ground, top = evaluate(unit, temp), evaluate(unit_top, temp)
+    return ground + (top - ground) * volts / UNIT_TOP_VOLTS
+
+
+def ladder_ohm(unit, unit_top, temp):
+    """The 215.5 units, each at its own potential: their mean lies halfway between ground and V_TOP."""
+    return LADDER_UNITS * (evaluate(unit, temp) + evaluate(unit_top, temp)) / 2
+
+
+def fit_units(runs):
+    """(R_unit near ground, R_unit at the ladder's top) as polynomials in T from the unit runs."""
+    temps = sorted(runs)
+    return (polynomial(temps, [runs[temp]["unit_kohm"] * 1e3 for temp in temps], 2),
+            polynomial(temps, [runs[temp]["unit_top_kohm"] * 1e3 for temp in temps], 2))
+
+
+def fit_leak(runs, unit, unit_top):
+    """(temps, I_leak): the ladder run's feed less the current that reaches the base string's first 16 units."""
+    temps = sorted(runs)
+    leaks = []
+    for temp in temps:
+        drop = runs[temp]["base_string_mv"] / 1e3
+        middle = runs[temp]["base_mv"] / 1e3 - drop / 2
+        leaks.append(runs[temp]["feed_ua"] * 1e-6 - drop / (BASE_UNITS * unit_at(unit, unit_top, temp, middle)))
+    return np.array(temps, dtype=float), np.array(leaks)
 
 
 def with_slope(parameters, slope):
@@ -309,8 +338,7 @@ def fit(blocks):
         raise ModelError("the block runs cover different temperatures")
     q1 = fit_diode(blocks["pnp"], 0)
     q2 = fit_diode(blocks["pnp"], 1)
-    unit = polynomial(temps, [blocks["unit"][temp]["unit_kohm"] * 1e3 for temp in temps], 2)
-    unit_top = polynomial(temps, [blocks["unit"][temp]["unit_top_kohm"] * 1e3 for temp in temps], 2)
+    unit, unit_top = fit_units(blocks["unit"])
     ea_offset = polynomial(temps, [(blocks["core"][temp]["vb_mv"] - blocks["core"][temp]["core_mv"]) / 1e3
                                    for temp in temps], 2)
 
@@ -330,16 +358,25 @@ def fit(blocks):
     ratio_error = float(np.mean([ladder[temp]["tap_ratio"] / tap_ratio(MODEL_CODE) - 1.0 for temp in temps]))
     buffer_offset = np.array([polynomial(temps, [blocks["buffer"][temp][name] / 1e6 for temp in temps], 2)
                               for name in NEEDED["buffer"]])
-    parameters = Parameters(q1, q2, unit, unit_top, ea_offset, mirror,
-                            (np.array(temps, dtype=float), np.array(conductance)), ratio_error, (), buffer_offset)
+    return Parameters(q1, q2, unit, unit_top, ea_offset, mirror,
+                      (np.array(temps, dtype=float), np.array(conductance)), ratio_error,
+                      fit_leak(ladder, unit, unit_top), buffer_offset)
 
-    # leakage: the feed less the current that reaches the base string through its first 16 units
-    leaks = []
-    for temp in temps:
-        drop = ladder[temp]["base_string_mv"] / 1e3
-        middle = ladder[temp]["base_mv"] / 1e3 - drop / 2
-        leaks.append(ladder[temp]["feed_ua"] * 1e-6 - drop / (BASE_UNITS * parameters.unit_at(temp, middle)))
-    return dataclasses.replace(parameters, leak=(np.array(temps, dtype=float), np.array(leaks)))
+
+def ladder_error(blocks):
+    """(temp, model - transistors) of V_TOP where they differ most, the ladder fed its run's current alone.
+
+    The model takes the ladder as its design units at their mean potential, so
+    a drawn string of another length shows here as it does on VREF.
+    """
+    runs = blocks["ladder"]
+    if not runs or sorted(runs) != sorted(blocks["unit"]):
+        raise ModelError("the ladder and unit runs cover different temperatures")
+    unit, unit_top = fit_units(blocks["unit"])
+    leak = fit_leak(runs, unit, unit_top)
+    model = {temp: (runs[temp]["feed_ua"] * 1e-6 - float(np.interp(temp, *leak))) * ladder_ohm(unit, unit_top, temp)
+             for temp in runs}
+    return worst_difference(model, {temp: runs[temp]["top_mv"] / 1e3 for temp in runs})
 
 
 # ------------------------------------------------------------------------------

@@ -60,15 +60,26 @@ def test_garbled_figure_fails(tmp_path):
         budget.figure(tmp_path / "noise" / "tt" / "command.log", "vn_uv")
 
 
-def test_table_sums_between_calibrations_and_shows_the_residue_apart():
-    rows = [("drift", ("tt", 2e-3), "extracted", "between"),
-            ("pickup", ("ss_cold", 1e-3), "extracted", "between"),
-            ("after trim", ("ff_hot", 1.5e-3), "extracted", "static"),
-            ("residue", ("tt", 1.4e-3), "model", "shown")]
-    text = budget.table(rows)
-    lines = text.split("\n")
+def test_drift_range_of_the_step_reads_the_curve_after_it(tmp_path):
+    write_log(tmp_path, "drift_ppm = 5\nvref_m40c_mv = 600.2\nvref_125c_mv = 599.9\n"
+                        "before_vref_m40c_mv = 603.0\nbefore_vref_125c_mv = 597.0\n")
+    assert budget.drift_range(tmp_path) == pytest.approx(0.3e-3)
+
+
+def both(trim, step):
+    return {"trim": trim, "step": step}
+
+
+def test_table_sums_each_mode_between_calibrations_and_shows_the_residue_apart():
+    rows = [("drift", both(("tt", 2e-3), ("ss_cold", 0.5e-3)), "extracted", "between"),
+            ("pickup", both(("ss_cold", 1e-3), ("ss_cold", 1e-3)), "extracted", "between"),
+            ("after trim", both(("ff_hot", 1.5e-3), ("ff_hot", 1.5e-3)), "extracted", "static"),
+            ("residue", both(("tt", 1.4e-3), ("tt", 1.4e-3)), "model", "shown")]
+    lines = budget.table(rows).split("\n")
     between = lines.index("   * - between calibrations, sum of drift, pickup, shift and noise")
-    assert lines[between + 1] == "     - 3.000"
-    assert lines[between + 3] == "     - 0.0450"
+    assert lines[between + 1:between + 5] == ["     - 3.000", "     - 0.0450", "     - 1.500", "     - 0.0225"]
     absolute = lines.index("   * - absolute, with the error after trim")
     assert lines[absolute + 1] == "     - 4.500"
+    assert lines[absolute + 3] == "     - 3.000"
+    assert "   * - drift (worst: tt / ss_cold)" in lines
+    assert "   * - pickup (worst: ss_cold)" in lines

@@ -35,7 +35,7 @@ def diode_sweep(temp, ideal=False):
 
 def blocks(mirror=0.5, ea_offset=0.0, buffer_offset=0.0, leak=0.0, ratio_error=0.0, ideal=False, conductance=0.0,
            tilt=0.0):
-    """Block results of a core built exactly as the model's equations, R1 = 198 and R0 = 25.5 units.
+    """Block results of a core built exactly as the model's equations, with its design units of R0 and R1.
 
     conductance is the mirror's lambda; tilt makes the core's output current
     err by that fraction per degree from 27 C, as a core that is not the
@@ -93,7 +93,7 @@ def test_vref_is_the_sum_scaled_by_mirror_and_ladder():
 
 
 def test_slope_sign_follows_r1():
-    # R1 = 198 units is shorter than the 285 units of zero TC, so the CTAT term leads and VREF falls
+    # R1 = 200 units is shorter than the 282 units of zero TC, so the CTAT term leads and VREF falls
     parameters = nouref.fit(blocks())
     assert nouref.slope(parameters) < 0
 
@@ -257,3 +257,48 @@ def test_box_drift():
     assert nouref.box_drift_ppm([-40, 42.5, 125], [0.5995, 0.6, 0.6005]) == pytest.approx(1e-3 / 0.6 / 165 * 1e6)
     with pytest.raises(nouref.ModelError):
         nouref.box_drift_ppm([-40, 125], [0.6, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+# The ladder alone
+# ------------------------------------------------------------------------------
+
+def ladder_blocks(units=nouref.LADDER_UNITS, leak=0.0):
+    """Unit and ladder runs of a ladder that holds units of the unit, fed 1.4 uA, leak lost at its top."""
+    result = blocks(leak=leak)
+    for temp in TEMPS:
+        result["ladder"][temp]["top_mv"] = (1.4e-6 - leak) * units * UNIT * 1e3
+    return {"unit": result["unit"], "ladder": result["ladder"]}
+
+
+def test_ladder_of_its_design_units_agrees():
+    temp, difference = nouref.ladder_error(ladder_blocks(leak=1e-9))
+    assert abs(difference) < 1e-9
+
+
+@pytest.mark.parametrize("units", [nouref.LADDER_UNITS - 1, nouref.LADDER_UNITS + 1])
+def test_ladder_one_unit_off_shows_in_both_signs(units):
+    # one unit of 2 kohm at 1.4 uA is 2.8 mV at TOP, the model high when a unit is missing
+    temp, difference = nouref.ladder_error(ladder_blocks(units))
+    assert difference == pytest.approx((nouref.LADDER_UNITS - units) * 1.4e-6 * UNIT, rel=1e-6)
+
+
+def test_ladder_error_takes_the_worst_temperature():
+    runs = ladder_blocks()
+    runs["ladder"][80]["top_mv"] -= 0.5
+    runs["ladder"][-25]["top_mv"] += 0.2
+    assert nouref.ladder_error(runs) == (80, pytest.approx(0.5e-3))
+    runs["ladder"][-25]["top_mv"] += 0.6
+    assert nouref.ladder_error(runs) == (-25, pytest.approx(-0.8e-3))
+
+
+def test_ladder_error_needs_both_runs_at_the_same_temperatures():
+    runs = ladder_blocks()
+    del runs["unit"][110]
+    with pytest.raises(nouref.ModelError):
+        nouref.ladder_error(runs)
+
+
+def test_load_corner_refuses_an_unknown_block(tmp_path):
+    with pytest.raises(nouref.ModelError):
+        nouref.load_corner(tmp_path, TEMPS, ("unit", "mirror"))
