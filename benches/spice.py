@@ -8,6 +8,7 @@ of the netlist that signoff hands over and stretches the body length
 1 + tc1*dT + tc2*dT^2 at the run's temperature.
 """
 
+import copy
 import math
 import os
 import re
@@ -199,6 +200,15 @@ class Run:
         self.sheet = sheet_resistance(self.header)
         self.temp = header_temperature(self.header)
         self.count = 0
+
+    def nominal(self):
+        """The same corner with the sample's mismatch switched off, for runs that stand for characterisation."""
+        switches = re.findall(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", self.header)
+        if len(switches) != 1:
+            raise BenchError("the header sets MC_MM_SWITCH other than once")
+        nominal = copy.copy(self)
+        nominal.header = re.sub(r"(?m)^\.param\s+MC_MM_SWITCH\s*=.*$", ".param MC_MM_SWITCH=0", self.header)
+        return nominal
 
     def deck(self, body, name, temp=None, extra="", body_noise=False, ea_offset=None):
         """Write a deck at temp (default: the corner's) and return its path.

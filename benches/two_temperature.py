@@ -3,9 +3,11 @@
 # ==============================================================================
 """Prints drift_ppm and error_pct after the step of model/two_temperature.py.
 
-The model is fitted from this run's own block runs at the corner. Both
-insertions and every check after them are operating points of the whole
-reference at the corner's process and supply and the sample's mismatch.
+The model is fitted from this run's own block runs at the corner, without
+the sample's mismatch, as production takes it from characterisation: a part
+tells the step only what its two readings say. Both insertions and every
+check after them are operating points of the whole reference at the
+corner's process and supply and the sample's mismatch.
 """
 
 import argparse
@@ -48,7 +50,7 @@ def main(argv=None):
     try:
         run = spice.Run()
         solver = Solver(run)
-        block_runs(run, TEMPS, solver)
+        block_runs(run.nominal(), TEMPS, solver)
         parameters = nouref.fit(nouref.load_corner(run.folder, TEMPS))
 
         # insertions 1 and 2, then the model's pick

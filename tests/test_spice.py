@@ -226,3 +226,24 @@ def test_deck_restores_the_top_level_resistors(tmp_path):
     assert top > 0 and run.count == 1 + top
     assert "xrtap1_noise" in cells
     assert str(spice.TOP_LEVEL) not in deck.read_text()
+
+
+def sample_run(tmp_path, switch_lines):
+    text = (CASES / "header_ff_hot.spice").read_text().replace("CASES", str(CASES))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nouref_core a b\n.ends\n")
+    return spice.Run(folder=tmp_path, header=header(tmp_path, switch_lines + text), netlist=netlist)
+
+
+def test_nominal_copy_switches_mismatch_off_and_leaves_the_sample(tmp_path):
+    run = sample_run(tmp_path, ".param MC_MM_SWITCH=1\n")
+    nominal = run.nominal()
+    assert ".param MC_MM_SWITCH=0" in nominal.header and "MC_MM_SWITCH=1" not in nominal.header
+    assert ".param MC_MM_SWITCH=1" in run.header
+    assert nominal.temp == run.temp and nominal.folder == run.folder
+
+
+@pytest.mark.parametrize("lines", ["", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n"])
+def test_nominal_copy_needs_one_mismatch_switch(tmp_path, lines):
+    with pytest.raises(spice.BenchError):
+        sample_run(tmp_path, lines).nominal()
