@@ -121,17 +121,19 @@ PAIR   = [D, A, B, B, A, B, A, A, B, B, A, A, B, A, B, B, A, D]
 
 # Slope switches of R1 (a) and R2 (b), six fingers each, and their bit
 # drivers. A segment hangs between the net named by its size and the next.
+# Each string's switches stand in chain order from its VSS end, so that one
+# net joins the drains of a switch to the sources of the next.
 FINGERS = 6
-SWITCH = [("wa16",  N,     10,   0.15, "a16",    "s4_buf", "a8"),
-          ("wb16",  N,     10,   0.15, "b16",    "s4_buf", "b8"),
-          ("wa8",   N,     10,   0.15, "a8",     "s3_bar", "a4"),
-          ("wb8",   N,     10,   0.15, "b8",     "s3_bar", "b4"),
-          ("wa4",   N,     10,   0.15, "a4",     "s2_bar", "a2"),
-          ("wb4",   N,     10,   0.15, "b4",     "s2_bar", "b2"),
+SWITCH = [("wa1",   N,     10,   0.15, "a1",     "s0_bar", "VSS"),
           ("wa2",   N,     10,   0.15, "a2",     "s1_bar", "a1"),
+          ("wa4",   N,     10,   0.15, "a4",     "s2_bar", "a2"),
+          ("wa8",   N,     10,   0.15, "a8",     "s3_bar", "a4"),
+          ("wa16",  N,     10,   0.15, "a16",    "s4_buf", "a8"),
+          ("wb1",   N,     10,   0.15, "b1",     "s0_bar", "VSS"),
           ("wb2",   N,     10,   0.15, "b2",     "s1_bar", "b1"),
-          ("wa1",   N,     10,   0.15, "a1",     "s0_bar", "VSS"),
-          ("wb1",   N,     10,   0.15, "b1",     "s0_bar", "VSS")]
+          ("wb4",   N,     10,   0.15, "b4",     "s2_bar", "b2"),
+          ("wb8",   N,     10,   0.15, "b8",     "s3_bar", "b4"),
+          ("wb16",  N,     10,   0.15, "b16",    "s4_buf", "b8")]
 
 DRIVEN = [("mbn4",  N,     0.42, 1,    "s4_bar", "SLOPE4", "VSS"),
           ("mbn3",  N,     0.42, 1,    "s3_bar", "SLOPE3", "VSS"),
@@ -163,6 +165,13 @@ MIM_SIZE, PB_MIM_SIZE = 60.0, 32.0
 # Trunks in met3 on the left, one column per net
 TRUNK_PITCH, TRUNKS = 0.8, 52
 
+# R1's taps rise to their switches in met4 and R2's in met3, so the two sets
+# cross freely. A switch path must stay under 2 % of a unit (about 28 ohm at ss,
+# 125 C, resistors low), and the switch's channel alone takes about 19 ohm.
+SLOPE_LAYER = {"R1": "met4", "R2": "met3"}
+SLOPE_WIDTH, SLOPE_PITCH, SWITCH_GAP = 2.0, 2.5, 2.4
+LOWER_BAR, UPPER_BAR = (0.25, 4.7), (5.3, 9.75)
+
 # ------------------------------------------------------------------------------
 # Drawing primitives
 # ------------------------------------------------------------------------------
@@ -181,7 +190,7 @@ class Block:
     def __init__(self, name):
         self.cell = LAYOUT.create_cell(name)
         self.shapes = defaultdict(db.Region)
-        self.up, self.down, self.lines = [], [], []
+        self.up, self.down, self.lines, self.risers = [], [], [], []
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes[layer].insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
@@ -196,6 +205,27 @@ class Block:
                 region = region.sized(nm(CLOSED[name])).sized(-nm(CLOSED[name]))
             self.cell.shapes(LAYOUT.layer(*LAYERS[name])).insert(region.merged())
         return self
+
+
+def grid(block, layer, size, pitch, x0, y0, x1, y1):
+    """Cuts of one size on a pitch, centred in the box that they may fill."""
+    columns, rows = int((x1 - x0 - size) / pitch + 1e-6) + 1, int((y1 - y0 - size) / pitch + 1e-6) + 1
+    left = (x0 + x1 - (columns - 1) * pitch) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch) / 2
+    for i in range(columns):
+        for j in range(rows):
+            block.square(layer, left + i * pitch, bottom + j * pitch, size)
+
+
+def stack(block, x0, y0, x1, y1, layer):
+    """met2, met3 and, for a met4 riser, met4 over a met1 box, with cuts filling it."""
+    grid(block, "via1", 0.15, 0.34, x0 + 0.09, y0 + 0.09, x1 - 0.09, y1 - 0.09)
+    block.box("met2", x0, y0, x1, y1)
+    grid(block, "via2", 0.2, 0.4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    block.box("met3", x0, y0, x1, y1)
+    if layer == "met4":
+        grid(block, "via3", 0.2, 0.4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+        block.box("met4", x0, y0, x1, y1)
 
 
 def via1(block, x, y):
@@ -311,7 +341,7 @@ def snake(rows, count, first=1):
 # three strings share one centroid. Each holds 215 units in six rows of 36
 # slots, so its first row starts at slot 2. Their slope segments are the
 # last 31 units, in the same slots of rows 12 and 11. All five taps of a
-# string fall on one band, which is why a band holds five tracks. RS2 starts
+# string fall on the lower band and rise to the switches from there. RS2 starts
 # on its upper head to leave the lower band of row 13 to RS1. R0 ends in four
 # units in parallel. The EA's sink strings and RS5, which feeds their bias
 # line, continue rows 0 to 11 from slot 37, RSA and RSB again in ABBA order
@@ -376,6 +406,27 @@ def resistor_array():
     def terminal(net, row, slot, band):
         x, y = track(row, slot, band)
         block.lines.append((net, x, y))
+        return x, y
+
+    # A tap rises from a whole head, R1's on the tap unit's own slot and R2's
+    # on the slot beside it, so R2's risers pass R1's heads.
+    def riser(net, row, slot, band, layer):
+        x, y = head(row, slot, band)
+        stack(block, x - UNIT / 2 + 0.05, y + 0.05, x + UNIT / 2 - 0.05, y + HEAD - 0.05, layer)
+        block.risers.append((net, layer, x, y + HEAD - 0.05))
+
+    # The VSS end shares its band with lines to the trunks, so its cuts stay
+    # on its own track, and met3 takes it to a VSS riser left of the array.
+    def return_path(x, y, band_y, layer):
+        left, right = -SLOPE_WIDTH, x + UNIT / 2 - 0.05
+        block.box("met2", x - UNIT / 2 + 0.05, y - 0.16, right, y + 0.16)
+        grid(block, "via1", 0.15, 0.34, x - 0.57, y - 0.075, x + 0.57, y + 0.075)
+        grid(block, "via2", 0.2, 0.4, x - 0.57, y - 0.1, x + 0.57, y + 0.1)
+        block.box("met3", left, band_y + 0.05, right, band_y + HEAD - 0.05)
+        if layer == "met4":
+            grid(block, "via3", 0.2, 0.4, left + 0.1, band_y + 0.15, -0.1, band_y + HEAD - 0.15)
+            block.box("met4", left, band_y + 0.05, 0.0, band_y + HEAD - 0.05)
+        block.risers.append(("VSS", layer, -SLOPE_WIDTH / 2, band_y + HEAD - 0.05))
 
     def band(k, flip):
         return "top" if (k % 2 == 0) != flip else "bottom"
@@ -396,9 +447,13 @@ def resistor_array():
         if group > 1:
             strap(elements[-1][0][0], [slot for _, slot in elements[-1]], end)
         terminal(start, *elements[0][0], other[band(0, flip)])
-        terminal(finish, *elements[-1][-1], end)
-        for above, net in TAPS.get(name, {}).items():
-            terminal(net, *elements[above][0], band(above - 1, flip))
+        x, y = terminal(finish, *elements[-1][-1], end)
+        if name in SLOPE_LAYER:
+            layer = SLOPE_LAYER[name]
+            return_path(x, y, head(*elements[-1][-1], end)[1], layer)
+            for above, net in TAPS[name].items():
+                row, slot = elements[above if layer == "met4" else above - 1][0]
+                riser(net, row, slot, band(above - 1, flip), layer)
 
     # end dummies, heads tied to the ring
     for row, slots in rows.items():
@@ -497,6 +552,60 @@ def mos_row(name, devices, body, well=False):
     return block.done()
 
 
+def slope_row():
+    """Switches in chain order with wide gaps, then the bit drivers.
+
+    Over each switch a met2 bar takes its sources (lower half) and one its
+    drains (upper half). A string's nets step from one switch's drains
+    through the gap to the next switch's sources on the string's own layer,
+    and each reaches the bottom edge in a gap for its riser.
+    """
+    block = Block("nouref_core_slope")
+    x, gap, spans = 0.0, 0.8, {}
+    for name, model, w, l, drain, gate, source in SWITCH:
+        start = x
+        for _ in range(FINGERS):
+            length = mos(block, x, model, w, l, drain, gate, source)
+            for column, (low, high) in ((x + 0.145, LOWER_BAR), (x + length - 0.145, UPPER_BAR)):
+                grid(block, "via1", 0.15, 0.5, column - 0.075, low + 0.1, column + 0.075, high - 0.1)
+            x += length + gap
+        spans[name] = (start, x - gap)
+        for low, high in (LOWER_BAR, UPPER_BAR):
+            block.box("met2", start, low, x - gap, high)
+        x += SWITCH_GAP - gap
+    for device in DRIVEN:
+        x += mos(block, x, *device[1:]) + gap
+    left, bottom, right, top = -0.79, -1.2, x - gap + 0.79, max(device[2] for device in SWITCH) + 0.79
+    ring(block, left, bottom, right, top, "p", "VSS")
+    edge = bottom - 0.41
+
+    # steps of each string, from VSS to the 16-unit tap
+    for string, layer in (("a", SLOPE_LAYER["R1"]), ("b", SLOPE_LAYER["R2"])):
+        chain = [device for device in SWITCH if device[0][1] == string]
+        nets = [chain[0][6]] + [device[4] for device in chain]
+        for index, net in enumerate(nets):
+            bars = []
+            if index:
+                start, end = spans[chain[index - 1][0]]
+                bars.append((start + 0.4, UPPER_BAR[0], end, UPPER_BAR[1]))
+                block.box(layer, end, edge, end + SWITCH_GAP, UPPER_BAR[1])
+                landing = end + SWITCH_GAP / 2
+            if index < len(chain):
+                start, end = spans[chain[index][0]]
+                bars.append((start, LOWER_BAR[0], end - 0.4, LOWER_BAR[1]))
+                if not index:
+                    block.box(layer, start, edge, end - 0.4, LOWER_BAR[0])
+                    landing = start + SLOPE_WIDTH / 2 + 0.1
+            for x0, y0, x1, y1 in bars:
+                grid(block, "via2", 0.2, 0.4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+                block.box("met3", x0, y0, x1, y1)
+                if layer == "met4":
+                    grid(block, "via3", 0.2, 0.4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+                    block.box("met4", x0, y0, x1, y1)
+            block.risers.append((net, layer, landing, edge))
+    return block.done()
+
+
 def mim(name, size, top, bottom):
     """cap_mim_m3_1: top on the top plate (capm, met4), bottom on the met3 plate."""
     block = Block(name)
@@ -537,6 +646,7 @@ def place(top, blocks, y, x0):
         up += [(net, sx + dx, sy + dy, layer, width) for net, sx, sy, layer, width in block.up]
         down += [(net, sx + dx, sy + dy, layer, width) for net, sx, sy, layer, width in block.down]
         lines += [(net, sx + dx, sy + dy) for net, sx, sy in block.lines]
+        top.risers += [(net, layer, sx + dx, sy + dy) for net, layer, sx, sy in block.risers]
         x += box.width() + 3.0
     return y + height, up, down, lines
 
@@ -580,17 +690,37 @@ def trunks(top, tracks):
             top.cell.shapes(LAYOUT.layer(*LABEL)).insert(label)
 
 
+def slope_wiring(top):
+    """Each riser pair joined up, across, up; the jogs stack so that no two cross."""
+    ends = defaultdict(list)
+    for net, layer, x, y in top.risers:
+        ends[layer, net].append((x, y))
+    for layer in ("met3", "met4"):
+        routes = [sorted(points, key=lambda point: point[1]) for (name, _), points in ends.items() if name == layer]
+        assert all(len(points) == 2 for points in routes), f"{layer} risers come in pairs"
+        rightward = sorted((route for route in routes if route[1][0] >= route[0][0]), key=lambda route: -route[0][0])
+        leftward = sorted((route for route in routes if route[1][0] < route[0][0]), key=lambda route: route[0][0])
+        base = max(low[1] for low, _ in routes) + SLOPE_PITCH
+        half = SLOPE_WIDTH / 2
+        for level, ((x0, y0), (x1, y1)) in enumerate(rightward + leftward):
+            y = base + level * SLOPE_PITCH
+            assert y + half + 0.3 < y1, f"{layer} jogs reach the switch row"
+            top.box(layer, x0 - half, y0 - half, x0 + half, y + half)
+            top.box(layer, min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)
+            top.box(layer, x1 - half, y - half, x1 + half, y1)
+
+
 def main():
     top = Block("nouref_core")
 
     # The pair stands beside the capacitors because the fold tier has no room
     # left for it, and its drains reach the folding nodes over two long trunks.
-    # The slope switches sit next to the array to keep the ten tap trunks short.
-    switches = [device for device in SWITCH for _ in range(FINGERS)]
+    # The slope switches sit next to the array to keep the tap risers short,
+    # and the drivers' PMOS moved up beside the bias row to leave them room.
     tiers = [[resistor_array(), bipolar_array()],
-             [mos_row("nouref_core_slope", switches + DRIVEN, "VSS"),
+             [slope_row()],
+             [mos_row("nouref_core_bias", BIAS, "VSS"),
               mos_row("nouref_core_slope_pmos", DRIVEP, "VDD", well=True)],
-             [mos_row("nouref_core_bias", BIAS, "VSS")],
              [mos_row("nouref_core_boost", BOOST, "VSS")],
              [mos_row("nouref_core_fold", FOLD, "VSS")],
              [mos_row("nouref_core_mirror", MIRROR, "VDD", well=True)],
@@ -613,6 +743,7 @@ def main():
         tracks += lines
     channel(top, rising, y + 0.8, tracks)
     trunks(top, tracks)
+    slope_wiring(top)
     top.done()
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
