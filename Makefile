@@ -76,7 +76,7 @@ startup-mismatch: layout
 startup-grid:
 	$(CROSSED) startup --corner $(GRID) --at vdd=1.62,1.98 --at temp=-40,27,125 --out build/signoff/grid
 
-# Drift after trim with R1 = R2 at 199, 200 and 201 units
+# Drift after trim with R1 = R2 one unit either side of the built ratio
 recentre: layout
 	$(SIM) drift --corner tt,ss_cold,ff_hot --out build/signoff/recentre_mid
 	$(SIM) drift_slope_down --corner tt,ss_cold,ff_hot --out build/signoff/recentre_down

@@ -53,18 +53,18 @@ op
 let vref_mv = v(vref)*1000
 let fixed_a = v(xdut.xcore.va) - v(xdut.xcore.xr1.m16)
 let fixed_b = v(xdut.xcore.vb) - v(xdut.xcore.xr2.m16)
-let on_a16 = (v(xdut.xcore.xr1.m16) - v(xdut.xcore.xr1.m8)) * 184 / fixed_a
-let on_a8  = (v(xdut.xcore.xr1.m8)  - v(xdut.xcore.xr1.m4)) * 184 / fixed_a
-let on_a4  = (v(xdut.xcore.xr1.m4)  - v(xdut.xcore.xr1.m2)) * 184 / fixed_a
-let on_a2  = (v(xdut.xcore.xr1.m2)  - v(xdut.xcore.xr1.m1)) * 184 / fixed_a
-let on_a1  =  v(xdut.xcore.xr1.m1)                          * 184 / fixed_a
-let on_b16 = (v(xdut.xcore.xr2.m16) - v(xdut.xcore.xr2.m8)) * 184 / fixed_b
-let on_b8  = (v(xdut.xcore.xr2.m8)  - v(xdut.xcore.xr2.m4)) * 184 / fixed_b
-let on_b4  = (v(xdut.xcore.xr2.m4)  - v(xdut.xcore.xr2.m2)) * 184 / fixed_b
-let on_b2  = (v(xdut.xcore.xr2.m2)  - v(xdut.xcore.xr2.m1)) * 184 / fixed_b
-let on_b1  =  v(xdut.xcore.xr2.m1)                          * 184 / fixed_b
-let low_a = 184 * v(xdut.xcore.xr1.m16) / fixed_a
-let low_b = 184 * v(xdut.xcore.xr2.m16) / fixed_b
+let on_a16 = (v(xdut.xcore.xr1.m16) - v(xdut.xcore.xr1.m8)) * 183 / fixed_a
+let on_a8  = (v(xdut.xcore.xr1.m8)  - v(xdut.xcore.xr1.m4)) * 183 / fixed_a
+let on_a4  = (v(xdut.xcore.xr1.m4)  - v(xdut.xcore.xr1.m2)) * 183 / fixed_a
+let on_a2  = (v(xdut.xcore.xr1.m2)  - v(xdut.xcore.xr1.m1)) * 183 / fixed_a
+let on_a1  =  v(xdut.xcore.xr1.m1)                          * 183 / fixed_a
+let on_b16 = (v(xdut.xcore.xr2.m16) - v(xdut.xcore.xr2.m8)) * 183 / fixed_b
+let on_b8  = (v(xdut.xcore.xr2.m8)  - v(xdut.xcore.xr2.m4)) * 183 / fixed_b
+let on_b4  = (v(xdut.xcore.xr2.m4)  - v(xdut.xcore.xr2.m2)) * 183 / fixed_b
+let on_b2  = (v(xdut.xcore.xr2.m2)  - v(xdut.xcore.xr2.m1)) * 183 / fixed_b
+let on_b1  =  v(xdut.xcore.xr2.m1)                          * 183 / fixed_b
+let low_a = 183 * v(xdut.xcore.xr1.m16) / fixed_a
+let low_b = 183 * v(xdut.xcore.xr2.m16) / fixed_b
 
 * largest of the ten, in % of a unit
 let switch_pct = 100 * on_a16
@@ -90,8 +90,8 @@ alter vq1 dc = 1.8
 alter vq0 dc = 1.8
 op
 let vref_high_mv = v(vref)*1000
-let span_r1_units = 184 * v(xdut.xcore.xr1.m16) / (v(xdut.xcore.va) - v(xdut.xcore.xr1.m16)) - $low_a
-let span_r2_units = 184 * v(xdut.xcore.xr2.m16) / (v(xdut.xcore.vb) - v(xdut.xcore.xr2.m16)) - $low_b
+let span_r1_units = 183 * v(xdut.xcore.xr1.m16) / (v(xdut.xcore.va) - v(xdut.xcore.xr1.m16)) - $low_a
+let span_r2_units = 183 * v(xdut.xcore.xr2.m16) / (v(xdut.xcore.vb) - v(xdut.xcore.xr2.m16)) - $low_b
 let span_units = span_r1_units
 if span_r2_units < span_units
   let span_units = span_r2_units

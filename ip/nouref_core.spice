@@ -10,11 +10,13 @@
 * Resistor strings
 * ------------------------------------------------------------------------------
 
-* R1 and R2: 184 fixed units (11 x 16 + 2 x 4) over the slope segments
-* R1 = R2 = 200 + s units for slope code s. The block-run model of the first
+* R1 and R2: 183 fixed units (11 x 16 + 4 + 3) over the slope segments
+* R1 = R2 = 199 + s units for slope code s. The block-run model of the first
 * cut (R0 25.5, R1 198) put the least box drift at tt at R1 = 201 to 202
-* units, but R1 alone would have lowered VREF at code 16 by 1.3 %. R0 and
-* R1 are therefore both scaled by 0.99, which keeps that ratio and the level.
+* units, but R1 alone would have lowered VREF at code 16 by 1.3 %, so R0 and
+* R1 were scaled together by 0.99. The drift bench on the drawn core then
+* gave 5.9, 7.6 and 14.2 ppm/C at tt for 199, 200 and 201 units, and 199 is
+* kept (13.4 at ss_cold, 16.2 at ff_hot).
 .subckt nouref_ctat a b sub g16 g8 g4 g2 g1
 xs1  a   n1  sub nouref_unit16
 xs2  n1  n2  sub nouref_unit16
@@ -28,7 +30,9 @@ xs9  n8  n9  sub nouref_unit16
 xs10 n9  n10 sub nouref_unit16
 xs11 n10 n11 sub nouref_unit16
 xs12 n11 n12 sub nouref_unit4
-xs13 n12 m16 sub nouref_unit4
+xr1  n12 n13 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr2  n13 n14 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
+xr3  n14 m16 sub sky130_fd_pr__res_xhigh_po w=1.41 l=1.41
 
 * slope segments at the VSS end, each shorted by its switch
 xg16 m16 m8  sub nouref_unit16
@@ -86,7 +90,7 @@ xs2 n1 b  sub nouref_unit16
 
 * slope bit drivers
 * Code s in two's complement: the 16-unit segment is shorted while SLOPE4 is
-* high, each lower segment while its bit is low, so R1 = R2 = 200 + s units.
+* high, each lower segment while its bit is low, so R1 = R2 = 199 + s units.
 xd4 VDD VSS SLOPE4 s4_bar s4_buf nouref_driver
 xd3 VDD VSS SLOPE3 s3_bar s3_buf nouref_driver
 xd2 VDD VSS SLOPE2 s2_bar s2_buf nouref_driver

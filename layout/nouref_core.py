@@ -338,19 +338,20 @@ def snake(rows, count, first=1):
 
 
 # R1 and R2 take rows in ABBA order on either side of R0 in row 6, so the
-# three strings share one centroid. Each holds 215 units in six rows of 36
-# slots, so its first row starts at slot 2. Their slope segments are the
-# last 31 units, in the same slots of rows 12 and 11. All five taps of a
-# string fall on the lower band and rise to the switches from there. RS2 starts
-# on its upper head to leave the lower band of row 13 to RS1. R0 ends in four
+# three strings share one centroid. Each holds 214 units in six rows of 36
+# slots, so its first row starts at slot 3. Their slope segments are the
+# last 31 units, in the same slots of rows 12 and 11. The strings are
+# flipped, so that with 183 units above the first tap all five taps of a
+# string still fall on the lower band and rise to the switches from there.
+# RS2 starts on its upper head to leave the lower band of row 13 to RS1. R0 ends in four
 # units in parallel. The EA's sink strings and RS5, which feeds their bias
 # line, continue rows 0 to 11 from slot 37, RSA and RSB again in ABBA order
 # about row 6. RSN1 and RSN2 are xmns's string above and below the tap snc,
 # and RSN1 fills row 6. RSN2 ends on the upper band of row 11 to leave the
 # lower one to R2's taps.
 #            name    from    to       units                                   jump column  flip
-STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 36)[1:],      0,           False),
-           ("R2",   "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 36)[1:],     1,           False),
+STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 36)[2:],      0,           True),
+           ("R2",   "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 36)[2:],     1,           True),
            ("R0",   "VB",   "e2",    snake((6,), 29),                         0,           False),
            ("RS1",  "VDD",  "s1",    snake((13,), 16),                        0,           False),
            ("RS2",  "VDD",  "s2",    snake((13,), 16, 17),                    0,           True),
@@ -365,8 +366,8 @@ STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 36)[1:],      0,
 PARALLEL = {"R0": 4}
 
 # slope taps, by the units above them
-TAPS = {"R1": {184: "a16", 200: "a8", 208: "a4", 212: "a2", 214: "a1"},
-        "R2": {184: "b16", 200: "b8", 208: "b4", 212: "b2", 214: "b1"}}
+TAPS = {"R1": {183: "a16", 199: "a8", 207: "a4", 211: "a2", 213: "a1"},
+        "R2": {183: "b16", 199: "b8", 207: "b4", 211: "b2", 213: "b1"}}
 
 
 def resistor_array():

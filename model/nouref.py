@@ -41,7 +41,7 @@ KELVIN = 273.15
 # Design units
 # ------------------------------------------------------------------------------
 R0_UNITS = 25.25
-R1_UNITS = 200.0            # R1 = R2 at slope code 0
+R1_UNITS = 199.0            # R1 = R2 at slope code 0
 LADDER_UNITS = 215.5          # TOP to VSS; tap c sits 184.5 + c units above VSS
 TAP_UNITS = 184.5
 BASE_UNITS = 16               # top of the base string read by the ladder run

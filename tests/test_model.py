@@ -93,7 +93,7 @@ def test_vref_is_the_sum_scaled_by_mirror_and_ladder():
 
 
 def test_slope_sign_follows_r1():
-    # R1 = 200 units is shorter than the 282 units of zero TC, so the CTAT term leads and VREF falls
+    # R1 = 199 units is shorter than the 282 units of zero TC, so the CTAT term leads and VREF falls
     parameters = nouref.fit(blocks())
     assert nouref.slope(parameters) < 0
 
