@@ -590,3 +590,93 @@ channels.
 What is left points at the pair itself (L = 0.5 µm, where its drains follow
 the folding nodes) or at the PMOS load's matching, which only a change to
 the drawn EA would reach. The row stays open with its best figure.
+
+8. Slope trim
+=============
+
+8.1 Level lost with R1 alone
+----------------------------
+
+The model of the first cut (block runs of the extracted core, commit 26bcaab)
+put the least box drift at tt at R1 = R2 = 201 to 202 units with R0 at 25.5.
+Moving R1 alone there would have lowered VREF at code 16 by 0.314 % a unit,
+to about 592.6 mV at tt against the 594 mV of output_typical. Cause: the
+level of a Banba core scales with 1/R as well as its slope. Fix: R0 and R1
+scaled together by 0.99, to 25.25 and 200 units, which keeps the ratio of
+the least drift; the schematic then read 598.69 mV at tt (vref bench of
+crossings.toml).
+
+8.2 Re-centred one unit off at tt
+---------------------------------
+
+With R1 = R2 = 200 units the drift bench on the drawn core read 7.6, 9.0 and
+22.5 ppm/C at tt, ss_cold and ff_hot, and at 199 units (slope code -1) 5.9,
+13.4 and 16.2 ppm/C (make recentre on commit 407b00d). Cause: the model of
+the first cut was read at a ratio of 25.5 units of R0, and the drawn core's
+own curvature sits one unit lower. Fix: R1 = R2 = 199 units at slope code 0.
+
+8.3 Slope taps on the wrong band
+--------------------------------
+
+Taking one more unit off the start of R1 and R2 for 8.2 moved every tap one
+unit along its serpentine, onto the upper band of the resistor row, and the
+drawn core failed LVS (18 against 24 resistor groups) and DRC (met3 spacing,
+20 errors in Magic). Cause: a string's straps alternate bands with the unit
+count, and the taps must sit on the lower band, where the risers to the
+switches start. Fix: both strings are drawn flipped, which puts the taps back
+on the lower band and moves only the first unit's terminal.
+
+8.4 Wiring in series with the switches
+--------------------------------------
+
+The first drawing of the slope trim passed DRC and LVS, but a scratch
+extraction with wire resistance, simulated at ss, 1.62 V, 125 C with
+resistors low and slope code -16, put the switch paths at 6.5 % (16-unit
+segment), 2.2, 2.2, 2.4 and 7.5 % (1-unit segment with its VSS return) of a
+unit, against 1.34 % for the switch alone. Cause: each tap reached its
+switches over the trunk bus, through 58 to 75 ohm of met1 and met2 and
+single vias. Sign-off extracts capacitance only, so no row saw it. Fix: the
+taps rise straight to the switches in 2 um met3 (R2) and met4 (R1) over via
+stacks that fill a whole resistor head, the switches stand in chain order,
+and each VSS end returns on met3 or met4. The paths then read 1.56 to 1.75 %
+(same scratch extraction). The extraction gives metal no temperature
+coefficient; with every wire raised by 30 % as a stand-in for 125 C the
+worst path reads 1.88 %.
+
+8.5 Finger count outside LVS
+----------------------------
+
+With the schematic's switch as two 30/0.15 fingers and the drawing as six
+10/0.15 fingers, LVS still matched, because netgen merges parallel devices.
+Fix: the schematic takes the drawn six fingers. LVS does catch a wrong unit
+count in a segment (tried on a copy).
+
+8.6 VBE read between block temperatures
+---------------------------------------
+
+The model's row on VREF(110 C) - VREF(27 C) first read 0.066 mV at tt,
+two thirds of its 0.1 mV limit, with nearly the same error at slope codes
+-16, 0 and +15 (model bench on the schematic). Cause: the model took VBE
+straight between its 20 and 35 C block runs, which read VREF 0.025 mV low at
+27 C. Fix: VBE lies on a parabola through the three nearest block
+temperatures, which took the error to 0.035 mV.
+
+8.7 A model that knew the sample
+--------------------------------
+
+The two-temperature bench first fitted its model from block runs at the
+sample's own mismatch, so over mismatch samples the model already held the
+sample's EA offset and mirror ratio, which a production model can't know.
+Fix: the bench fits the model from block runs with mismatch switched off,
+so a part reaches the step only through its two readings.
+
+8.8 Slope code swept in one DC run
+----------------------------------
+
+A transistor sweep of every slope code takes 32 codes at 12 temperatures, 384
+operating points a sample, about 10 to 50 s each on the drawn core here. A
+DC sweep of the slope code, with the pins decoded from one swept source, was
+tried to share the work: its first point fell into gmin stepping on the
+ladder's false solution and ran over 11 minutes at tt on the schematic
+(scratch), so it was dropped. `make slope-sweep` keeps one operating point a
+code and was not run in this work (section 9 of the datasheet).

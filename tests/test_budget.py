@@ -60,10 +60,11 @@ def test_garbled_figure_fails(tmp_path):
         budget.figure(tmp_path / "noise" / "tt" / "command.log", "vn_uv")
 
 
-def test_drift_range_of_the_step_reads_the_curve_after_it(tmp_path):
+def test_drift_range_takes_the_curve_named(tmp_path):
     write_log(tmp_path, "drift_ppm = 5\nvref_m40c_mv = 600.2\nvref_125c_mv = 599.9\n"
                         "before_vref_m40c_mv = 603.0\nbefore_vref_125c_mv = 597.0\n")
     assert budget.drift_range(tmp_path) == pytest.approx(0.3e-3)
+    assert budget.drift_range(tmp_path, "before_") == pytest.approx(6.0e-3)
 
 
 def both(trim, step):
