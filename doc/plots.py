@@ -138,7 +138,7 @@ def two_temperature_plot():
         axes.grid(True, alpha=0.3)
     panels[0].set_ylabel("VREF (mV)")
     panels[1].legend(fontsize=7)
-    figure.suptitle("VREF over ten mismatch samples a corner, extracted core, two_temperature bench", fontsize=9)
+    figure.suptitle("VREF over mismatch samples, extracted core, two_temperature bench", fontsize=9)
     figure.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "two_temperature.png", dpi=100, metadata={"Software": NOTE})

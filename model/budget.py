@@ -165,7 +165,7 @@ def budget(run=RUN, step_run=STEP_RUN):
         return {mode: value for mode in MODES}
 
     return [
-        ("drift, -40 to 125 C, largest minus least, 10 mismatch samples per corner", drift,
+        (f"drift, -40 to 125 C, largest minus least, {len(samples)} mismatch samples", drift,
          "extracted core, make two-temperature-mismatch", "between"),
         (f"supply pickup, {CHIRP_RIPPLE * 1e3:g} mV ripple at the worst PSRR from 10 kHz to 1 MHz", both(ripple),
          "extracted core, psrr bench", "between"),

@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from blockfiles import write_corner
 from model import nouref
 
 TEMPS = nouref.TEMPERATURES
@@ -188,17 +189,6 @@ def test_worst_difference_needs_the_same_temperatures():
 # ------------------------------------------------------------------------------
 # Block results on disk
 # ------------------------------------------------------------------------------
-
-def write_corner(folder, result):
-    for temp in TEMPS:
-        label = f"{temp:g}"
-        currents, vbe1, vbe8 = result["pnp"][temp]
-        rows = [f"{i:.6e} {a:.9e} {i:.6e} {b:.9e}" for i, a, b in zip(currents, vbe1, vbe8)]
-        (folder / nouref.FILES["pnp"].format(temp=label)).write_text("\n".join(rows) + "\n")
-        for block in nouref.NEEDED:
-            lines = [f"figure {name} = {value:.9g}" for name, value in result[block][temp].items()]
-            (folder / nouref.FILES[block].format(temp=label)).write_text("\n".join(lines) + "\n")
-
 
 def test_corner_folder_round_trip(tmp_path):
     write_corner(tmp_path, blocks())

@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from blockfiles import write_corner
 from model import nouref, trim, two_temperature
 
 TEMPS = nouref.TEMPERATURES
@@ -50,17 +51,6 @@ def blocks(curved):
                                   "feed_ua": 1.4}
         result["buffer"][temp] = {name: 0.0 for name in nouref.NEEDED["buffer"]}
     return result
-
-
-def write_corner(folder, result):
-    for temp in TEMPS:
-        label = f"{temp:g}"
-        currents, vbe1, vbe8 = result["pnp"][temp]
-        rows = [f"{i:.6e} {a:.9e} {i:.6e} {b:.9e}" for i, a, b in zip(currents, vbe1, vbe8)]
-        (folder / nouref.FILES["pnp"].format(temp=label)).write_text("\n".join(rows) + "\n")
-        for block in nouref.NEEDED:
-            lines = [f"figure {name} = {value:.9g}" for name, value in result[block][temp].items()]
-            (folder / nouref.FILES[block].format(temp=label)).write_text("\n".join(lines) + "\n")
 
 
 @pytest.fixture(scope="module")

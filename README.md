@@ -3,9 +3,105 @@
 NOUREF is a 0.600 V current-mode (Banba) bandgap reference on SKY130 (sky130A)
 for the resistor-string DAC that sets the varactor control voltages of a
 76 to 81 GHz radar receiver. It works from 1.62 to 1.98 V and from -40 to
-125 °C, holds its output after a 5-bit trim at 27 °C, and rejects the supply
-steps of the chirp and beamforming logic beside it. Every block is a
-hand-written SPICE subcircuit for ngspice 45.
+125 °C and rejects the supply steps of the chirp and beamforming logic
+beside it. A 5-bit ladder trims its level at 27 °C, and a 5-bit slope code,
+set in production from a second reading at 110 °C, trims its drift. Every
+block is a hand-written SPICE subcircuit for ngspice 45.
+
+```
+            VDD ──────────────┬───────────────┬──────────────────┬──────────
+                              │               │                  │
+                 ┌────────────┴───┐  GATE  ┌──┴────────────┐     │
+ nouref_startup  │ nouref_core    │◀───────│ nouref_ea     │     │
+ sinks GATE and ▶│ Q1 1x, Q2 8x   │ VA, VB │ folded lvt    │     │
+ holds the EA    │ R0 R1 R2, M1-M5│───────▶│ pair, PMOS CS │◀── RESUME
+ (RESUME low)    │ slope switches │        └───────────────┘     │
+ SLOPE4..SLOPE0 ▶└───────┬────────┘                              │
+                         │ TOP (m = 0.5)                          │
+                 ┌───────┴────────┐  TAP   ┌──────────────┐       │
+ TRIM4..TRIM0 ─▶ │ nouref_trim    │── RC ─▶│ nouref_buf   │──┬── VREF ─▶ DAC string
+                 │ 215.5 units,   │        │ unity gain   │◀─┘   200 kΩ res_high_po
+                 │ TG tree, 1.4p  │        │ NMOS CS out  │◀── SETTLED from the start-up
+                 └────────────────┘        └──────────────┘       20 pF cap_mim_m3_1 on VREF
+```
+
+## Results
+
+Every figure below comes from `.ci/run` on a clean clone of commit 6724979,
+with an empty HOME, except the three two-temperature rows. In that run
+signoff/nouref_core.toml and signoff/crossings.toml ended `SIGNOFF PASS`,
+and every row of signoff/nouref.toml was met except PSRR at DC over mismatch,
+a row of the project's own that stands in signoff/pending, and the
+two-temperature rows, whose bench processes were stopped by this work's own
+clean-up of background runs before they printed, so that run exited 1 after
+3482 s. The two_temperature bench was then run alone at the three corners
+(`signoff sim signoff/nouref.toml two_temperature`) on commit 65d4b1d, which
+differs from 6724979 only in the time a model or two-temperature run may
+take. The rows of signoff/nouref.toml simulate the core extracted from its
+layout, with its wire capacitance, and the other blocks as schematics;
+signoff's own table calls this "on the schematic" because not every block is
+drawn. The corners are tt (1.80 V, 27 °C), ss_cold (ss,
+1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+125 °C, low). Every slope pin is low (s = 0) unless a row says otherwise.
+The bench of each row is named, and the datasheet (doc/datasheet.rst) gives
+each figure's source.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| VREF at code 16, before trim, tt | 594 to 606 mV | 600.56 mV | main |
+| VREF at code 16, before trim, every corner | 570 to 630 mV | 600.34 to 601.64 mV | main |
+| Drift after trim at 27 °C, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 6.0 (tt), 13.6 (ss_cold), 15.9 ppm/°C (ff_hot) | drift |
+| Error at 27 °C after the model's production trim, 30 samples per corner | ±0.4 % | -0.257 to +0.253 % | trim |
+| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -4.42 to +5.22 % | trim |
+| PSRR at DC | ≥ 50 dB | 60.7 dB (ss_cold) to 77.9 dB | psrr |
+| PSRR at 1 MHz | ≥ 26 dB | 43.9 dB (ss_cold) to 47.4 dB | psrr |
+| PSRR at 1 MHz (stretch) | ≥ 36 dB | 43.9 dB, met | psrr |
+| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.65 to 1.31 mV | step |
+| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.63 µs (ff_hot); within 1 mV throughout at tt and ss_cold | step |
+| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 20.7 to 39.5 µs (worst ss_cold) | startup |
+| Start-up injection after start | ≤ 1 nA | 0.23 nA (ff_hot) or less | startup |
+| Supply current with the DAC string, tt | ≤ 40 µA | 37.7 µA | supply |
+| Core loop phase margin | ≥ 45° | 52.1° (ff_hot) to 58.2° | core_loop |
+| Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 64.5° (ff_hot) to 72.0° | buffer_loop |
+| Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.072 to 0.143 mV | model |
+| Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 59.0 to 73.9 µV rms, met | noise |
+| PSRR at DC, 30 mismatch samples at ss_cold (project row) | ≥ 50 dB | 47.3 dB, two samples under 50 dB, **missed** | psrr |
+| Drift after the two-temperature step (project row) | ≤ 60 ppm/°C | 6.0 (tt), 6.2 (ss_cold), 5.3 ppm/°C (ff_hot) | two_temperature |
+| Error at 27 °C after both steps (project row) | ±0.4 % | -0.222 to +0.093 % | two_temperature |
+| Drift after the two-temperature step (project stretch row) | ≤ 15 ppm/°C | 6.2 ppm/°C, met | two_temperature |
+| Model against transistors on VREF(110 °C) - VREF(27 °C), s = -16, 0, +15 (project row) | ≤ 0.1 mV | 0.020 to 0.042 mV | model |
+| Model's ladder against the ladder alone (project row) | ≤ 0.3 mV | 0.041 to 0.043 mV | ladder |
+
+Over mismatch (`make two-temperature-mismatch` on commit 65d4b1d, eight
+samples: three at tt and ss_cold, two at ff_hot, extracted core) the
+two-temperature step took the worst drift from 61.0 ppm/°C after the 27 °C
+trim alone (tt sample 3) to 14.8 ppm/°C (ss_cold sample 3), and every sample
+ended within 15 ppm/°C and within ±0.29 % at 27 °C. `make budget` then gives
+0.065° of LNA phase between calibrations with the step, against 0.134° with
+the 27 °C trim alone and the 0.1° that long-range radar asks (datasheet,
+section 8).
+
+signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
+KLayout and Magic, an LVS match, 64 240 µm² with 5 149 fF of extracted wire
+capacitance, and its own row (output current into a fixed res_high_po,
+1.048 to 2.076 µA against 1.01 to 2.14 µA). signoff/crossings.toml passes at
+eight crossed corners on the schematic: VREF 598.8 to 601.4 mV, core loop
+margin 53.4° to 59.9°, buffer margin 64.3° to 72.4°, start-up at ff,
+-40 °C, 1.98 V in 24.6 µs, start-up with the EA pair skewed by 8 mV at
+ss_cold in 39.1 and 40.1 µs, and at ss, 1.62 V, 125 °C with resistors low
+the largest slope switch at 1.34 % of a unit and the slope segments
+spanning 30.92 units. All five planted faults are caught.
+
+The whole `.ci/run` of commit 6724979 took 3482 s, with eight
+two-temperature mismatch runs beside it at the lowest priority for most of
+that time, so it was not measured alone and CI's aim of 30 minutes is not
+shown to hold. The model fault no longer reruns the model bench (about ten
+minutes before); it reruns the ladder bench, about a minute. What remains
+long is the tail: the model and two-temperature benches each solve about
+fifty operating points of the extracted core in one process per corner, and
+signoff queues them after the trim bench's 90 samples.
+
+## Design
 
 The core loop is referenced to the supply. The error amplifier folds its
 pfet_01v8_lvt pair into a PMOS mirror load and drives GATE, the gate line of
@@ -18,21 +114,23 @@ ladder stays off VREF above the loops' crossovers. The EA's folding sinks
 are degenerated by 64 resistor units a side and biased from their own core
 mirror finger, which keeps their 1/f noise out of VREF.
 
-```
-            VDD ──────────────┬───────────────┬──────────────────┬──────────
-                              │               │                  │
-                 ┌────────────┴───┐  GATE  ┌──┴────────────┐     │
- nouref_startup  │ nouref_core    │◀───────│ nouref_ea     │     │
- sinks GATE and ▶│ Q1 1x, Q2 8x   │ VA, VB │ folded lvt    │     │
- holds the EA    │ R0 R1 R2, M1-M5│───────▶│ pair, PMOS CS │◀── RESUME
- (RESUME low)    └───────┬────────┘        └───────────────┘     │
-                         │ TOP (m = 0.5)                          │
-                 ┌───────┴────────┐  TAP   ┌──────────────┐       │
- TRIM4..TRIM0 ─▶ │ nouref_trim    │── RC ─▶│ nouref_buf   │──┬── VREF ─▶ DAC string
-                 │ 215.5 units,   │        │ unity gain   │◀─┘   200 kΩ res_high_po
-                 │ TG tree, 1.4p  │        │ NMOS CS out  │◀── SETTLED from the start-up
-                 └────────────────┘        └──────────────┘       20 pF cap_mim_m3_1 on VREF
-```
+R0 is 25.25 units of the one res_xhigh_po unit, and R1 = R2 is 199 + s
+units, where s is the slope code on SLOPE4..SLOPE0 (two's complement, -16 to
++15, all pins low for s = 0). The last 31 units of each string are binary
+segments of 16, 8, 4, 2 and 1 units at the VSS end, each shorted by an
+nfet_01v8 switch (six 10/0.15 fingers) that the slope bits drive through the
+same inverters as the trim bits. One code moves the box drift by about
+6.7 ppm/°C and the level by -0.31 %. At s = 0 the ratio gives the least
+drift at tt on the drawn core.
+
+Production trims each part at two temperatures. At 27 °C the level search
+picks the trim code with s = 0. At 110 °C VREF is read once more at the same
+codes. The model of the part's corner (model/two_temperature.py), corrected
+by the part's own two readings, then predicts VREF(T) at every slope code,
+curvature included, picks the slope code with the least box drift from -40
+to 125 °C, and picks the trim code that holds VREF at 27 °C with that slope
+code from the 27 °C reading and the predicted level shift. Nothing is read
+again at 27 °C.
 
 The start-up is a Schmitt trigger on a copy of the core current. While it is
 active it sinks a few µA from GATE through a slowly ramped NMOS and holds
@@ -42,76 +140,27 @@ at its working level. Once the core current passes the release threshold
 the start-up lets go of both and stays released until the current falls by a
 quarter. The buffer's output stage is held on, and VREF at 0 V, until about
 2 µs after a release that holds. A boost in the core pulls PB, the PMOS bias
-line, down at power-up. The core with its EA is drawn by
-layout/nouref_core.py and every bench simulates it extracted. The other blocks
-are schematics.
-
-## Results
-
-Every figure below comes from `.ci/run` on a clean clone of commit 2e1d8bf,
-with an empty HOME, which exited 0 in 1841 s: `signoff run` of
-signoff/nouref.toml ended `SIGNOFF OPEN`, open only on one row of the
-project's own (PSRR at DC over mismatch), which stands in signoff/pending, and
-signoff/nouref_core.toml and signoff/crossings.toml ended `SIGNOFF PASS`.
-The rows of signoff/nouref.toml simulate the core extracted from its layout,
-with its wire capacitance, and the other blocks as schematics; signoff's own
-table calls this "on the schematic" because not every block is drawn. The
-corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low). The bench of each row
-is named, and the datasheet (doc/datasheet.rst) gives each figure's source.
-
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| VREF at code 16, before trim, tt | 594 to 606 mV | 600.11 mV | main |
-| VREF at code 16, before trim, every corner | 570 to 630 mV | 599.9 to 600.7 mV | main |
-| Drift after trim, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 10.3 (ff_hot), 21.2 (tt), 32.0 ppm/°C (ss_cold) | drift |
-| Error at 27 °C after the model's production trim, 30 samples per corner | ±0.4 % | -0.240 to +0.239 % | trim |
-| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -3.47 to +4.59 % | trim |
-| PSRR at DC | ≥ 50 dB | 60.4 dB (ss_cold) to 76.8 dB | psrr |
-| PSRR at DC, 30 mismatch samples at ss_cold (project row) | ≥ 50 dB | 46.3 dB, two samples under 50 dB, **missed** | psrr |
-| PSRR at 1 MHz | ≥ 26 dB | 44.0 dB (ss_cold) to 47.6 dB | psrr |
-| PSRR at 1 MHz (stretch) | ≥ 36 dB | 44.0 dB, met | psrr |
-| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.65 to 1.29 mV | step |
-| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.63 µs (ff_hot); within 1 mV throughout at tt and ss_cold | step |
-| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 20.7 to 40.8 µs (worst ss_cold) | startup |
-| Start-up injection after start | ≤ 1 nA | 0.23 nA (ff_hot) or less | startup |
-| Supply current with the DAC string, tt | ≤ 40 µA | 37.7 µA | supply |
-| Core loop phase margin | ≥ 45° | 52.1° (ff_hot) to 58.3° | core_loop |
-| Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 64.5° (ff_hot) to 72.0° | buffer_loop |
-| Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.064 to 0.131 mV | model |
-| Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 58.7 to 73.6 µV rms, met | noise |
-
-The commit before it, 9ce5c5b, had passed `.ci/run` the same way (1553 s).
-2e1d8bf then made the runner restore the body coefficient and noise of the
-TAP filter's resistors at the top level, which moved the noise, PSRR at
-1 MHz, step and start-up figures by up to 1.6 µV, 1.0 dB, 0.14 mV and
-1.3 µs; the DC figures did not move.
-
-signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
-KLayout and Magic, an LVS match, 48 319 µm² with 3 615 fF of extracted wire
-capacitance, and its own row (output current into a fixed res_high_po, 1.05
-to 2.07 µA against 1.01 to 2.14 µA). signoff/crossings.toml passes at seven
-crossed corners on the schematic (VREF 597.0 to 601.2 mV, core loop margin
-53.3° to 59.8°, buffer margin 64.3° to 72.4°), with start-up at ff, -40 °C,
-1.98 V in 23.5 µs and start-up with the EA pair skewed by 8 mV at ss_cold in
-39.0 and 40.0 µs. All four planted faults are caught.
+line, down at power-up. The core with its EA and its slope switches is drawn
+by layout/nouref_core.py and every bench simulates it extracted. The other
+blocks are schematics.
 
 ## The model
 
-model/nouref.py gives VREF against temperature and trim code from the
-core's equations, VREF = ratio(c) · (m · I_core - I_leak) · 215.5 R_unit +
-V_buf with I_core = (VBE1 + V_ea)/R1 + (ΔVBE + V_ea)/R0. The model bench
-(benches/model.py) runs five block decks at each corner and at 12
-temperatures: the kit's pnp pair over current, one res_xhigh_po unit, the
-trim ladder, the extracted core into its ladder, and the buffer at five bias
-currents. It reads every parameter from them, never from the whole
-reference, and then compares the model with the whole reference at those
-temperatures and at four more codes. The model also runs the production
-trim search, carries the error and noise to the varactor and to phase
-(`make budget`), estimates the area of the blocks not drawn (`make area`),
-and studies a second trim step at a hot temperature
-(`python3 -m model.two_temperature`). The datasheet, sections 6 to 9, gives
-its figures.
+model/nouref.py gives VREF against temperature, trim code and slope code
+from the core's equations, VREF = ratio(c) · (m · I_core - I_leak) ·
+215.5 R_unit + V_buf with I_core = (VBE1 + V_ea)/R1 + (ΔVBE + V_ea)/R0 and
+R1 = 199 + s units. The model bench (benches/model.py) runs five block decks
+at each corner and at 12 temperatures: the kit's pnp pair over current, one
+res_xhigh_po unit, the trim ladder, the extracted core into its ladder, and
+the buffer at five bias currents. It reads every parameter from them, never
+from the whole reference, and then compares the model with the whole
+reference at those temperatures, at four more trim codes, and on
+VREF(110 °C) - VREF(27 °C) at slope codes -16, 0 and +15. The ladder bench
+compares the model's ladder with the ladder's transistors alone. The model
+also runs both production steps (model/trim.py and model/two_temperature.py),
+carries the error and noise to the varactor and to phase (`make budget`), and
+estimates the area of the blocks not drawn (`make area`). The datasheet,
+sections 6 to 9, gives its figures.
 
 ## Set-up
 
@@ -136,8 +185,10 @@ installs what it uses, checks that ngspice, signoff, Magic, Netgen, KLayout
 and the kit are present, runs `make check` and prints its own wall time.
 
 NOUREF contains no synthesised logic. The five trim bits drive a tree of
-transmission gates through inverters inside nouref_trim, so no logic bench,
-Icarus reset test, OpenROAD flow or logic fault applies.
+transmission gates through inverters inside nouref_trim, and the five slope
+bits drive the segment switches through the same inverters inside
+nouref_core, so no logic bench, Icarus reset test, OpenROAD flow or logic
+fault applies.
 
 ## res_xhigh_po in ngspice
 
@@ -145,30 +196,35 @@ In ngspice the body of the kit's res_xhigh_po is a behavioural resistor, so it
 loses the temperature coefficient of the model card (tc1 = -1.47e-3 -
 5e-7·rs, tc2 = 2.7e-6) and its thermal noise. Only the two heads keep theirs.
 Left alone, every core-derived current would read 18 % high at -40 °C and
-22 % low at 125 °C. Every bench therefore runs through `benches/runner.py`,
-which takes the netlist and header that signoff hands it, stretches the body
-length (l - 0.0592 µm) of each res_xhigh_po instance by
-1 + tc1·ΔT + tc2·ΔT² at the run's temperature (ΔT from 25 °C, rs from the
-corner's resistor card), and runs the plain deck. The noise bench also puts a
-noise voltage of the body's resistance in series with each body. The kit's
-sheet-resistance parameter can't be set from a deck, which is why the length
-is scaled instead.
+22 % low at 125 °C. Every bench therefore runs through `benches/runner.py`
+(or a command that uses the same library, benches/spice.py), which takes the
+netlist and header that signoff hands it, stretches the body length
+(l - 0.0592 µm) of each res_xhigh_po instance by 1 + tc1·ΔT + tc2·ΔT² at the
+run's temperature (ΔT from 25 °C, rs from the corner's resistor card), and
+runs the plain deck. The noise bench also puts a noise voltage of the body's
+resistance in series with each body. The kit's sheet-resistance parameter
+can't be set from a deck, which is why the length is scaled instead.
 
 ## Recorded runs
 
-Six make targets run what CI leaves out. Their last results are recorded
-here, with the commit whose sources they ran.
+Make targets run what CI leaves out. Their last results are recorded here,
+with the commit whose sources they ran. The start-up, sweep and dip runs
+predate the slope trim and the new R0 and R1 (commit b4f4013) and were not
+run again in this work.
 
 | Target | What it runs | Result |
 |---|---|---|
+| `make two-temperature-mismatch` | the two-temperature step on the transistors over mismatch samples, with the drift after the 27 °C trim alone on the same part, extracted core | ran on commit 65d4b1d over the first three samples at tt and ss_cold and the first two at ff_hot (eight of thirty, for CPU time: each sample solves about fifty operating points). Drift after the 27 °C trim alone 6.0 to 61.0 ppm/°C (tt sample 3 over 60), after the step 5.3 to 14.8 ppm/°C (worst ss_cold sample 3); slope codes -10 to +3; trim codes 9 to 16 at 27 °C, then 8 to 15; error at 27 °C after both steps -0.283 to +0.274 %. The model predicted 5.0 to 7.1 ppm/°C after the step; the two samples that needed s = -10 and -9 drifted 11.1 and 14.8. A first launch of all thirty samples was stopped when runs starved beside CI hit the runner's 20-minute limit a deck; its results were discarded |
+| `make slope-sweep` | every slope code at the 12 drift temperatures on three mismatch samples a corner, against the model's pick | not run in this work: 384 operating points of the extracted core a sample, about 2 to 5 hours a sample on this machine |
+| `make recentre` | drift after trim with the slope code at -1, 0 and +1, that is R1 = R2 one unit either side of the built ratio, extracted core | run on commit 407b00d, where s = 0 gave 200 units: 5.9, 7.6 and 14.2 ppm/°C at tt for 199, 200 and 201 units, 13.4, 9.0 and 6.2 at ss_cold, 16.2, 22.5 and 29.1 at ff_hot; 199 is the least at tt and is built for s = 0 since b4f4013 |
+| `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | on the first cut (R1 = R2 = 198, R0 = 25.5, commit 2e1d8bf): tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4. The model of the same commit gave each sample's best R1 from 11 units below to 8 above the least drift at tt (scratch run of the model on those samples), which set the slope code at five bits. Not run again: make two-temperature-mismatch reads the same drift on the same parts |
 | `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 20.6 to 40.1 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.2 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 2 µV. Once VDD was up, VREF fell back by at most 5.1 mV (ff, -40 °C, 1.62 V); during the ramp it rose and fell back by up to 116 mV (fs, 125 °C, 1.62 V); commit 2e1d8bf |
 | `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 37.3 to 44.4 µs, injection at most 0.020 nA. ff, -40 °C, 1.98 V: 30 of 30 started, settling 22.0 to 25.1 µs. No sample fell back towards 0 V. In both sets VREF dips for about 1 µs just after it first reaches its final value, by up to 23 mV (ss_cold) and 29 mV (ff, -40 °C), and one sample at ss_cold first passed its final value by 3.1 mV; commit 2e1d8bf |
-| `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4; one of 30 samples (ss_cold, sample 10) exceeds 60 ppm/°C (the drift row itself is set without mismatch and holds at every corner); codes 9 to 21; commit 2e1d8bf (the same figures as on dd80fa9) |
 | `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | 21.3 ppm/°C (tt), 32.1 (ss_cold), 10.3 (ff_hot), all under 60; at tt the point at -35 °C failed Newton from its neighbour's solution and dynamic gmin stepping, and true gmin stepping took about 15 minutes on a loaded machine, against seconds for the others; its 600.56 mV lies between its neighbours' 600.51 and 600.59 mV; commit dd80fa9 |
 | `make dip` | supply held at 0.8 V for 5 µs after start, then restored, extracted core | VREF fell to 423 mV (tt), 360 (ss_cold) and 443 (ff_hot) during the dip and came back to 600.11, 600.71 and 599.86 mV; at ss_cold the value before the dip, 600.60 mV, is read from 50 to 60 µs while VREF still settles from its 39.6 µs start-up; commit dd80fa9 |
-| `python3 -m model.two_temperature` | the model's study of a second measurement at 110 °C and a slope trim of R0 in whole units, on the samples of `make drift-mismatch` | worst drift over the ten samples of each corner falls from 57.7 to 36.6 ppm/°C (tt), 73.7 to 28.1 (ss_cold) and 49.4 to 36.0 (ff_hot); the step picks -1, 0 or +1 units of R0 and made two of 30 samples worse; commit dd80fa9 |
 
-The table gives the grid's settling time in µs, from the same run.
+The table gives the grid's settling time in µs, from the same run (commit
+2e1d8bf).
 
 | Process | -40 °C, 1.62 V | -40 °C, 1.98 V | 27 °C, 1.62 V | 27 °C, 1.98 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
 |---|---|---|---|---|---|---|
@@ -182,10 +238,10 @@ The table gives the grid's settling time in µs, from the same run.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one block per file, each written by hand |
+| ip/ | one block per file, each written by hand; `nouref_driver.spice` holds the bit driver that the trim and the slope code share |
 | layout/ | `nouref_core.py`, the klayout.db script that draws the core into build/layout/ |
-| benches/ | plain ngspice decks, the runner, the trim, drift and model commands, the model's block decks (`model_*.sp`), waveform measurements |
-| model/ | `nouref.py` (VREF against temperature and code from block runs), `trim.py` (the production trim search), `budget.py` (error and noise to the varactor and to phase), `area.py` (device-area estimate), `two_temperature.py` (study of a hot second trim step) |
-| signoff/ | `nouref.toml` (every locked row, core extracted), `nouref_core.toml` (the drawn core: DRC, LVS, extraction), `crossings.toml` (corners the locked file does not hold, on the schematic), the locked `nouref.limits.toml`, and `pending` |
+| benches/ | plain ngspice decks; `spice.py` (runs with the res_xhigh_po body restored) and `solver.py` (operating points started from solved ones), on which `runner.py` and the trim, drift, model, ladder and two-temperature commands are built; the model's block decks (`model_*.sp`); waveform measurements |
+| model/ | `nouref.py` (VREF against temperature, trim code and slope code from block runs), `trim.py` (the level search at 27 °C), `two_temperature.py` (the slope pick from a second reading at 110 °C), `budget.py` (error and noise to the varactor and to phase, both modes), `area.py` (device-area estimate) |
+| signoff/ | `nouref.toml` (every locked row and the project's rows, core extracted), `nouref_core.toml` (the drawn core: DRC, LVS, extraction), `crossings.toml` (corners the locked file does not hold, on the schematic), the locked `nouref.limits.toml`, and `pending` |
 | tests/ | Python tests; `cases/` holds inputs written here, `faults/` the planted faults |
 | doc/ | datasheet, design review, design failures, the plots and `plots.py` and `core_layout.py`, which draw them |
