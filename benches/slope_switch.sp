@@ -92,8 +92,9 @@ op
 let vref_high_mv = v(vref)*1000
 let span_r1_units = 183 * v(xdut.xcore.xr1.m16) / (v(xdut.xcore.va) - v(xdut.xcore.xr1.m16)) - $low_a
 let span_r2_units = 183 * v(xdut.xcore.xr2.m16) / (v(xdut.xcore.vb) - v(xdut.xcore.xr2.m16)) - $low_b
+* the string farther from 31 units, so that either limit sees its worst
 let span_units = span_r1_units
-if span_r2_units < span_units
+if abs(span_r2_units - 31) > abs(span_r1_units - 31)
   let span_units = span_r2_units
 end
 echo "figure vref_high_mv = $&vref_high_mv"
