@@ -80,7 +80,10 @@ def main():
         measured = transistors(whole, temps)
         model = {(temp, code): nouref.vref(parameters, temp, code) for temp, code in measured}
         (worst, code), difference = nouref.worst_difference(model, measured)
-        rise_transistors = rises(lambda temp, slope: whole.vref(CODE, temp, "model_whole", slope))
+        # the three slope codes at each of the two temperatures in one ngspice run
+        codes = sorted(SLOPE_CODES, key=abs)
+        swept = {temp: whole.sweep(CODE, temp, codes, "model_whole") for temp in RISE_TEMPS}
+        rise_transistors = rises(lambda temp, slope: swept[temp][slope])
         rise_model = rises(lambda temp, slope: nouref.vref(nouref.with_slope(parameters, slope), temp, CODE))
         slope_worst, slope_difference = nouref.worst_difference(rise_model, rise_transistors)
         current = nouref.output(parameters, nouref.TRIM_TEMP)[0]

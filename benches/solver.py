@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spice  # noqa: E402
+from benches import measure, spice  # noqa: E402
 
 TRIM_TEMP = 27.0
 DECK = spice.ROOT / "benches" / "vref.sp"
@@ -38,8 +38,9 @@ def node_voltages(log_text):
 
 def starting_point(nodes):
     """.nodeset lines for every node that does not move with the codes, and a tighter tolerance."""
-    lines = [f".nodeset v({name})={volts:.9g}" for name, volts in nodes.items() if not MOVING.match(name)]
-    return "\n".join([".option reltol=1e-5", *lines])
+    lines = [f".nodeset v({name})={volts:.9g}" for name, volts in nodes.items()
+             if not MOVING.match(name) and not spice.kit_internal(name)]
+    return "\n".join([spice.TIGHT, *lines])
 
 
 def with_codes(body, code, slope=0):
@@ -51,6 +52,23 @@ def with_codes(body, code, slope=0):
         if count != 1:
             raise spice.BenchError(f"the deck sets .param {name} {count} times, not once")
     return body
+
+
+def slope_tag(slope):
+    return f"s{'m' if slope < 0 else ''}{abs(slope)}"
+
+
+def more_code(slope, logic):
+    """Control lines that set the slope pins' sources (vq4 to vq0, two's complement, logic volts high)
+    to a code, solve, and print its figures."""
+    unsigned = slope + 32 if slope < 0 else slope
+    lines = [f"alter vq{bit} dc = {logic * ((unsigned >> bit) & 1):g}" for bit in range(4, -1, -1)]
+    lines.append("op")
+    tag = slope_tag(slope)
+    for figure, vector in (("vref_mv", "v(vref)"), ("kick_mv", "v(xdut.xstart.kick)"), ("core_mv", "v(xdut.xcore.va)")):
+        lines.append(f"let {figure}_{tag} = {vector}*1000")
+        lines.append(f'echo "figure {figure}_{tag} = $&{figure}_{tag}"')
+    return "\n".join(lines)
 
 
 def point_name(name, code, temp, slope=0):
@@ -152,6 +170,47 @@ class Solver:
         self.solved[(temp, slope)] = nodes
         return figures
 
+    def sweep(self, code, temp, slopes, name="sweep"):
+        """{slope code: VREF in volts} at one code and temperature, every slope code in one ngspice run.
+
+        The first slope code is solved as point() solves it. The rest follow in
+        the same run: each sets the slope pins' sources with alter and solves
+        again from the same starting point, which spares the 10 s that each
+        run of the extracted core spends reading its netlist. Each code is
+        checked for a false solution and for VREF inside the window.
+        """
+        first, *rest = slopes
+        for slope in slopes:
+            if slope not in SLOPES:
+                raise spice.BenchError(f"slope code {slope} is outside {SLOPES[0]} to {SLOPES[-1]}")
+        if self.deck != DECK:
+            raise spice.BenchError("a slope sweep needs the whole reference's deck")
+        body = with_codes(spice.deck_body(self.deck), code, first)
+        logic = re.findall(rf"(?m)^\.param vlogic\s*=\s*({spice.NUMBER})\s*$", body)
+        if len(logic) != 1:
+            raise spice.BenchError(f"the deck sets .param vlogic {len(logic)} times, not once")
+        body = re.sub(r"(?im)^\.endc\s*$", lambda match: "\n".join(
+            [*(more_code(slope, float(logic[0])) for slope in rest), ".endc"]), body, count=1)
+        guess = self.nearest(temp, first)
+        if guess is None:
+            guess = self.first_guess(code, first, TRIM_TEMP, name)
+        label = f"{point_name(name, code, temp, first)}_and_{len(rest)}"
+        figures, nodes = self.solve(self.run, body, guess, label, code, temp)
+        self.solved[(temp, first)] = nodes
+        result = {first: figures["vref_mv"] / 1000.0}
+        low, high = measure.VREF_WINDOW_MV
+        for slope in rest:
+            tag = slope_tag(slope)
+            missing = [key for key in ("vref_mv", "kick_mv", "core_mv") if f"{key}_{tag}" not in figures]
+            if missing:
+                raise spice.BenchError(f"slope code {slope} printed no {', '.join(missing)} at {temp:g} C")
+            vref, kick, core = (figures[f"{key}_{tag}"] for key in ("vref_mv", "kick_mv", "core_mv"))
+            if kick > 100 or not 300 < core < 1000 or not low < vref < high:
+                raise spice.BenchError(f"slope code {slope} at {temp:g} C: VREF {vref:.1f} mV, VA {core:.1f} mV, "
+                                       f"kick {kick:.1f} mV, a false operating point")
+            result[slope] = vref / 1000.0
+        return result
+
     def vref(self, code, temp=TRIM_TEMP, name="vref", slope=0):
         """VREF in volts at a code and slope code."""
         return self.point(code, temp, name, slope)["vref_mv"] / 1000.0
@@ -173,10 +232,15 @@ class Solver:
         if key not in self.starts:
             body = with_codes(spice.deck_body(DECK), code, slope)
             label = point_name(name, code, temp, slope)
+            # The start is solved without the sample's mismatch: gmin stepping from
+            # zero took 20 s in most mismatch samples of ss_cold at -40 C and over
+            # 10 minutes in two of 30, so each sample's start now costs what the
+            # corner's own does; Newton then takes the sample from there.
+            nominal = self.run.nominal()
             if self.core_nodes is None:
-                self.starts[key] = self.solve(self.run, body, None, f"{label}_zero", code, temp)[1]
+                self.starts[key] = self.solve(nominal, body, None, f"{label}_zero", code, temp)[1]
             else:
-                seed = copy.copy(self.run)
+                seed = copy.copy(nominal)
                 seed.netlist = CORE.sub(lambda match: schematic_core(), self.run.netlist, count=1)
                 nodes = self.solve(seed, body, None, f"{label}_seed", code, temp)[1]
                 self.starts[key] = mapped_to_extracted(nodes, self.core_nodes)
@@ -188,7 +252,7 @@ class Solver:
                 body = re.sub(r"(?m)^\.option noopiter.*$", lambda match: starting_point(guess), body)
             else:
                 body = re.sub(r"(?im)^\.control\s*$", lambda match: starting_point(guess) + "\n.control", body, count=1)
-        deck = run.deck(body, name, temp)
+        deck = run.deck(body, name, temp, operating_point=True)
         figures = run.simulate(deck, reference=self.reference)
         if figures.get("kick_mv", 0.0) > 100:
             raise spice.BenchError(f"the start-up is still active at code {code}, {temp:g} C: a false operating point")

@@ -210,15 +210,22 @@ class Run:
         nominal.header = re.sub(r"(?m)^\.param\s+MC_MM_SWITCH\s*=.*$", ".param MC_MM_SWITCH=0", self.header)
         return nominal
 
-    def deck(self, body, name, temp=None, extra="", body_noise=False, ea_offset=None):
+    def deck(self, body, name, temp=None, extra="", body_noise=False, ea_offset=None, operating_point=False):
         """Write a deck at temp (default: the corner's) and return its path.
 
         The top level goes into the cells file with the leaf cells, so that its
         own res_xhigh_po (the TAP filter) gets the body coefficient and noise too.
+        A deck that runs an operating point and nothing else (operating_point)
+        gets the netlist without its capacitors (see without_capacitors).
         """
         temp = self.temp if temp is None else temp
         factor = body_factor(temp, self.sheet)
         netlist, self.count = scale_netlist(self.netlist + "\n" + TOP_LEVEL.read_text(), factor)
+        if operating_point:
+            if found := ANALYSIS.search(body):
+                raise BenchError(f"{name} runs '{found[0].strip()}', not an operating point alone: "
+                                 "its capacitors must stay")
+            netlist = without_capacitors(netlist)
         body = scale_netlist(body, factor)[0]
         if ea_offset is not None:
             netlist = with_ea_offset(netlist, ea_offset)
@@ -270,6 +277,40 @@ class Run:
         return figures
 
 
+# An analysis other than an operating point, as a dot line or a control command
+ANALYSIS = re.compile(r"(?im)^\s*\.?(tran|ac|noise|dc|tf|pz|sens|disto|sp)\b.*$")
+CAPACITOR = re.compile(r"(?im)^c\S*\s+\S+\s+\S+\s+\S+\s*$\n?")
+
+
+def without_capacitors(text):
+    """The netlist less its two-terminal capacitor lines (the extraction's wire capacitance).
+
+    An operating point leaves every capacitor open, so its solution does not
+    move; but in ngspice each capacitor stamps entries into the matrix, and
+    while the nodesets hold (the first iterations of an operating point) every
+    nodeset walks every column of it. On the extracted core at tt, 50 C, one
+    operating point took 23 s with its 5 929 wire capacitors and 13 s without.
+    Device capacitances (the MIM and the kit's parasitic models) stay.
+    """
+    return CAPACITOR.sub("", text.replace("\n+", " "))
+
+
+def kit_internal(name):
+    """True for a body end of a kit resistor: the kit's resistor subcircuits name them t1 and t2.
+
+    A body end follows its terminal through the head resistor, so Newton
+    needs no start there; each nodeset costs ngspice a pass over the matrix in
+    every iteration that the nodesets hold, and the resistors' body ends were
+    1 960 of the 2 934 nodes of a run (op at tt, 50 C: 13 s with them, 2.9 s
+    without, no capacitors in either).
+    """
+    return re.search(r"\.t[12]$", name, re.I) is not None
+
+
+# Tolerance of the solver's operating points (benches/solver.py)
+TIGHT = ".option reltol=1e-5"
+
+
 def with_nodesets(body, nodes):
     """The deck's own .nodeset lines replaced by one for every node given.
 
@@ -279,6 +320,8 @@ def with_nodesets(body, nodes):
     inside = re.search(r"(?im)^x\w*\s.*\snouref\s*$", body) is not None
     lines = []
     for name, volts in nodes.items():
+        if kit_internal(name):
+            continue
         if not inside:
             if not name.startswith("xdut."):
                 continue

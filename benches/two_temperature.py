@@ -64,8 +64,10 @@ def main(argv=None):
         before = curve(solver, step.code_first, 0, "before") if args.before else None
         sweep = {}
         if args.sweep:
-            for slope in sorted(SLOPES, key=abs):
-                sweep[slope] = drift(curve(solver, step.code_first, slope, "sweep"))
+            # every slope code at each temperature in one ngspice run, outward from 27 C
+            codes = sorted(SLOPES, key=abs)
+            points = {temp: solver.sweep(step.code_first, temp, codes) for temp in outward(TEMPS)}
+            sweep = {slope: drift({temp: points[temp][slope] for temp in TEMPS}) for slope in SLOPES}
     except (spice.BenchError, nouref.ModelError, trim.TrimError, OSError) as error:
         print(f"two_temperature: {error}", file=sys.stderr)
         return 1

@@ -45,9 +45,16 @@ def test_log_without_nodes_fails():
         solver.node_voltages("figure vref_mv = 600\nNote: no print\n")
 
 
+class FakeRun:
+    """A run whose nominal copy is itself, for a solver that never simulates."""
+
+    def nominal(self):
+        return self
+
+
 class FakeSolver(solver.Solver):
     def __init__(self, deck=solver.DECK, whole=None):
-        self.run, self.deck, self.whole = None, deck, whole
+        self.run, self.deck, self.whole = FakeRun(), deck, whole
         self.solved, self.starts, self.core_nodes = {}, {}, None
         self.solves = []
 
@@ -157,3 +164,62 @@ def test_the_core_is_swapped_for_the_schematic_whole():
     assert "X3 folda" not in swapped
     assert "xea VDD VSS VB VA" in swapped
     assert ".subckt nouref_buf a b" in swapped
+
+
+def test_starting_point_leaves_out_the_body_ends_of_kit_resistors():
+    nodes = {"xdut.xcore.x12.t1": 0.61, "xdut.xbuf.xrpb1.t2": 1.2, "xdut.xcore.va": 0.74, "xdut.xcore.t1x": 0.3}
+    text = solver.starting_point(nodes)
+    assert ".t1)" not in text and ".t2)" not in text
+    assert ".nodeset v(xdut.xcore.va)=0.74" in text
+    assert ".nodeset v(xdut.xcore.t1x)=0.3" in text
+
+
+# ------------------------------------------------------------------------------
+# Slope codes swept in one run
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope, bits", [(-16, "10000"), (15, "01111"), (-1, "11111"), (0, "00000"), (5, "00101")])
+def test_more_code_sets_the_pins_in_twos_complement(slope, bits):
+    text = solver.more_code(slope, 1.8)
+    for bit, level in zip(range(4, -1, -1), bits):
+        assert f"alter vq{bit} dc = {'1.8' if level == '1' else '0'}\n" in text
+    assert text.count("\nop\n") == 1
+    tag = solver.slope_tag(slope)
+    assert f'echo "figure vref_mv_{tag} = $&vref_mv_{tag}"' in text
+
+
+class SweepSolver(FakeSolver):
+    """Answers a sweep with the figures given, and keeps the deck body it was asked to solve."""
+
+    def __init__(self, figures):
+        super().__init__()
+        self.figures = figures
+
+    def solve(self, run, body, guess, name, code, temp):
+        self.body = body
+        return self.figures, {"xdut.xcore.va": 0.74}
+
+
+def test_sweep_reads_every_code_and_keeps_the_first_as_a_start():
+    probe = SweepSolver({"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 0.0, "core_mv_s15": 740.0,
+                         "vref_mv_sm16": 633.0, "kick_mv_sm16": 0.0, "core_mv_sm16": 745.0})
+    result = probe.sweep(16, 27.0, [0, 15, -16])
+    assert result == {0: 0.600, 15: 0.574, -16: 0.633}
+    assert (27.0, 0) in probe.solved
+    assert probe.body.index("vref_mv_s15") < probe.body.index("vref_mv_sm16") < probe.body.index(".endc")
+
+
+@pytest.mark.parametrize("figures", [
+    {"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 0.0},
+    {"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 900.0, "core_mv_s15": 740.0},
+    {"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 0.0, "core_mv_s15": 20.0},
+    {"vref_mv": 600.0, "vref_mv_s15": 5.0, "kick_mv_s15": 0.0, "core_mv_s15": 740.0},
+])
+def test_sweep_fails_on_a_missing_or_false_code(figures):
+    with pytest.raises(spice.BenchError):
+        SweepSolver(figures).sweep(16, 27.0, [0, 15])
+
+
+def test_sweep_refuses_a_code_outside_the_range():
+    with pytest.raises(spice.BenchError):
+        SweepSolver({}).sweep(16, 27.0, [0, 16])

@@ -247,3 +247,44 @@ def test_nominal_copy_switches_mismatch_off_and_leaves_the_sample(tmp_path):
 def test_nominal_copy_needs_one_mismatch_switch(tmp_path, lines):
     with pytest.raises(spice.BenchError):
         sample_run(tmp_path, lines).nominal()
+
+
+# ------------------------------------------------------------------------------
+# Operating points: tolerance, body ends and capacitors
+# ------------------------------------------------------------------------------
+
+def test_nodesets_leave_out_kit_body_ends():
+    body = "xdut vdd 0 vref t4 t3 t2 t1 t0 nouref\n.control\nop\n.endc\n"
+    text = spice.with_nodesets(body, SEED | {"xdut.xbuf.xrpb1.t1": 1.2, "xdut.xcore.x7.t2": 0.6})
+    assert ".nodeset v(xdut.gate)=1.04" in text
+    assert ".t1)" not in text and ".t2)" not in text
+
+
+def test_without_capacitors_drops_only_capacitor_lines():
+    text = ("Cw0 EAOUT GATE 1.88e-16\nc1 a b\n+ 2e-15\nxc1 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
+            "xr1 a b 0 sky130_fd_pr__res_xhigh_po w=1.41 l=1.41\n.subckt cell a b\n.ends\n")
+    kept = spice.without_capacitors(text)
+    assert not [line for line in kept.split("\n") if line[:1] in ("c", "C")]
+    assert "xc1 a b sky130_fd_pr__cap_mim_m3_1" in kept and "xr1 a b 0" in kept and ".subckt cell a b" in kept
+
+
+@pytest.mark.parametrize("analysis", ["ac dec 20 1 10meg", ".tran 1n 10u", "  noise v(vref) vsup dec 10 1 1meg",
+                                      "dc vsup 0 1.8 0.1", "tran 1n 10u"])
+def test_an_operating_point_deck_keeps_its_capacitors_when_it_runs_more(tmp_path, analysis):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nouref_core a b\nxr1 a b 0 sky130_fd_pr__res_xhigh_po w=1.41 l=1.41\n"
+                       "Cw0 a b 1e-15\n.ends\n")
+    run = spice.Run(tmp_path, header(tmp_path), netlist)
+    with pytest.raises(spice.BenchError):
+        run.deck(f"vsup a 0 1\n.control\nop\n{analysis}\n.endc\n", "probe", operating_point=True)
+
+
+def test_an_operating_point_deck_loses_the_wire_capacitance(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nouref_core a b\nxr1 a b 0 sky130_fd_pr__res_xhigh_po w=1.41 l=1.41\n"
+                       "Cw0 a b 1e-15\n.ends\n")
+    run = spice.Run(tmp_path, header(tmp_path), netlist)
+    run.deck("vsup a 0 dc 1\n.control\nop\n.endc\n", "probe", operating_point=True)
+    assert "Cw0" not in (tmp_path / "probe.cells.spice").read_text()
+    run.deck("vsup a 0 dc 1\n.control\nop\n.endc\n", "probe2")
+    assert "Cw0" in (tmp_path / "probe2.cells.spice").read_text()
