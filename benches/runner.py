@@ -21,6 +21,8 @@ def main(argv=None):
     parser.add_argument("--measure", choices=sorted(MEASURES), help="figures taken from the deck's waveform")
     parser.add_argument("--body-noise", action="store_true", help="add the thermal noise of res_xhigh_po bodies")
     parser.add_argument("--ea-offset", type=float, help="skew the EA pair by this many mV, VB side up")
+    parser.add_argument("--operating-point", action="store_true",
+                        help="a deck that runs an operating point alone: leave the netlist's capacitors out")
     parser.add_argument("--seed", action="store_true",
                         help="start the deck's operating point from the schematic core's at this corner")
     args = parser.parse_args(argv)
@@ -31,7 +33,7 @@ def main(argv=None):
         if args.seed:
             body = spice.with_nodesets(body, solver.seed_nodes(run))
         figures = run.simulate(run.deck(body, name, args.temp, body_noise=args.body_noise,
-                                        ea_offset=args.ea_offset))
+                                        ea_offset=args.ea_offset, operating_point=args.operating_point))
         if args.measure:
             figures |= MEASURES[args.measure](run.folder, figures)
     except (spice.BenchError, measure.MeasureError, OSError) as error:
