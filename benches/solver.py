@@ -3,6 +3,9 @@
 # ==============================================================================
 
 import copy
+import hashlib
+import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,6 +16,7 @@ from benches import measure, spice  # noqa: E402
 
 TRIM_TEMP = 27.0
 DECK = spice.ROOT / "benches" / "vref.sp"
+STARTS = spice.ROOT / "build" / "starts"
 SLOPES = range(-16, 16)
 
 # One slope code moves TOP by about 2 mV and one degree moves VA by about
@@ -58,13 +62,20 @@ def slope_tag(slope):
     return f"s{'m' if slope < 0 else ''}{abs(slope)}"
 
 
-def more_code(slope, logic):
-    """Control lines that set the slope pins' sources (vq4 to vq0, two's complement, logic volts high)
-    to a code, solve, and print its figures."""
-    unsigned = slope + 32 if slope < 0 else slope
-    lines = [f"alter vq{bit} dc = {logic * ((unsigned >> bit) & 1):g}" for bit in range(4, -1, -1)]
-    lines.append("op")
-    tag = slope_tag(slope)
+def pair_tag(code, slope):
+    return f"c{code:02d}_{slope_tag(slope)}"
+
+
+def bit_sources(prefix, unsigned, logic):
+    """alter lines for the five pin sources prefix4 to prefix0 at an unsigned code, logic volts high."""
+    return [f"alter {prefix}{bit} dc = {logic * ((unsigned >> bit) & 1):g}" for bit in range(4, -1, -1)]
+
+
+def more_code(code, slope, logic):
+    """Control lines that set the trim pins' sources (vp4 to vp0) and the slope pins' sources (vq4 to
+    vq0, two's complement) to a pair of codes, solve, and print its figures."""
+    lines = [*bit_sources("vp", code, logic), *bit_sources("vq", slope + 32 if slope < 0 else slope, logic), "op"]
+    tag = pair_tag(code, slope)
     for figure, vector in (("vref_mv", "v(vref)"), ("kick_mv", "v(xdut.xstart.kick)"), ("core_mv", "v(xdut.xcore.va)")):
         lines.append(f"let {figure}_{tag} = {vector}*1000")
         lines.append(f'echo "figure {figure}_{tag} = $&{figure}_{tag}"')
@@ -171,44 +182,52 @@ class Solver:
         return figures
 
     def sweep(self, code, temp, slopes, name="sweep"):
-        """{slope code: VREF in volts} at one code and temperature, every slope code in one ngspice run.
+        """{slope code: VREF in volts} at one level code and temperature, every slope code in one ngspice run."""
+        return {slope: volts for (_, slope), volts in self.batch([(code, slope) for slope in slopes], temp, name).items()}
 
-        The first slope code is solved as point() solves it. The rest follow in
-        the same run: each sets the slope pins' sources with alter and solves
-        again from the same starting point, which spares the 10 s that each
-        run of the extracted core spends reading its netlist. Each code is
-        checked for a false solution and for VREF inside the window.
+    def batch(self, pairs, temp, name="batch"):
+        """{(code, slope code): VREF in volts} at one temperature, every pair of codes in one ngspice run.
+
+        The first pair is solved as point() solves it. The rest follow in the
+        same run: each sets the pins' sources with alter and solves again from
+        the same starting point, which spares the 10 s that each run of the
+        extracted core spends reading its netlist. Each pair is checked for a
+        false solution and for VREF inside the window.
         """
-        first, *rest = slopes
-        for slope in slopes:
+        if not pairs or len(set(pairs)) != len(pairs):
+            raise spice.BenchError(f"a batch needs distinct pairs of codes, not {pairs}")
+        for code, slope in pairs:
             if slope not in SLOPES:
                 raise spice.BenchError(f"slope code {slope} is outside {SLOPES[0]} to {SLOPES[-1]}")
+            if not 0 <= code < 32:
+                raise spice.BenchError(f"trim code {code} is outside 0 to 31")
         if self.deck != DECK:
-            raise spice.BenchError("a slope sweep needs the whole reference's deck")
-        body = with_codes(spice.deck_body(self.deck), code, first)
+            raise spice.BenchError("a batch of codes needs the whole reference's deck")
+        (code, slope), *rest = pairs
+        body = with_codes(spice.deck_body(self.deck), code, slope)
         logic = re.findall(rf"(?m)^\.param vlogic\s*=\s*({spice.NUMBER})\s*$", body)
         if len(logic) != 1:
             raise spice.BenchError(f"the deck sets .param vlogic {len(logic)} times, not once")
         body = re.sub(r"(?im)^\.endc\s*$", lambda match: "\n".join(
-            [*(more_code(slope, float(logic[0])) for slope in rest), ".endc"]), body, count=1)
-        guess = self.nearest(temp, first)
+            [*(more_code(*pair, float(logic[0])) for pair in rest), ".endc"]), body, count=1)
+        guess = self.nearest(temp, slope)
         if guess is None:
-            guess = self.first_guess(code, first, TRIM_TEMP, name)
-        label = f"{point_name(name, code, temp, first)}_and_{len(rest)}"
+            guess = self.first_guess(code, slope, TRIM_TEMP, name)
+        label = f"{point_name(name, code, temp, slope)}_and_{len(rest)}"
         figures, nodes = self.solve(self.run, body, guess, label, code, temp)
-        self.solved[(temp, first)] = nodes
-        result = {first: figures["vref_mv"] / 1000.0}
+        self.solved[(temp, slope)] = nodes
+        result = {(code, slope): figures["vref_mv"] / 1000.0}
         low, high = measure.VREF_WINDOW_MV
-        for slope in rest:
-            tag = slope_tag(slope)
+        for pair in rest:
+            tag = pair_tag(*pair)
             missing = [key for key in ("vref_mv", "kick_mv", "core_mv") if f"{key}_{tag}" not in figures]
             if missing:
-                raise spice.BenchError(f"slope code {slope} printed no {', '.join(missing)} at {temp:g} C")
+                raise spice.BenchError(f"codes {pair} printed no {', '.join(missing)} at {temp:g} C")
             vref, kick, core = (figures[f"{key}_{tag}"] for key in ("vref_mv", "kick_mv", "core_mv"))
             if kick > 100 or not 300 < core < 1000 or not low < vref < high:
-                raise spice.BenchError(f"slope code {slope} at {temp:g} C: VREF {vref:.1f} mV, VA {core:.1f} mV, "
+                raise spice.BenchError(f"codes {pair} at {temp:g} C: VREF {vref:.1f} mV, VA {core:.1f} mV, "
                                        f"kick {kick:.1f} mV, a false operating point")
-            result[slope] = vref / 1000.0
+            result[pair] = vref / 1000.0
         return result
 
     def vref(self, code, temp=TRIM_TEMP, name="vref", slope=0):
@@ -236,15 +255,40 @@ class Solver:
             # zero took 20 s in most mismatch samples of ss_cold at -40 C and over
             # 10 minutes in two of 30, so each sample's start now costs what the
             # corner's own does; Newton then takes the sample from there.
-            nominal = self.run.nominal()
-            if self.core_nodes is None:
-                self.starts[key] = self.solve(nominal, body, None, f"{label}_zero", code, temp)[1]
-            else:
-                seed = copy.copy(nominal)
+            seed = self.run.nominal()
+            if self.core_nodes is not None:
+                seed = copy.copy(seed)
                 seed.netlist = CORE.sub(lambda match: schematic_core(), self.run.netlist, count=1)
-                nodes = self.solve(seed, body, None, f"{label}_seed", code, temp)[1]
-                self.starts[key] = mapped_to_extracted(nodes, self.core_nodes)
+            name = f"{label}_{'zero' if self.core_nodes is None else 'seed'}"
+            nodes = self.shared_start(seed, body, name, code, temp)
+            self.starts[key] = nodes if self.core_nodes is None else mapped_to_extracted(nodes, self.core_nodes)
         return self.starts[key]
+
+    def shared_start(self, seed, body, name, code, temp):
+        """Nodes of a start solved from zero, shared by every sample of a corner through build/starts/.
+
+        Without the sample's mismatch the start is the same for every sample of
+        a corner, and its file is named by a hash of all that the solve reads:
+        the header less its seed number (mismatch is off), the netlist, the
+        deck and the temperature. The run folder names the file it used.
+        """
+        header = re.sub(r"(?m)^(\.option\s+seed=)\d+", r"\1*", seed.header)
+        digest = hashlib.sha256("\n".join([header, seed.netlist, body, f"{temp:.6g}"]).encode()).hexdigest()[:24]
+        shared = STARTS / f"{digest}.json"
+        nodes = None
+        if shared.exists():
+            try:
+                nodes = {name: float(volts) for name, volts in json.loads(shared.read_text()).items()}
+            except (ValueError, AttributeError, TypeError):
+                nodes = None
+        if not nodes:
+            nodes = self.solve(seed, body, None, name, code, temp)[1]
+            STARTS.mkdir(parents=True, exist_ok=True)
+            partial = STARTS / f"{digest}.{os.getpid()}.part"
+            partial.write_text(json.dumps(nodes))
+            os.replace(partial, shared)
+        (self.run.folder / f"{name}.start").write_text(f"{shared}\n")
+        return nodes
 
     def solve(self, run, body, guess, name, code, temp):
         if guess is not None:

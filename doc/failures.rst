@@ -678,5 +678,63 @@ operating points a sample, about 10 to 50 s each on the drawn core here. A
 DC sweep of the slope code, with the pins decoded from one swept source, was
 tried to share the work: its first point fell into gmin stepping on the
 ladder's false solution and ran over 11 minutes at tt on the schematic
-(scratch), so it was dropped. `make slope-sweep` keeps one operating point a
-code and was not run in this work (section 9 of the datasheet).
+(scratch), so it was dropped. `make slope-sweep` now solves the first code
+at each temperature from the nearest solved point and the other 31 in the
+same ngspice run, each after an `alter` of the slope pins' sources, from the
+same nodesets (benches/solver.py, Solver.sweep). At ff_hot one such run of
+three codes took 11 to 13 s against 4 to 11 s for one code alone, and the
+three codes read what three separate runs read (574.435 and 633.175 mV at
+codes +15 and -16, tt, 27 C, scratch).
+
+8.9 Operating points slowed by wire capacitance and nodesets
+------------------------------------------------------------
+
+Symptom: an operating point of the drawn core took 30 to 50 s from a
+solved neighbour, and a clean-clone CI took 62 minutes (stop 16), most of it
+in the trim, model and two-temperature benches. Cause, from a profile of one
+such run (tt, 50 C): 20 s went to reading the netlist and 23 s to the
+solution, of which 22.8 s was the matrix load of 15 iterations. ngspice
+zeroes the row of every nodeset node in each iteration while the nodesets
+hold, and finds each entry by walking the matrix's columns; the run held
+2 934 nodesets, 1 960 of them the body ends (t1, t2) of kit resistors, over a
+matrix that the 5 929 wire capacitors of the extraction fill out, though an
+operating point leaves every capacitor open. Fix: a deck that runs an
+operating point alone gets the netlist without its two-terminal capacitors
+(spice.without_capacitors; a deck with another analysis fails if asked), and
+no nodeset goes on a kit resistor's body end (spice.kit_internal). The same
+point took 14 s (11 s reading, 3 s solving), and the two-temperature bench at
+tt went from 1 001 s to 297 s with the same figures (6.027 ppm/C, +0.0935 %).
+Since reading the netlist is now most of a point, the trim bench solves each
+code that its search asks for after the first together with the code's two
+neighbours in one ngspice run (Solver.batch), as the slope sweep does
+(section 8.8).
+
+8.10 A start from zero that ran ten minutes
+-------------------------------------------
+
+Symptom: the PSRR bench over 30 mismatch samples at ss_cold took 666 s,
+because two samples' starting points ran 626 and about 640 s where the rest
+took 20 s. Cause: each sample's start is the schematic core solved from zero
+with gmin stepping at the sample's own mismatch; in those two samples dynamic
+gmin stepping met a singular matrix and ngspice fell back to true gmin
+stepping. Fix: the start is solved without the sample's mismatch
+(Solver.first_guess takes run.nominal()), so every sample of a corner starts
+from the same solution, and Newton takes the sample from there. The bench
+then took 205 s, with the same figures (worst sample 47.2725 dB against
+47.272 dB). Since that start is the same for every sample of a corner, the
+first sample to solve it leaves its nodes in build/starts/, in a file named
+by a hash of all that the solve reads (Solver.shared_start), and the others
+read it; each run folder names the file it used.
+
+8.11 A deck rerun outside sign-off drew another sample
+------------------------------------------------------
+
+Symptom: a mismatch sample's PSRR deck, rerun by hand from its run folder,
+read VREF 592.3 mV and 91.6 dB where sign-off's run had read 613.0 mV and
+53.6 dB, and the difference first looked like a second operating point.
+Cause: sign-off runs ngspice with its own start-up file (SPICE_USERINIT_DIR,
+with `set ngbehavior=hsa` for this kit), and without it ngspice draws the
+kit's mismatch differently; the hand run simulated another part. With the
+run's start-up file both starts read 613.0 mV and 53.6 dB, at reltol 1e-3 and
+1e-5 alike. Fix: a hand rerun of a run folder sets SPICE_USERINIT_DIR to the
+run's spice folder, as README, section "Set-up", now says.

@@ -62,6 +62,9 @@ class FakeSolver(solver.Solver):
         self.solves.append(name)
         return {}, {"xdut.xcore.va": 0.74, "vdd": 1.8}
 
+    def shared_start(self, seed, body, name, code, temp):
+        return self.solve(seed, body, None, name, code, temp)[1]
+
 
 def test_a_block_deck_starts_from_the_whole_reference_s_first_solve():
     whole = FakeSolver()
@@ -179,13 +182,21 @@ def test_starting_point_leaves_out_the_body_ends_of_kit_resistors():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("slope, bits", [(-16, "10000"), (15, "01111"), (-1, "11111"), (0, "00000"), (5, "00101")])
-def test_more_code_sets_the_pins_in_twos_complement(slope, bits):
-    text = solver.more_code(slope, 1.8)
+def test_more_code_sets_the_slope_pins_in_twos_complement(slope, bits):
+    text = solver.more_code(16, slope, 1.8)
     for bit, level in zip(range(4, -1, -1), bits):
         assert f"alter vq{bit} dc = {'1.8' if level == '1' else '0'}\n" in text
     assert text.count("\nop\n") == 1
-    tag = solver.slope_tag(slope)
+    tag = solver.pair_tag(16, slope)
     assert f'echo "figure vref_mv_{tag} = $&vref_mv_{tag}"' in text
+
+
+@pytest.mark.parametrize("code, bits", [(16, "10000"), (15, "01111"), (31, "11111"), (0, "00000"), (9, "01001")])
+def test_more_code_sets_the_trim_pins_in_binary(code, bits):
+    text = solver.more_code(code, 0, 1.8)
+    for bit, level in zip(range(4, -1, -1), bits):
+        assert f"alter vp{bit} dc = {'1.8' if level == '1' else '0'}\n" in text
+        assert f"alter vq{bit} dc = 0\n" in text
 
 
 class SweepSolver(FakeSolver):
@@ -201,19 +212,35 @@ class SweepSolver(FakeSolver):
 
 
 def test_sweep_reads_every_code_and_keeps_the_first_as_a_start():
-    probe = SweepSolver({"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 0.0, "core_mv_s15": 740.0,
-                         "vref_mv_sm16": 633.0, "kick_mv_sm16": 0.0, "core_mv_sm16": 745.0})
+    probe = SweepSolver({"vref_mv": 600.0, "vref_mv_c16_s15": 574.0, "kick_mv_c16_s15": 0.0,
+                         "core_mv_c16_s15": 740.0, "vref_mv_c16_sm16": 633.0, "kick_mv_c16_sm16": 0.0,
+                         "core_mv_c16_sm16": 745.0})
     result = probe.sweep(16, 27.0, [0, 15, -16])
     assert result == {0: 0.600, 15: 0.574, -16: 0.633}
     assert (27.0, 0) in probe.solved
-    assert probe.body.index("vref_mv_s15") < probe.body.index("vref_mv_sm16") < probe.body.index(".endc")
+    assert probe.body.index("vref_mv_c16_s15") < probe.body.index("vref_mv_c16_sm16") < probe.body.index(".endc")
+
+
+def test_batch_reads_level_codes_in_the_order_given():
+    probe = SweepSolver({"vref_mv": 603.0, "vref_mv_c10_s0": 600.2, "kick_mv_c10_s0": 0.0, "core_mv_c10_s0": 740.0,
+                         "vref_mv_c08_s0": 597.1, "kick_mv_c08_s0": 0.0, "core_mv_c08_s0": 740.0})
+    result = probe.batch([(9, 0), (10, 0), (8, 0)], 27.0)
+    assert list(result) == [(9, 0), (10, 0), (8, 0)]
+    assert [result[pair] for pair in result] == pytest.approx([0.603, 0.6002, 0.5971])
+    assert ".param code  = 9" in probe.body
+
+
+@pytest.mark.parametrize("pairs", [[], [(9, 0), (9, 0)], [(9, 0), (32, 0)], [(9, 0), (-1, 0)]])
+def test_batch_refuses_empty_repeated_or_outside_codes(pairs):
+    with pytest.raises(spice.BenchError):
+        SweepSolver({}).batch(pairs, 27.0)
 
 
 @pytest.mark.parametrize("figures", [
-    {"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 0.0},
-    {"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 900.0, "core_mv_s15": 740.0},
-    {"vref_mv": 600.0, "vref_mv_s15": 574.0, "kick_mv_s15": 0.0, "core_mv_s15": 20.0},
-    {"vref_mv": 600.0, "vref_mv_s15": 5.0, "kick_mv_s15": 0.0, "core_mv_s15": 740.0},
+    {"vref_mv": 600.0, "vref_mv_c16_s15": 574.0, "kick_mv_c16_s15": 0.0},
+    {"vref_mv": 600.0, "vref_mv_c16_s15": 574.0, "kick_mv_c16_s15": 900.0, "core_mv_c16_s15": 740.0},
+    {"vref_mv": 600.0, "vref_mv_c16_s15": 574.0, "kick_mv_c16_s15": 0.0, "core_mv_c16_s15": 20.0},
+    {"vref_mv": 600.0, "vref_mv_c16_s15": 5.0, "kick_mv_c16_s15": 0.0, "core_mv_c16_s15": 740.0},
 ])
 def test_sweep_fails_on_a_missing_or_false_code(figures):
     with pytest.raises(spice.BenchError):
@@ -223,3 +250,89 @@ def test_sweep_fails_on_a_missing_or_false_code(figures):
 def test_sweep_refuses_a_code_outside_the_range():
     with pytest.raises(spice.BenchError):
         SweepSolver({}).sweep(16, 27.0, [0, 16])
+
+
+# ------------------------------------------------------------------------------
+# The trim bench's readings
+# ------------------------------------------------------------------------------
+
+class LadderSolver:
+    """VREF rising 3 mV a code from 573.2 mV at code 0; counts the ngspice runs asked for."""
+
+    def __init__(self):
+        self.runs = []
+
+    @staticmethod
+    def volts(code):
+        return 0.5732 + 0.003 * code
+
+    def vref(self, code):
+        self.runs.append([code])
+        return self.volts(code)
+
+    def batch(self, pairs, temp, name):
+        assert temp == 27.0 and all(slope == 0 for _, slope in pairs)
+        self.runs.append([code for code, _ in pairs])
+        return {pair: self.volts(pair[0]) for pair in pairs}
+
+
+def test_trim_bench_reads_neighbours_in_one_run_and_visits_what_the_search_asks():
+    from benches import trim as bench
+    from model import trim
+    probe = LadderSolver()
+    result = bench.trimmed(probe)
+    assert result.code == 9 and result.volts == pytest.approx(0.6002)
+    assert probe.runs[0] == [16]
+    assert len(probe.runs) == 2 and probe.runs[1][0] == trim.predicted_code(probe.volts(16))
+    assert [code for code, _ in result.visited] == [16, 9, 8]
+
+
+# ------------------------------------------------------------------------------
+# Starts shared by the samples of a corner
+# ------------------------------------------------------------------------------
+
+class SeedRun:
+    def __init__(self, folder, seed, netlist="netlist A"):
+        self.folder = folder
+        self.header = f"* ss\n.param MC_MM_SWITCH=0\n.option seed={seed} \n.temp -40\n"
+        self.netlist = netlist
+
+
+class CountingSolver(solver.Solver):
+    def __init__(self, run):
+        self.run, self.solves = run, []
+
+    def solve(self, run, body, guess, name, code, temp):
+        self.solves.append(name)
+        return {}, {"xdut.xcore.va": 0.74 + 0.01 * len(self.solves)}
+
+
+def test_a_start_is_solved_once_for_every_sample_of_a_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(solver, "STARTS", tmp_path / "starts")
+    first, second = CountingSolver(SeedRun(tmp_path, 1)), CountingSolver(SeedRun(tmp_path, 7))
+    nodes = first.shared_start(first.run, "body", "vref_seed", 16, 27.0)
+    assert second.shared_start(second.run, "body", "vref_seed", 16, 27.0) == nodes
+    assert first.solves == ["vref_seed"] and second.solves == []
+    assert (tmp_path / "vref_seed.start").read_text().startswith(str(tmp_path / "starts"))
+
+
+@pytest.mark.parametrize("change", ["netlist", "body", "temp"])
+def test_a_start_of_another_netlist_deck_or_temperature_is_solved_again(tmp_path, monkeypatch, change):
+    monkeypatch.setattr(solver, "STARTS", tmp_path / "starts")
+    first = CountingSolver(SeedRun(tmp_path, 1))
+    first.shared_start(first.run, "body", "vref_seed", 16, 27.0)
+    other = CountingSolver(SeedRun(tmp_path, 1, "netlist B" if change == "netlist" else "netlist A"))
+    other.shared_start(other.run, "body 2" if change == "body" else "body", "vref_seed", 16,
+                       -40.0 if change == "temp" else 27.0)
+    assert other.solves == ["vref_seed"]
+
+
+def test_a_garbled_start_file_is_solved_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(solver, "STARTS", tmp_path / "starts")
+    first = CountingSolver(SeedRun(tmp_path, 1))
+    first.shared_start(first.run, "body", "vref_seed", 16, 27.0)
+    for shared in (tmp_path / "starts").glob("*.json"):
+        shared.write_text("[1, 2")
+    again = CountingSolver(SeedRun(tmp_path, 1))
+    assert again.shared_start(again.run, "body", "vref_seed", 16, 27.0) == {"xdut.xcore.va": 0.75}
+    assert again.solves == ["vref_seed"]

@@ -183,6 +183,11 @@ that every failing item stands in signoff/pending with its reason. `.ci/run`
 installs what it uses, checks that ngspice, signoff, Magic, Netgen, KLayout
 and the kit are present, runs `make check` and prints its own wall time.
 
+A deck in a run folder (build/signoff/NAME/spec/BENCH/CORNER/) can be rerun by
+hand with `SPICE_USERINIT_DIR=build/signoff/NAME/spice ngspice -b DECK.sp`.
+Without sign-off's start-up file, ngspice draws the kit's mismatch
+differently and simulates another part (design failures, 8.11).
+
 NOUREF contains no synthesised logic. The five trim bits drive a tree of
 transmission gates through inverters inside nouref_trim, and the five slope
 bits drive the segment switches through the same inverters inside
