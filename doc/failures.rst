@@ -738,3 +738,19 @@ kit's mismatch differently; the hand run simulated another part. With the
 run's start-up file both starts read 613.0 mV and 53.6 dB, at reltol 1e-3 and
 1e-5 alike. Fix: a hand rerun of a run folder sets SPICE_USERINIT_DIR to the
 run's spice folder, as README, section "Set-up", now says.
+
+8.12 A bend below 27 °C that the step can't see
+-----------------------------------------------
+
+Symptom: make two-temperature-mismatch (commit 7e24b0f, 30 samples) left
+mismatch sample 10 at 16.5, 19.5 and 16.0 ppm/C after the step at tt,
+ss_cold and ff_hot, where the model predicted 6.0, 6.6 and 5.1; the other
+27 samples end at 15 ppm/C or less. Cause, as far as the run shows: at
+ss_cold the step picked s = +4, and the part's VREF then still fell by
+1.9 mV from 35 to -40 °C while it moved by 0.6 mV from 35 to 125 °C. The
+step fixes the part's error against the model as a line through its
+readings at 27 and 110 °C, so a bend below 27 °C goes unseen. The same
+sample reads the worst PSRR at DC (47.3 dB, section 7.3), where the EA's
+offset moves with the supply, so the EA's offset in that sample is the
+first suspect for the bend too. Not fixed: no attempt has been made yet,
+and the figure stands in signoff/pending.
