@@ -72,13 +72,15 @@ each figure's source.
 | Model against transistors on VREF(110 °C) - VREF(27 °C), s = -16, 0, +15 (project row) | ≤ 0.1 mV | 0.020 to 0.042 mV | model |
 | Model's ladder against the ladder alone (project row) | ≤ 0.3 mV | 0.041 to 0.043 mV | ladder |
 
-Over mismatch (`make two-temperature-mismatch` on commit 65d4b1d, the
-first three samples at each corner, extracted core) the two-temperature step
-took the worst drift from 76.3 ppm/°C after the 27 °C trim alone (ff_hot
-sample 3) to 14.8 ppm/°C (ss_cold sample 3), and every sample ended within
-15 ppm/°C and within ±0.38 % at 27 °C. `make budget` then gives 0.065° of LNA
-phase between calibrations with the step, against 0.157° with the 27 °C trim
-alone and the 0.1° that long-range radar asks (datasheet, section 8).
+Over mismatch (`make two-temperature-mismatch` on commit 7e24b0f, thirty
+samples, extracted core) the two-temperature step took the worst drift from
+76.3 ppm/°C after the 27 °C trim alone (ff_hot sample 3) to 19.5 ppm/°C
+(ss_cold sample 10), and every sample ended within ±0.38 % at 27 °C. 27 of
+the 30 samples end at 15 ppm/°C or less; sample 10 misses it at all three
+corners (16.5, 19.5 and 16.0 ppm/°C) and stands in signoff/pending.
+`make budget` then gives 0.072° of LNA phase between calibrations with the
+step, against 0.157° with the 27 °C trim alone and the 0.1° that long-range
+radar asks (datasheet, section 8).
 
 signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
 KLayout and Magic, an LVS match, 64 240 µm² with 5 149 fF of extracted wire
@@ -218,7 +220,7 @@ run again in this work.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make two-temperature-mismatch` | the two-temperature step on the transistors over mismatch samples, with the drift after the 27 °C trim alone on the same part, extracted core | ran on commit 65d4b1d over the first three samples at each corner (nine of thirty, for CPU time: each sample solves about fifty operating points). Drift after the 27 °C trim alone 6.0 to 76.3 ppm/°C (ff_hot sample 3 and tt sample 3 over 60), after the step 5.3 to 14.8 ppm/°C (worst ss_cold sample 3); slope codes -12 to +3; trim codes 9 to 16 at 27 °C, then 8 to 15; error at 27 °C after both steps -0.378 to +0.274 %. The model predicted 5.0 to 7.1 ppm/°C after the step; the three samples that needed s = -12, -10 and -9 drifted 13.4, 11.1 and 14.8. A first launch of all thirty samples was stopped when runs starved beside CI hit the runner's 20-minute limit a deck; its results were discarded |
+| `make two-temperature-mismatch` | the two-temperature step on the transistors over ten mismatch samples at each corner, with the drift after the 27 °C trim alone on the same part, extracted core | ran on commit 7e24b0f over all thirty samples. Drift after the 27 °C trim alone 6.0 to 76.3 ppm/°C (tt sample 3, ff_hot samples 3 and 4 over 60); after the step 5.3 to 19.5 ppm/°C, 27 samples at 15 or less, sample 10 at 16.5 (tt), 19.5 (ss_cold) and 16.0 (ff_hot) where the model predicted 5.1 to 6.6; slope codes -12 to +5; trim codes 9 to 23 at 27 °C, then 6 to 26; error at 27 °C after both steps -0.378 to +0.274 %. The samples that needed s = -12, -10 and -9 drifted 11.1 to 14.8 ppm/°C. Every sample is in the datasheet, section 7.2 |
 | `make slope-sweep` | every slope code at the 12 drift temperatures on three mismatch samples a corner, against the model's pick | not run in this work: 384 operating points of the extracted core a sample, about 2 to 5 hours a sample on this machine |
 | `make recentre` | drift after trim with the slope code at -1, 0 and +1, that is R1 = R2 one unit either side of the built ratio, extracted core | run on commit 407b00d, where s = 0 gave 200 units: 5.9, 7.6 and 14.2 ppm/°C at tt for 199, 200 and 201 units, 13.4, 9.0 and 6.2 at ss_cold, 16.2, 22.5 and 29.1 at ff_hot; 199 is the least at tt and is built for s = 0 since b4f4013 |
 | `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | on the first cut (R1 = R2 = 198, R0 = 25.5, commit 2e1d8bf): tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4. The model of the same commit gave each sample's best R1 from 11 units below to 8 above the least drift at tt (scratch run of the model on those samples), which set the slope code at five bits. Not run again: make two-temperature-mismatch reads the same drift on the same parts |
