@@ -752,5 +752,8 @@ step fixes the part's error against the model as a line through its
 readings at 27 and 110 °C, so a bend below 27 °C goes unseen. The same
 sample reads the worst PSRR at DC (47.3 dB, section 7.3), where the EA's
 offset moves with the supply, so the EA's offset in that sample is the
-first suspect for the bend too. Not fixed: no attempt has been made yet,
-and the figure stands in signoff/pending.
+first suspect for the bend too. make slope-sweep (same commit, samples 1
+to 3 at each corner) found a second, smaller error: in five of nine samples
+the model's pick lies one or two codes further from 0 than the best code,
+up to 8.5 ppm/C worse. Not fixed: no attempt has been made yet, and the
+figure stands in signoff/pending.

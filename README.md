@@ -221,7 +221,7 @@ run again in this work.
 | Target | What it runs | Result |
 |---|---|---|
 | `make two-temperature-mismatch` | the two-temperature step on the transistors over ten mismatch samples at each corner, with the drift after the 27 °C trim alone on the same part, extracted core | ran on commit 7e24b0f over all thirty samples. Drift after the 27 °C trim alone 6.0 to 76.3 ppm/°C (tt sample 3, ff_hot samples 3 and 4 over 60); after the step 5.3 to 19.5 ppm/°C, 27 samples at 15 or less, sample 10 at 16.5 (tt), 19.5 (ss_cold) and 16.0 (ff_hot) where the model predicted 5.1 to 6.6; slope codes -12 to +5; trim codes 9 to 23 at 27 °C, then 6 to 26; error at 27 °C after both steps -0.378 to +0.274 %. The samples that needed s = -12, -10 and -9 drifted 11.1 to 14.8 ppm/°C. Every sample is in the datasheet, section 7.2 |
-| `make slope-sweep` | every slope code at the 12 drift temperatures on three mismatch samples a corner, against the model's pick | not run in this work: 384 operating points of the extracted core a sample, about 2 to 5 hours a sample on this machine |
+| `make slope-sweep` | every slope code at the 12 drift temperatures on three mismatch samples a corner, trim code of 27 °C held, against the model's pick | ran on commit 7e24b0f (each code after the first at a temperature solved in the same ngspice run). The model's pick is the best code in 4 of 9 samples; in the other 5 it lies one or two codes further from 0 (+2 for +1, -10 for -9, +3 for +2, -9 for -7, -12 for -11), up to 8.5 ppm/°C worse (ss_cold sample 3: 14.8 against 6.3). The best code keeps all nine at 9.6 ppm/°C or less. Every sample is in the datasheet, section 7.2 |
 | `make recentre` | drift after trim with the slope code at -1, 0 and +1, that is R1 = R2 one unit either side of the built ratio, extracted core | run on commit 407b00d, where s = 0 gave 200 units: 5.9, 7.6 and 14.2 ppm/°C at tt for 199, 200 and 201 units, 13.4, 9.0 and 6.2 at ss_cold, 16.2, 22.5 and 29.1 at ff_hot; 199 is the least at tt and is built for s = 0 since b4f4013 |
 | `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | on the first cut (R1 = R2 = 198, R0 = 25.5, commit 2e1d8bf): tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4. The model of the same commit gave each sample's best R1 from 11 units below to 8 above the least drift at tt (scratch run of the model on those samples), which set the slope code at five bits. Not run again: make two-temperature-mismatch reads the same drift on the same parts |
 | `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 20.6 to 40.1 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.2 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 2 µV. Once VDD was up, VREF fell back by at most 5.1 mV (ff, -40 °C, 1.62 V); during the ramp it rose and fell back by up to 116 mV (fs, 125 °C, 1.62 V); commit 2e1d8bf |
