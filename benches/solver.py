@@ -269,10 +269,11 @@ class Solver:
 
         Without the sample's mismatch the start is the same for every sample of
         a corner, and its file is named by a hash of all that the solve reads:
-        the header less its seed number (mismatch is off), the netlist, the
-        deck and the temperature. The run folder names the file it used.
+        the header less its comments and its seed number (mismatch is off),
+        the netlist, the deck and the temperature. The run folder names the
+        file it used.
         """
-        header = re.sub(r"(?m)^(\.option\s+seed=)\d+", r"\1*", seed.header)
+        header = re.sub(r"(?m)^\*.*$", "", re.sub(r"(?m)^(\.option\s+seed=)\d+", r"\1*", seed.header))
         digest = hashlib.sha256("\n".join([header, seed.netlist, body, f"{temp:.6g}"]).encode()).hexdigest()[:24]
         shared = STARTS / f"{digest}.json"
         nodes = None

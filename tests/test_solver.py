@@ -294,7 +294,7 @@ def test_trim_bench_reads_neighbours_in_one_run_and_visits_what_the_search_asks(
 class SeedRun:
     def __init__(self, folder, seed, netlist="netlist A"):
         self.folder = folder
-        self.header = f"* ss\n.param MC_MM_SWITCH=0\n.option seed={seed} \n.temp -40\n"
+        self.header = f"* ss sample {seed}\n.param MC_MM_SWITCH=0\n.option seed={seed} \n.temp -40\n"
         self.netlist = netlist
 
 
