@@ -27,17 +27,12 @@ block is a hand-written SPICE subcircuit for ngspice 45.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 6724979,
-with an empty HOME, except the three two-temperature rows. In that run
-signoff/nouref_core.toml and signoff/crossings.toml ended `SIGNOFF PASS`,
-and every row of signoff/nouref.toml was met except PSRR at DC over mismatch,
-a row of the project's own that stands in signoff/pending, and the
-two-temperature rows, whose bench processes were stopped by this work's own
-clean-up of background runs before they printed, so that run exited 1 after
-3482 s. The two_temperature bench was then run alone at the three corners
-(`signoff sim signoff/nouref.toml two_temperature`) on commit 65d4b1d, which
-differs from 6724979 only in the time a model or two-temperature run may
-take. The rows of signoff/nouref.toml simulate the core extracted from its
+Every figure below comes from `.ci/run` on a clean clone of commit 4c0dac8,
+with an empty HOME, which exited 0 after 1489 s with nothing else running.
+In that run signoff/nouref_core.toml and signoff/crossings.toml ended
+`SIGNOFF PASS`, and signoff/nouref.toml ended `SIGNOFF OPEN`: every row was
+met except PSRR at DC over mismatch, a row of the project's own that stands
+in signoff/pending. The rows of signoff/nouref.toml simulate the core extracted from its
 layout, with its wire capacitance, and the other blocks as schematics;
 signoff's own table calls this "on the schematic" because not every block is
 drawn. The corners are tt (1.80 V, 27 °C), ss_cold (ss,
@@ -93,14 +88,19 @@ ss_cold in 39.1 and 40.1 µs, and at ss, 1.62 V, 125 °C with resistors low
 the largest slope switch at 1.34 % of a unit and the slope segments
 spanning 30.92 units. All five planted faults are caught.
 
-The whole `.ci/run` of commit 6724979 took 3482 s, with eight
-two-temperature mismatch runs beside it at the lowest priority for most of
-that time, so it was not measured alone and CI's aim of 30 minutes is not
-shown to hold. The model fault no longer reruns the model bench (about ten
-minutes before); it reruns the ladder bench, about a minute. What remains
-long is the tail: the model and two-temperature benches each solve about
-fifty operating points of the extracted core in one process per corner, and
-signoff queues them after the trim bench's 90 samples.
+The whole `.ci/run` of commit 4c0dac8 took 1489 s (24.8 minutes), against
+3734 s for the landing of the slope trim. Three changes to how the benches
+solve the drawn core made the difference, with the same figures (design
+failures, 8.8 to 8.10): an operating point leaves the extraction's wire
+capacitors out and sets no nodeset on a kit resistor's body end (about
+three times faster a point); the slope sweep, the model's slope rows and the
+trim search solve several codes in one ngspice run; and each sample's start
+is solved without mismatch. In that run every sample still solved its own
+start, because the shared file's name took in the header's first comment,
+which names the sample; commit b4b87da leaves comments out of the name, and
+a trim sample at tt then took 15 s in place of 32 s. The two-temperature
+rows now come ahead of the PSRR mismatch row, so that their long runs start
+earlier. Those two changes came after the measured run.
 
 ## Design
 
