@@ -28,7 +28,9 @@ block is a hand-written SPICE subcircuit for ngspice 45.
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone of commit 4c0dac8,
-with an empty HOME, which exited 0 after 1489 s with nothing else running.
+with an empty HOME, which exited 0 after 1489 s with nothing else running;
+the same run on commit 02ea211 exited 0 after 1190 s with every figure of
+signoff/nouref.toml the same.
 In that run signoff/nouref_core.toml and signoff/crossings.toml ended
 `SIGNOFF PASS`, and signoff/nouref.toml ended `SIGNOFF OPEN`: every row was
 met except PSRR at DC over mismatch, a row of the project's own that stands
@@ -97,10 +99,12 @@ three times faster a point); the slope sweep, the model's slope rows and the
 trim search solve several codes in one ngspice run; and each sample's start
 is solved without mismatch. In that run every sample still solved its own
 start, because the shared file's name took in the header's first comment,
-which names the sample; commit b4b87da leaves comments out of the name, and
-a trim sample at tt then took 15 s in place of 32 s. The two-temperature
-rows now come ahead of the PSRR mismatch row, so that their long runs start
-earlier. Those two changes came after the measured run.
+which names the sample; commit b4b87da leaves comments out of the name (a
+second trim sample at tt then took 15 s in place of 32 s, scratch run), and
+the two-temperature rows now come ahead of the PSRR mismatch row, so that
+their long runs start earlier. With both, `.ci/run` on a clean clone of
+commit 02ea211, again alone and with an empty HOME, took 1190 s (19.8
+minutes), of which signoff/nouref.toml's rows took 818 s.
 
 ## Design
 
