@@ -296,10 +296,13 @@ def without_capacitors(text):
 
 
 def kit_internal(name):
-    """True for a body end of a kit resistor: the kit's resistor subcircuits name them t1 and t2.
+    """True for a net below the top level whose last name is t1 or t2.
 
-    A body end follows its terminal through the head resistor, so Newton
-    needs no start there; each nodeset costs ngspice a pass over the matrix in
+    The kit's resistor subcircuits name their body ends so, and a body end
+    follows its terminal through the head resistor. The only nets of ip/ so
+    named are the start-up's divider taps (xstart.t1, xstart.t2), which follow
+    SENSE through their strings. Newton needs no start on either kind, and
+    each nodeset costs ngspice a pass over the matrix in
     every iteration that the nodesets hold, and the resistors' body ends were
     1 960 of the 2 934 nodes of a run (op at tt, 50 C: 13 s with them, 2.9 s
     without, no capacitors in either).

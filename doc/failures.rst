@@ -757,3 +757,15 @@ to 3 at each corner) found a second, smaller error: in five of nine samples
 the model's pick lies one or two codes further from 0 than the best code,
 up to 8.5 ppm/C worse. Not fixed: no attempt has been made yet, and the
 figure stands in signoff/pending.
+
+8.13 A shared start that no sample shared
+-----------------------------------------
+
+Symptom: in the clean-clone run of commit 4c0dac8, build/starts/ held 112
+start files where one a corner and deck was meant, so every sample still
+solved its own start. Cause: the file's name hashed the header, and the
+header's first line is a comment that names the sample ("* tt sample 1").
+Fix: comments are left out of the hash (commit b4b87da), and the test of a
+shared start now gives each sample its own title line. A second trim sample
+at tt then read the first one's start and took 15 s in place of 32 s
+(scratch run), and .ci/run of commit 02ea211 left 38 start files.
