@@ -147,3 +147,32 @@ def step_figures(folder, figures):
         peaks.append(peak_deviation(times, vref, before, edge, stop))
         settles.append(settle_time(times, vref, before, 1e-3, edge, stop))
     return {"peak_mv": max(peaks) * 1e3, "settle_us": max(settles) * 1e6}
+
+
+def train_figures(folder, figures):
+    """VREF under a supply pulse train, each figure against VREF's mean before the train.
+
+    walk_mv is the size of the walk the train leaves: VREF's mean over its
+    last period. period_shift_mv is the largest mean over any one period,
+    which also holds the linear response to the train's mean supply step, and
+    mean_shift_mv, the mean over the whole train, keeps the sign. settle_us
+    runs from the last pulse's fall until VREF stays within 1 mV.
+    """
+    names = ("train_start_us", "train_pulses", "train_period_us", "train_width_us")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"the train deck printed no {', '.join(missing)}")
+    start, period, width = (figures[name] * 1e-6 for name in ("train_start_us", "train_period_us", "train_width_us"))
+    pulses = int(figures["train_pulses"])
+    if pulses < 1 or period <= width:
+        raise MeasureError(f"a train of {pulses} pulses of {width * 1e6:g} us every {period * 1e6:g} us")
+    times, vref = read_columns(folder / "train.wave", 1)
+    before = average(times, vref, start - 2e-6, start)
+    check_vref({"vref_mv": before * 1e3}, folder / "train.wave")
+    shifts = [average(times, vref, start + k * period, start + (k + 1) * period) - before for k in range(pulses)]
+    end = start + (pulses - 1) * period + width
+    return {"walk_mv": abs(shifts[-1]) * 1e3,
+            "period_shift_mv": max(abs(shift) for shift in shifts) * 1e3,
+            "mean_shift_mv": (average(times, vref, start, start + pulses * period) - before) * 1e3,
+            "peak_mv": peak_deviation(times, vref, before, start, times[-1]) * 1e3,
+            "settle_us": settle_time(times, vref, before, 1e-3, end) * 1e6}

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, solver, spice  # noqa: E402
 
-MEASURES = {"startup": measure.startup_figures, "step": measure.step_figures}
+MEASURES = {"startup": measure.startup_figures, "step": measure.step_figures, "train": measure.train_figures}
 
 
 def main(argv=None):

@@ -290,7 +290,8 @@ cases by hand and with a small numerical model of the core, with no circuit
 simulation, and reported the findings M1 to M9. The plan then measured the
 mirror's output conductance where it had fitted it, scaled the buffer's bias
 with the core, widened the agreement check to more codes and widened the
-budget.
+budget. The review of the model's landing added M10, measured on the
+extracted core of commit 26bcaab.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +380,21 @@ budget.
      - A supply-shift entry over 1.62 to 1.98 V at the worst PSRR at DC,
        mismatch samples included; the residue is shown and not added.
      - make budget; tests/test_budget.py
+   * - M10
+     - Logic supply bounce comes in trains of edges, and no bench had one.
+       Ten pulses of +100 mV, 200 ns wide and 1 us apart with 1 ns edges
+       walked VREF down by 0.72 mV at ss_cold on the extracted core, where
+       the 60 dB of PSRR at DC predicts 0.02 mV from the train's 20 mV mean.
+       The walk changes with the logic's activity between calibrations, and
+       the budget had no entry for it.
+     - serious
+     - A train bench from the solved operating point, and a row on its walk.
+       The cause was common-mode spikes on VA and VB, fed by the drawn
+       core's wiring and rectified by the branches (design failures, 9.1). A
+       2 pF MIM from each of VA and VB to VSS brought the walk under 0.08 mV
+       at the three corners. The budget takes the walk as an entry.
+     - supply_train_walk and supply_train_settle at the three corners;
+       make budget
 
 6. Review of the slope trim and power-down plan
 ===============================================

@@ -769,3 +769,50 @@ Fix: comments are left out of the hash (commit b4b87da), and the test of a
 shared start now gives each sample its own title line. A second trim sample
 at tt then read the first one's start and took 15 s in place of 32 s
 (scratch run), and .ci/run of commit 02ea211 left 38 start files.
+
+9. Supply robustness
+====================
+
+9.1 VREF walk under a train of supply pulses
+--------------------------------------------
+
+Symptom: ten supply pulses of +100 mV, 200 ns wide and 1 µs apart with 1 ns
+edges (train bench, commit 9e85449, extracted core) walked VREF down by
+0.49 mV at tt and 0.71 mV at ss_cold, and by 0.18 mV at ff_hot with pulses
+of -100 mV. The train's mean supply shift is 20 mV, which the PSRR at DC of
+60 dB or more carries to VREF as 0.02 mV. The schematic core walked by
+0.004 mV at ss_cold. VREF recovered after the train with a time constant of
+about 4 µs and never left the 1 mV band.
+
+Cause: supply edges put common-mode spikes on VA and VB, and the branches
+rectify them. Probes of the extracted run at ss_cold (scratch) showed VA and
+VB spiking by 31 and 29 mV at each edge, with VDD - GATE moving by up to
+25 mV, while VB - VA spiked by 4.8 mV. The drawn core couples VA to PB and
+VDD by 38.8 fF, and VB to VDD and det by 25.9 fF, where the schematic has
+none of it. Scratch reruns of the same run with extracted capacitors taken
+out located the walk:
+
+============================================================ ==================
+Extracted capacitors left out, or capacitors added           Walk (mV)
+============================================================ ==================
+none (the drawn core)                                        0.71
+the six from VA and VB to VDD, PB and det                    0.27
+every one on VA and VB except VA to VB                       0.25
+every one on GATE, EAOUT, PB, NB, NS and mirror sources      0.32
+every one on the EA's inner nets                             0.54
+those on VA and VB and the EA's inner nets                   0.13
+0.5, 1 and 2 pF from each of VA and VB to VSS                0.31, 0.19, 0.089
+2 pF from VA to VB                                           0.63
+============================================================ ==================
+
+A capacitor between VA and VB, which shorts the EA's differential input at
+the edges, left most of the walk, so the EA does not rectify it. The spikes
+themselves do: Q1 alone on VA and R0 in series with Q2 on VB respond to them
+unequally, so the loop settles at a lower core current while the train
+lasts. Fix: a 2 pF MIM from each of VA and VB to VSS (xcva, xcvb), drawn as
+a tier of its own. The walk then read 0.059 mV (tt), 0.075 mV (ss_cold) and
+0.009 mV (ff_hot), each under a fifth of its value before (train bench,
+extracted core, run on the working tree ahead of commit). The poles the caps
+add took the core loop's phase margin from 52.1 to 58.2° down to 48.7°
+(ss_cold) and 48.1° (ff_hot), against the 45° of core_loop_margin, and the
+core grew from 64 240 to 71 630 µm².

@@ -160,7 +160,7 @@ DRIVEP = [("mbp4",  P,     1,    1,    "s4_bar", "SLOPE4", "VDD"),
 # res_xhigh_po unit, its heads, and the pitches of the array
 UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
 
-MIM_SIZE, PB_MIM_SIZE = 60.0, 32.0
+MIM_SIZE, PB_MIM_SIZE, NODE_MIM_SIZE = 60.0, 32.0, 31.0
 
 # Trunks in met3 on the left, one column per net
 TRUNK_PITCH, TRUNKS = 0.8, 52
@@ -728,7 +728,9 @@ def main():
              [mos_row("nouref_core_load", LOAD, "VDD", well=True)],
              [mim("nouref_core_miller", MIM_SIZE, "first", "zero"),
               mim("nouref_core_pbcap", PB_MIM_SIZE, "PB", "VDD"),
-              mos_row("nouref_core_pair", PAIR, "tail", well=True)]]
+              mos_row("nouref_core_pair", PAIR, "tail", well=True)],
+             [mim("nouref_core_vacap", NODE_MIM_SIZE, "VA", "VSS"),
+              mim("nouref_core_vbcap", NODE_MIM_SIZE, "VB", "VSS")]]
     x0 = TRUNKS * TRUNK_PITCH + 3.0
 
     # tracks of the tier below, then of the tier above, in each channel

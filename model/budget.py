@@ -8,7 +8,10 @@ calibration thesis, chapter 3, section 2.5.3), and long-range radar asks for
 0.1 degree (chapter 1, section 1.5).
 
 Drift, supply pickup, a slow supply shift and noise change VREF between two
-calibrations of the array and count against that limit. The error left after
+calibrations of the array and count against that limit. Pickup comes in two
+entries: the linear response to ripple, and the walk that a train of logic
+supply pulses leaves on VREF, a rectified shift far above what the PSRR at DC
+predicts from the train's mean. The error left after
 trim is static, so the array's phase calibration removes it; it is listed
 with the absolute error. The trim residue of the model is part of that error
 and is shown, not added.
@@ -154,6 +157,8 @@ def budget(run=RUN, step_run=STEP_RUN):
              for mode, prefix in (("trim", "before_"), ("step", ""))}
     residue = worst({corner: trim_residue(run, corner) for corner in CORNERS})
     mismatch = worst({corner: mismatch_after_trim(run, corner) for corner in CORNERS})
+    walk = worst({corner: figure(Path(run, "train", corner, "command.log"), "walk_mv") * 1e-3
+                  for corner in CORNERS})
     ripple = worst({corner: pickup(CHIRP_RIPPLE, figure(Path(run, "psrr", corner, "command.log"),
                                                        "worst_10khz_1mhz_db")) for corner in CORNERS})
     shift = worst({folder.name: pickup(SUPPLY_SHIFT, figure(folder / "command.log", "dc_db"))
@@ -169,6 +174,8 @@ def budget(run=RUN, step_run=STEP_RUN):
          "extracted core, make two-temperature-mismatch", "between"),
         (f"supply pickup, {CHIRP_RIPPLE * 1e3:g} mV ripple at the worst PSRR from 10 kHz to 1 MHz", both(ripple),
          "extracted core, psrr bench", "between"),
+        ("rectified pickup, walk under a train of ten 100 mV supply pulses", both(walk),
+         "extracted core, train bench", "between"),
         (f"supply shift of {SUPPLY_SHIFT:.2f} V at the worst PSRR at DC, mismatch included", both(shift),
          "extracted core, psrr bench", "between"),
         (f"noise 10 Hz to 10 kHz, {NOISE_PEAKS:g} x rms", both(noise["vn_uv"]), "extracted core, noise bench",
@@ -201,7 +208,7 @@ def table(rows):
         where = " / ".join(dict.fromkeys(values[mode][0] for mode in MODES))
         lines += row(f"{entry} (worst: {where})", {mode: values[mode][1] for mode in MODES}, source)
     between = {mode: total(rows, mode, ("between",)) for mode in MODES}
-    lines += row("between calibrations, sum of drift, pickup, shift and noise", between, f"limit {PHASE_LIMIT:g} deg")
+    lines += row("between calibrations, sum of drift, pickups, shift and noise", between, f"limit {PHASE_LIMIT:g} deg")
     lines += row("absolute, with the error after trim", {mode: total(rows, mode, ("between", "static"))
                                                           for mode in MODES}, "sum")
     return "\n".join(lines)

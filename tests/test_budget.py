@@ -77,7 +77,7 @@ def test_table_sums_each_mode_between_calibrations_and_shows_the_residue_apart()
             ("after trim", both(("ff_hot", 1.5e-3), ("ff_hot", 1.5e-3)), "extracted", "static"),
             ("residue", both(("tt", 1.4e-3), ("tt", 1.4e-3)), "model", "shown")]
     lines = budget.table(rows).split("\n")
-    between = lines.index("   * - between calibrations, sum of drift, pickup, shift and noise")
+    between = lines.index("   * - between calibrations, sum of drift, pickups, shift and noise")
     assert lines[between + 1:between + 5] == ["     - 3.000", "     - 0.0450", "     - 1.500", "     - 0.0225"]
     absolute = lines.index("   * - absolute, with the error after trim")
     assert lines[absolute + 1] == "     - 4.500"

@@ -152,3 +152,54 @@ def test_step_on_a_dead_reference_fails(tmp_path):
     write_wave(tmp_path / "step.wave", times, [value - 0.6 for value in values])
     with pytest.raises(measure.MeasureError):
         measure.step_figures(tmp_path, {"edge1_us": 60.0, "edge2_us": 80.0})
+
+
+TRAIN = {"train_start_us": 3, "train_pulses": 10, "train_period_us": 1, "train_width_us": 0.2}
+
+
+def train_wave(walk, tau=4e-6, stop=30e-6, points=30001):
+    """0.6 V that walks by walk during the 10 us train from 3 us and recovers with tau after it."""
+    times = [stop * k / (points - 1) for k in range(points)]
+    end = 12.2e-6
+
+    def value(time):
+        if time < 3e-6:
+            return 0.6
+        if time < end:
+            return 0.6 + walk * (time - 3e-6) / (end - 3e-6)
+        return 0.6 + walk * math.exp(-(time - end) / tau)
+    return times, [value(time) for time in times]
+
+
+@pytest.mark.parametrize("walk", [-0.0007, 0.0007])
+def test_train_walk_is_the_last_period_in_both_signs(tmp_path, walk):
+    write_wave(tmp_path / "train.wave", *train_wave(walk))
+    found = measure.train_figures(tmp_path, TRAIN)
+    # last period, 12 to 13 us: the ramp's end up to 12.2 us, then 0.8 us of recovery
+    wanted = 0.7 * (0.2 * 9.1 / 9.2 + 4 * (1 - math.exp(-0.8 / 4)))
+    assert found["walk_mv"] == pytest.approx(wanted, rel=1e-3)
+    # the period from 11 to 12 us sits higher, at the ramp's value at 11.5 us
+    assert found["period_shift_mv"] == pytest.approx(0.7 * 8.5 / 9.2, rel=1e-3)
+    assert math.copysign(1, found["mean_shift_mv"]) == math.copysign(1, walk)
+    assert found["peak_mv"] == pytest.approx(0.7, rel=1e-3)
+    assert found["settle_us"] == 0
+
+
+def test_train_settle_after_the_last_pulse(tmp_path):
+    write_wave(tmp_path / "train.wave", *train_wave(-0.004, tau=1e-6))
+    found = measure.train_figures(tmp_path, TRAIN)
+    # 4 mV decaying to 1 mV: 1 us * ln 4
+    assert found["settle_us"] == pytest.approx(math.log(4), abs=0.01)
+
+
+def test_train_without_its_timing_fails(tmp_path):
+    write_wave(tmp_path / "train.wave", *train_wave(-0.0007))
+    with pytest.raises(measure.MeasureError, match="train_width_us"):
+        measure.train_figures(tmp_path, {name: value for name, value in TRAIN.items() if name != "train_width_us"})
+
+
+def test_train_on_a_dead_reference_fails(tmp_path):
+    times, values = train_wave(-0.0007)
+    write_wave(tmp_path / "train.wave", times, [value - 0.6 for value in values])
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.train_figures(tmp_path, TRAIN)
