@@ -15,7 +15,9 @@
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-xmt   tail  PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; two PB units, 0.95 uA
+xrt1  VDD   rt1   VSS   nouref_unit16                                                                      ; 32 units, 65 mV at 0.95 uA
+xrt2  rt1   st    VSS   nouref_unit16
+xmt   tail  PT    st    VDD   sky130_fd_pr__pfet_01v8_lvt w=16  l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  ; long and degenerated, copies xmtd
 xmpn  folda INN   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=23.2  as=23.2  pd=174.4 ps=174.4 nf=8 ; weak inversion, twice the area of 80/0.5 halves the 1/f power
 xmpp  foldb INP   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=23.2  as=23.2  pd=174.4 ps=174.4 nf=8 ; matched to xmpn
 
@@ -69,6 +71,25 @@ xmpc  NC    PB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=2   l=2   ad=0.58  a
 xmnc  NC    NC    snc   VSS   sky130_fd_pr__nfet_01v8     w=1   l=16  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; weak diode lifts NC above the sinks' saturation
 
 * ------------------------------------------------------------------------------
+* Tail bias
+* ------------------------------------------------------------------------------
+* The tail takes the current of a replica of one folding side, so tail and
+* sinks keep their ratio as VDD moves, and so does a mismatched EA's offset.
+* Fed from PB, the tail rose by 24 %/V at ss, -40 C (xmt at 4/2 on 0.36 V,
+* and the NB finger under PB), and the worst mismatch sample lost 12 dB of
+* PSRR at DC.
+xmtsa stc   NS    stn   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; as xmsa1 and xmsa2
+xmtsb stc   NS    stn   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrtn1 stn   stn1  VSS   nouref_unit16                                                                      ; as xrsa
+xrtn2 stn1  stn2  VSS   nouref_unit16
+xrtn3 stn2  stn3  VSS   nouref_unit16
+xrtn4 stn3  VSS   VSS   nouref_unit16
+xmtc  PT    NC    stc   VSS   sky130_fd_pr__nfet_01v8     w=32  l=2   ad=9.28  as=9.28  pd=64.58 ps=64.58  ; twice xmca at twice its current, holds stc at the folding level
+xrtp1 VDD   rtp1  VSS   nouref_unit16                                                                      ; as xrt
+xrtp2 rtp1  stp   VSS   nouref_unit16
+xmtd  PT    PT    stp   VDD   sky130_fd_pr__pfet_01v8_lvt w=16  l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  ; as xmt
+
+* ------------------------------------------------------------------------------
 * PMOS mirror load
 * ------------------------------------------------------------------------------
 xmla  loada loada VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=8   ad=2.32  as=2.32  pd=16.58 ps=16.58  ; same density as xmp2, area for offset
@@ -103,7 +124,9 @@ xmrnc  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16 
 xmrnd  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Miller capacitor between the two VDD-referenced nodes
-xcc   first zero  sky130_fd_pr__cap_mim_m3_1 w=60 l=60                                                ; 7 pF, crossover near 100 kHz
+* The 2 pF on VA and on VB put two poles into the core loop near 1.5 and
+* 8 MHz, and with 7 pF here the drawn core kept 42.7 degrees at tt.
+xcc   first zero  sky130_fd_pr__cap_mim_m3_1 w=75 l=75                                                ; 11 pF, crossover near 75 kHz
 xrz1  zero  z1    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41                                    ; nulling resistor, eight units
 xrz2  z1    z2    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41
 xrz3  z2    z3    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41

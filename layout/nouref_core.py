@@ -45,7 +45,8 @@ BIAS   = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("mn2d",  N,     4,   8,   "EAOUT", "NB",    "VSS"),
           ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS")]
 
-# NB fingers that act only at power-up: PB's boost and the EA's copy of xmn2
+# NB fingers that act only at power-up: PB's boost and the EA's copy of xmn2,
+# then the replica folding side that sets the EA's tail
 BOOST  = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("mdn",   N,     4,   8,   "det",   "NB",    "VSS"),
           ("mcd",   N,     4,   4,   "VSS",   "det",   "VSS"),
@@ -57,9 +58,15 @@ BOOST  = [("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("mrnb",  N,     4,   8,   "rep",   "NB",    "VSS"),
           ("mrnc",  N,     4,   8,   "rep",   "NB",    "VSS"),
           ("mrnd",  N,     4,   8,   "rep",   "NB",    "VSS"),
+          ("mtsa",  N,     4,   8,   "stc",   "NS",    "stn"),
+          ("mtsb",  N,     4,   8,   "stc",   "NS",    "stn"),
           ("dummy", N,     4,   8,   "VSS",   "VSS",   "VSS"),
           ("miva",  N,     0.42, 1,  "detb",  "det",   "VSS"),
-          ("mbsw",  N,     1,   1,   "PB",    "detb",  "boost")]
+          ("mbsw",  N,     1,   1,   "PB",    "detb",  "boost"),
+          ("mtca",  N,     8,   2,   "PT",    "NC",    "stc"),
+          ("mtcb",  N,     8,   2,   "PT",    "NC",    "stc"),
+          ("mtcc",  N,     8,   2,   "PT",    "NC",    "stc"),
+          ("mtcd",  N,     8,   2,   "PT",    "NC",    "stc")]
 
 # Sinks in the order S A B S B A S with their bias fingers (S). The cascodes
 # follow as four 4/2 fingers a side in ABBA BAAB, so the row keeps the sinks'
@@ -96,8 +103,7 @@ MIRROR = [("dummy", PLVT,  4,   8,   "VDD",   "VDD",   "VDD"),
           ("mhold", PLVT,  8,   0.5, "first", "RESUME", "rep"),
           ("mivb",  P,     1,   1,   "detb",  "det",   "VDD")]
 
-LOAD   = [("mt",    PLVT,  4,   2,   "tail",  "PB",    "VDD"),
-          ("mpc",   PLVT,  2,   2,   "NC",    "PB",    "VDD"),
+LOAD   = [("mpc",   PLVT,  2,   2,   "NC",    "PB",    "VDD"),
           ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD"),
           ("mla",   PLVT,  8,   8,   "loada", "loada", "VDD"),
           ("mlb",   PLVT,  8,   8,   "first", "loada", "VDD"),
@@ -111,6 +117,14 @@ LOAD   = [("mt",    PLVT,  4,   2,   "tail",  "PB",    "VDD"),
           ("mrepb", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
           ("mrepc", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
           ("mrepd", PLVT,  8,   8,   "rep",   "rep",   "VDD"),
+          ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD")]
+
+# EA tail xmt and its diode xmtd, two 8/8 fingers each in ABBA
+TAIL   = [("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD"),
+          ("mta",   PLVT,  8,   8,   "tail",  "PT",    "st"),
+          ("mtda",  PLVT,  8,   8,   "PT",    "PT",    "stp"),
+          ("mtdb",  PLVT,  8,   8,   "PT",    "PT",    "stp"),
+          ("mtb",   PLVT,  8,   8,   "tail",  "PT",    "st"),
           ("dummy", PLVT,  8,   8,   "VDD",   "VDD",   "VDD")]
 
 # xmpn (A) and xmpp (B) as eight fingers each, common centroid ABBA BAAB BAAB ABBA
@@ -160,7 +174,7 @@ DRIVEP = [("mbp4",  P,     1,    1,    "s4_bar", "SLOPE4", "VDD"),
 # res_xhigh_po unit, its heads, and the pitches of the array
 UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
 
-MIM_SIZE, PB_MIM_SIZE, NODE_MIM_SIZE = 60.0, 32.0, 31.0
+MIM_SIZE, PB_MIM_SIZE, NODE_MIM_SIZE = 75.0, 32.0, 31.0
 
 # Trunks in met3 on the left, one column per net
 TRUNK_PITCH, TRUNKS = 0.8, 52
@@ -348,7 +362,11 @@ def snake(rows, count, first=1):
 # line, continue rows 0 to 11 from slot 37, RSA and RSB again in ABBA order
 # about row 6. RSN1 and RSN2 are xmns's string above and below the tap snc,
 # and RSN1 fills row 6. RSN2 ends on the upper band of row 11 to leave the
-# lower one to R2's taps.
+# lower one to R2's taps. The EA's tail strings take the free slots above:
+# RTN, the replica sink's, beside R1's last row and the mirror strings, and
+# RT and RTP in the same slots of rows 16 and 17. RTN is flipped, so that
+# its line to the trunks leaves on the upper band of row 12, clear of R1's
+# tap risers.
 #            name    from    to       units                                   jump column  flip
 STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 36)[2:],      0,           True),
            ("R2",   "VB",   "VSS",   snake((1, 2, 5, 7, 10, 11), 36)[2:],     1,           True),
@@ -362,7 +380,10 @@ STRINGS = [("R1",   "VA",   "VSS",   snake((0, 3, 4, 8, 9, 12), 36)[2:],      0,
            ("RSA",  "sa",   "VSS",   snake((2, 5, 7, 10), 16, 37),            2,           False),
            ("RSB",  "sb",   "VSS",   snake((3, 4, 8, 9), 16, 37),             3,           False),
            ("RSN1", "sns",  "snc",   snake((6,), 22, 30),                     0,           True),
-           ("RSN2", "snc",  "VSS",   snake((11,), 16, 37),                    0,           True)]
+           ("RSN2", "snc",  "VSS",   snake((11,), 16, 37),                    0,           True),
+           ("RTN",  "stn",  "VSS",   snake((12, 13, 14, 15), 16, 37),         2,           True),
+           ("RT",   "VDD",  "st",    snake((16,), 32, 17),                    0,           False),
+           ("RTP",  "VDD",  "stp",   snake((17,), 32, 17),                    0,           False)]
 PARALLEL = {"R0": 4}
 
 # slope taps, by the units above them
@@ -730,7 +751,8 @@ def main():
               mim("nouref_core_pbcap", PB_MIM_SIZE, "PB", "VDD"),
               mos_row("nouref_core_pair", PAIR, "tail", well=True)],
              [mim("nouref_core_vacap", NODE_MIM_SIZE, "VA", "VSS"),
-              mim("nouref_core_vbcap", NODE_MIM_SIZE, "VB", "VSS")]]
+              mim("nouref_core_vbcap", NODE_MIM_SIZE, "VB", "VSS"),
+              mos_row("nouref_core_tail", TAIL, "VDD", well=True)]]
     x0 = TRUNKS * TRUNK_PITCH + 3.0
 
     # tracks of the tier below, then of the tier above, in each channel
