@@ -48,7 +48,7 @@ rq0    q0    s0    1k
 
 .control
 set num_threads=1
-tran 20n 30u
+tran 50n 24u
 echo "figure train_start_us = 3"
 echo "figure train_pulses = 10"
 echo "figure train_period_us = 1"
