@@ -391,8 +391,10 @@ extracted core of commit 26bcaab.
      - A train bench from the solved operating point, and a row on its walk.
        The cause was common-mode spikes on VA and VB, fed by the drawn
        core's wiring and rectified by the branches (design failures, 9.1). A
-       2 pF MIM from each of VA and VB to VSS brought the walk under 0.08 mV
-       at the three corners. The budget takes the walk as an entry.
+       2 pF MIM from each of VA and VB to VSS brought the walk under 0.1 mV
+       at the three corners, and an 11 pF Miller capacitor in place of 7 pF
+       restored the core loop's margin (design failures, 9.2). The budget
+       takes the walk as an entry.
      - supply_train_walk and supply_train_settle at the three corners;
        make budget
 

@@ -587,9 +587,28 @@ channels.
   (psrr bench, 30 samples at ss_cold, schematic), no better than attempt 2,
   so the cascode bias is not the path. Not drawn.
 
-What is left points at the pair itself (L = 0.5 µm, where its drains follow
-the folding nodes) or at the PMOS load's matching, which only a change to
-the drawn EA would reach. The row stays open with its best figure.
+* Attempt 4: a tail that keeps its ratio to the sinks. On the worst
+  schematic sample at ss_cold the PB-fed tail rose by 23.7 %/V with VDD,
+  17 %/V of it from xmt itself (4/2 with 0.36 V across it) and 6 %/V
+  through PB, whose NB finger has PB on its drain, while the sinks moved by
+  1.3 %/V. An ideal source of the same current in place of xmt took that
+  sample from 48.9 to 60.9 dB (scratch), so the tail is the path. xmt is
+  now a degenerated 16/8 copy of a diode (xmtd) that carries the current
+  of a replica folding side: two sinks as xmsa1 and xmsa2 under their own
+  64 units and a cascode on NC. Its worst sample read 55.9 dB on the
+  schematic (none under 50 dB, against 48.9 dB and three on the same
+  baseline) and 56.5 dB on the drawn core (signoff run of nouref.toml on
+  commit fa0fd5d, 30 samples at ss_cold, extracted). Two variants that were tried first fell short:
+  a tail on a GATE-driven mirror finger (48.95 dB, because at ss_cold GATE
+  sits at 0.58 V and the finger kept 0.26 V across it against 0.20 V of
+  VDSAT) and 64 units under xmt and xmtd (54.5 dB, with only 0.22 V left
+  across xmt). The replica draws 0.95 µA more from the supply.
+
+The row is met with attempt 4. Note that removing a device from a hand
+copy of a deck changes every later mismatch draw, because the kit draws in
+instance order. The ideal tail of attempt 4 was therefore placed beside
+xmt, whose drain went to a dummy source, and the sample's offset and
+currents matched the signoff run.
 
 8. Slope trim
 =============
@@ -755,8 +774,12 @@ offset moves with the supply, so the EA's offset in that sample is the
 first suspect for the bend too. make slope-sweep (same commit, samples 1
 to 3 at each corner) found a second, smaller error: in five of nine samples
 the model's pick lies one or two codes further from 0 than the best code,
-up to 8.5 ppm/C worse. Not fixed: no attempt has been made yet, and the
-figure stands in signoff/pending.
+up to 8.5 ppm/C worse. No fix was aimed at it. make two-temperature-mismatch
+on commit b6e5635, after the EA's replica tail of 7.3 and the capacitors of
+9.1, ended every one of its thirty samples at 14.0 ppm/C or less. That
+netlist change also changes the kit's mismatch draws, so the two runs
+simulate different parts and do not show whether the bend came from the
+EA's offset. The item left signoff/pending with that run.
 
 8.13 A shared start that no sample shared
 -----------------------------------------
@@ -812,7 +835,31 @@ unequally, so the loop settles at a lower core current while the train
 lasts. Fix: a 2 pF MIM from each of VA and VB to VSS (xcva, xcvb), drawn as
 a tier of its own. The walk then read 0.059 mV (tt), 0.075 mV (ss_cold) and
 0.009 mV (ff_hot), each under a fifth of its value before (train bench,
-extracted core, run on the working tree ahead of commit). The poles the caps
-add took the core loop's phase margin from 52.1 to 58.2° down to 48.7°
-(ss_cold) and 48.1° (ff_hot), against the 45° of core_loop_margin, and the
-core grew from 64 240 to 71 630 µm².
+extracted core, commit 36c6c05). With the EA's replica tail of 7.3 and the
+Miller capacitor of 9.2 it reads 0.072, 0.096 and 0.014 mV (signoff sim of
+the train bench on commit b6e5635). A smaller cap on VB alone does not
+serve: 2 pF on VA with 1 or 0.5 pF on VB left 0.18 and 0.27 mV at ss_cold
+(scratch reruns of the same run), so both branches rectify.
+
+9.2 Core loop margin lost to the branch capacitors
+--------------------------------------------------
+
+Symptom: with the 2 pF MIMs of 9.1 the core loop's phase margin fell from
+between 52.1 and 58.2° to 48.7° (ss_cold) and 48.1° (ff_hot) on the drawn
+core, and
+with the EA's replica tail of 7.3 as well to 42.7° (tt), 44.6° (ss_cold)
+and 46.7° (ff_hot), against the 45° of core_loop_margin (core_loop bench,
+extracted core). Cause: the loop senses VB - VA, the difference of the two
+branch impedances, and with equal capacitors on both nodes that difference
+falls off with two poles, near 1/(2π R_B C) and 1/(2π R_A C), where small
+wiring capacitance had left them far above the crossover. The replica tail
+carries its design current at ss_cold (0.69 µA against 0.60 µA), which
+raised the crossover from 93 to 107 kHz on the schematic. A smaller cap on
+VB would have kept the margin (49.4° at tt with 0.5 pF, scratch) but not
+the walk (9.1). Fix: the Miller capacitor at 11 pF in place of 7 pF, which
+moves the crossover to 61 to 73 kHz. The margin then reads 50.1° (tt),
+52.4° (ss_cold) and 52.3° (ff_hot) (signoff run of nouref.toml on commit
+fa0fd5d). The lower crossover costs PSRR between 10 kHz and 1 MHz, whose
+worst point fell from 31.8 to 31.0 dB at ff_hot and from 40.4 to 38.5 dB
+at ss_cold, and the start-up at ss_cold now settles in 41.7 µs against
+39.5 µs.

@@ -27,14 +27,12 @@ block is a hand-written SPICE subcircuit for ngspice 45.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 4c0dac8,
-with an empty HOME, which exited 0 after 1489 s with nothing else running;
-the same run on commit 02ea211 exited 0 after 1190 s with every figure of
-signoff/nouref.toml the same.
-In that run signoff/nouref_core.toml and signoff/crossings.toml ended
-`SIGNOFF PASS`, and signoff/nouref.toml ended `SIGNOFF OPEN`: every row was
-met except PSRR at DC over mismatch, a row of the project's own that stands
-in signoff/pending. The rows of signoff/nouref.toml simulate the core extracted from its
+Every figure below comes from the signoff run of signoff/nouref.toml on
+commit fa0fd5d, in which every row was met, and from the runs of
+signoff/nouref_core.toml and signoff/crossings.toml on commit b6e5635, which
+ended `SIGNOFF PASS`. The train rows come from signoff sim of the train bench
+at the three corners on commit b6e5635, after its time step was raised.
+signoff/pending holds no item. The rows of signoff/nouref.toml simulate the core extracted from its
 layout, with its wire capacitance, and the other blocks as schematics;
 signoff's own table calls this "on the schematic" because not every block is
 drawn. The corners are tt (1.80 V, 27 °C), ss_cold (ss,
@@ -45,66 +43,60 @@ each figure's source.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| VREF at code 16, before trim, tt | 594 to 606 mV | 600.56 mV | main |
-| VREF at code 16, before trim, every corner | 570 to 630 mV | 600.34 to 601.64 mV | main |
-| Drift after trim at 27 °C, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 6.0 (tt), 13.6 (ss_cold), 15.9 ppm/°C (ff_hot) | drift |
-| Error at 27 °C after the model's production trim, 30 samples per corner | ±0.4 % | -0.257 to +0.253 % | trim |
-| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -4.42 to +5.22 % | trim |
-| PSRR at DC | ≥ 50 dB | 60.7 dB (ss_cold) to 77.9 dB | psrr |
+| VREF at code 16, before trim, tt | 594 to 606 mV | 600.61 mV | main |
+| VREF at code 16, before trim, every corner | 570 to 630 mV | 600.40 to 601.78 mV | main |
+| Drift after trim at 27 °C, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 5.9 (tt), 13.7 (ss_cold), 16.8 ppm/°C (ff_hot) | drift |
+| Error at 27 °C after the model's production trim, 30 samples per corner | ±0.4 % | -0.231 to +0.244 % | trim |
+| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -2.70 to +4.50 % | trim |
+| PSRR at DC | ≥ 50 dB | 59.8 dB (ss_cold) to 74.6 dB | psrr |
 | PSRR at 1 MHz | ≥ 26 dB | 43.9 dB (ss_cold) to 47.4 dB | psrr |
 | PSRR at 1 MHz (stretch) | ≥ 36 dB | 43.9 dB, met | psrr |
-| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.65 to 1.31 mV | step |
-| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 1.63 µs (ff_hot); within 1 mV throughout at tt and ss_cold | step |
-| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 20.7 to 39.5 µs (worst ss_cold) | startup |
+| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.77 to 1.52 mV | step |
+| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 2.17 µs (tt), 2.03 µs (ff_hot); within 1 mV throughout at ss_cold | step |
+| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 23.5 to 41.7 µs (worst ss_cold) | startup |
 | Start-up injection after start | ≤ 1 nA | 0.23 nA (ff_hot) or less | startup |
-| Supply current with the DAC string, tt | ≤ 40 µA | 37.7 µA | supply |
-| Core loop phase margin | ≥ 45° | 52.1° (ff_hot) to 58.2° | core_loop |
+| Supply current with the DAC string, tt | ≤ 40 µA | 38.7 µA | supply |
+| Core loop phase margin | ≥ 45° | 50.1° (tt) to 52.4° | core_loop |
 | Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 64.5° (ff_hot) to 72.0° | buffer_loop |
-| Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.072 to 0.143 mV | model |
-| Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 59.0 to 73.9 µV rms, met | noise |
-| PSRR at DC, 30 mismatch samples at ss_cold (project row) | ≥ 50 dB | 47.3 dB, two samples under 50 dB, **missed** | psrr |
-| Drift after the two-temperature step (project row) | ≤ 60 ppm/°C | 6.0 (tt), 6.2 (ss_cold), 5.3 ppm/°C (ff_hot) | two_temperature |
-| Error at 27 °C after both steps (project row) | ±0.4 % | -0.222 to +0.093 % | two_temperature |
-| Drift after the two-temperature step (project stretch row) | ≤ 15 ppm/°C | 6.2 ppm/°C, met | two_temperature |
-| Model against transistors on VREF(110 °C) - VREF(27 °C), s = -16, 0, +15 (project row) | ≤ 0.1 mV | 0.020 to 0.042 mV | model |
+| Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.061 to 0.142 mV | model |
+| Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 55.2 to 72.0 µV rms, met | noise |
+| PSRR at DC, 30 mismatch samples at ss_cold (project row) | ≥ 50 dB | 56.5 dB in the worst sample | psrr |
+| Drift after the two-temperature step (project row) | ≤ 60 ppm/°C | 5.9 (tt), 6.1 (ss_cold), 5.1 ppm/°C (ff_hot) | two_temperature |
+| Error at 27 °C after both steps (project row) | ±0.4 % | -0.213 to +0.102 % | two_temperature |
+| Drift after the two-temperature step (project stretch row) | ≤ 15 ppm/°C | 6.1 ppm/°C, met | two_temperature |
+| Model against transistors on VREF(110 °C) - VREF(27 °C), s = -16, 0, +15 (project row) | ≤ 0.1 mV | 0.032 to 0.038 mV | model |
 | Model's ladder against the ladder alone (project row) | ≤ 0.3 mV | 0.041 to 0.043 mV | ladder |
+| Walk of VREF under ten 100 mV supply pulses, 200 ns every 1 µs (project row) | ≤ 0.15 mV | 0.014 (ff_hot), 0.072 (tt), 0.096 mV (ss_cold) | train |
+| Back within 1 mV after the train (project row) | ≤ 5 µs | within 1 mV throughout at every corner | train |
 
-Over mismatch (`make two-temperature-mismatch` on commit 7e24b0f, thirty
+Over mismatch (`make two-temperature-mismatch` on commit b6e5635, thirty
 samples, extracted core) the two-temperature step took the worst drift from
-76.3 ppm/°C after the 27 °C trim alone (ff_hot sample 3) to 19.5 ppm/°C
-(ss_cold sample 10), and every sample ended within ±0.38 % at 27 °C. 27 of
-the 30 samples end at 15 ppm/°C or less; sample 10 misses it at all three
-corners (16.5, 19.5 and 16.0 ppm/°C) and stands in signoff/pending.
-`make budget` then gives 0.072° of LNA phase between calibrations with the
-step, against 0.157° with the 27 °C trim alone and the 0.1° that long-range
-radar asks (datasheet, section 8).
+60.4 ppm/°C after the 27 °C trim alone (ss_cold sample 6) to 14.0 ppm/°C
+(ff_hot sample 2), and every sample ended within -0.231 to +0.274 % at
+27 °C. `make budget` then gives 0.051° of LNA phase between calibrations
+with the step, against 0.120° with the 27 °C trim alone and the 0.1° that
+long-range radar asks (datasheet, section 8). The walk under trains of
+supply pulses is an entry of its own, 0.096 mV or 0.0014°.
 
 signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
-KLayout and Magic, an LVS match, 64 240 µm² with 5 149 fF of extracted wire
+KLayout and Magic, an LVS match, 78 544 µm² with 6 299 fF of extracted wire
 capacitance, and its own row (output current into a fixed res_high_po,
 1.048 to 2.076 µA against 1.01 to 2.14 µA). signoff/crossings.toml passes at
-eight crossed corners on the schematic: VREF 598.8 to 601.4 mV, core loop
-margin 53.4° to 59.9°, buffer margin 64.3° to 72.4°, start-up at ff,
--40 °C, 1.98 V in 24.6 µs, start-up with the EA pair skewed by 8 mV at
-ss_cold in 39.1 and 40.1 µs, and at ss, 1.62 V, 125 °C with resistors low
+eight crossed corners on the schematic: VREF 598.9 to 601.6 mV, core loop
+margin 49.9° to 55.4°, buffer margin 64.3° to 72.4°, start-up at ff,
+-40 °C, 1.98 V in 23.6 µs, start-up with the EA pair skewed by 8 mV at
+ss_cold in 39.6 and 40.2 µs, and at ss, 1.62 V, 125 °C with resistors low
 the largest slope switch at 1.34 % of a unit and the slope segments
 spanning 30.92 units. All five planted faults are caught.
 
-The whole `.ci/run` of commit 4c0dac8 took 1489 s (24.8 minutes), against
-3734 s for the landing of the slope trim. Three changes to how the benches
-solve the drawn core made the difference, with the same figures (design
-failures, 8.8 to 8.10): an operating point leaves the extraction's wire
-capacitors out and sets no nodeset on a kit resistor's body end (about
-three times faster a point); the slope sweep, the model's slope rows and the
-trim search solve several codes in one ngspice run; and each sample's start
-is solved without mismatch. In that run every sample still solved its own
-start, because the shared file's name took in the header's first comment,
-which names the sample; commit b4b87da leaves comments out of the name (a
-second trim sample at tt then took 15 s in place of 32 s, scratch run), and
-the two-temperature rows now come ahead of the PSRR mismatch row, so that
-their long runs start earlier. With both, `.ci/run` on a clean clone of
-commit 02ea211, again alone and with an empty HOME, took 1190 s (19.8
-minutes), of which signoff/nouref.toml's rows took 818 s.
+The last clean-clone `.ci/run` recorded here, of commit 9e85449 with an
+empty HOME and nothing else running, took 1247 s. Since then the rows of
+signoff/nouref.toml gained the train bench, three transients of the drawn
+core. In the signoff run of nouref.toml on commit fa0fd5d its rows took
+1190 s, and the train bench took about 300 s a corner at 20 ns steps to
+30 µs. It now runs at 50 ns steps to 24 µs, which took 133 s at ss_cold
+alone against 252 s, with the same walk to within 0.001 mV. The earlier
+speed work is in design failures, 8.8 to 8.10 and 8.13.
 
 ## Design
 
@@ -117,7 +109,12 @@ trim tap through a 1.1 MΩ, 1.4 pF filter, and its load and tail take the
 bias line PB through 1.1 MΩ with 2 pF to VDD, so ripple on PB and on the
 ladder stays off VREF above the loops' crossovers. The EA's folding sinks
 are degenerated by 64 resistor units a side and biased from their own core
-mirror finger, which keeps their 1/f noise out of VREF.
+mirror finger, which keeps their 1/f noise out of VREF. The EA's tail copies
+a replica of one folding side through a degenerated diode, so the tail keeps
+its ratio to the sinks as VDD moves, and a mismatched EA's offset moves with
+it no more. VA and VB each carry a 2 pF MIM to VSS: without them the drawn
+core's wiring put spikes of some 30 mV on both at every supply edge, and
+the branches rectified them into a walk of VREF under trains of edges.
 
 R0 is 25.25 units of the one res_xhigh_po unit, and R1 = R2 is 199 + s
 units, where s is the slope code on SLOPE4..SLOPE0 (two's complement, -16 to
@@ -224,8 +221,8 @@ run again in this work.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make two-temperature-mismatch` | the two-temperature step on the transistors over ten mismatch samples at each corner, with the drift after the 27 °C trim alone on the same part, extracted core | ran on commit 7e24b0f over all thirty samples. Drift after the 27 °C trim alone 6.0 to 76.3 ppm/°C (tt sample 3, ff_hot samples 3 and 4 over 60); after the step 5.3 to 19.5 ppm/°C, 27 samples at 15 or less, sample 10 at 16.5 (tt), 19.5 (ss_cold) and 16.0 (ff_hot) where the model predicted 5.1 to 6.6; slope codes -12 to +5; trim codes 9 to 23 at 27 °C, then 6 to 26; error at 27 °C after both steps -0.378 to +0.274 %. The samples that needed s = -12, -10 and -9 drifted 11.1 to 14.8 ppm/°C. Every sample is in the datasheet, section 7.2 |
-| `make slope-sweep` | every slope code at the 12 drift temperatures on three mismatch samples a corner, trim code of 27 °C held, against the model's pick | ran on commit 7e24b0f (each code after the first at a temperature solved in the same ngspice run). The model's pick is the best code in 4 of 9 samples; in the other 5 it lies one or two codes further from 0 (+2 for +1, -10 for -9, +3 for +2, -9 for -7, -12 for -11), up to 8.5 ppm/°C worse (ss_cold sample 3: 14.8 against 6.3). The best code keeps all nine at 9.6 ppm/°C or less. Every sample is in the datasheet, section 7.2 |
+| `make two-temperature-mismatch` | the two-temperature step on the transistors over ten mismatch samples at each corner, with the drift after the 27 °C trim alone on the same part, extracted core | ran on commit b6e5635 over all thirty samples. Drift after the 27 °C trim alone 7.9 to 60.4 ppm/°C (ss_cold sample 6 over 60); after the step 5.1 to 14.0 ppm/°C, every sample at 15 or less, where the model predicted 4.8 to 7.3; slope codes -8 to +10; trim codes 11 to 17 at 27 °C, then 8 to 21; error at 27 °C after both steps -0.231 to +0.274 %. On commit 7e24b0f, before the EA's replica tail, it gave 5.3 to 19.5 ppm/°C after the step on other mismatch draws. Every sample is in the datasheet, section 7.2 |
+| `make slope-sweep` | every slope code at the 12 drift temperatures on three mismatch samples a corner, trim code of 27 °C held, against the model's pick | ran on commit 7e24b0f, before the EA's replica tail, and not run again (each code after the first at a temperature solved in the same ngspice run). The model's pick is the best code in 4 of 9 samples; in the other 5 it lies one or two codes further from 0 (+2 for +1, -10 for -9, +3 for +2, -9 for -7, -12 for -11), up to 8.5 ppm/°C worse (ss_cold sample 3: 14.8 against 6.3). The best code keeps all nine at 9.6 ppm/°C or less. Every sample is in the datasheet, section 7.2 |
 | `make recentre` | drift after trim with the slope code at -1, 0 and +1, that is R1 = R2 one unit either side of the built ratio, extracted core | run on commit 407b00d, where s = 0 gave 200 units: 5.9, 7.6 and 14.2 ppm/°C at tt for 199, 200 and 201 units, 13.4, 9.0 and 6.2 at ss_cold, 16.2, 22.5 and 29.1 at ff_hot; 199 is the least at tt and is built for s = 0 since b4f4013 |
 | `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | on the first cut (R1 = R2 = 198, R0 = 25.5, commit 2e1d8bf): tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4. The model of the same commit gave each sample's best R1 from 11 units below to 8 above the least drift at tt (scratch run of the model on those samples), which set the slope code at five bits. Not run again: make two-temperature-mismatch reads the same drift on the same parts |
 | `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 20.6 to 40.1 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.2 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 2 µV. Once VDD was up, VREF fell back by at most 5.1 mV (ff, -40 °C, 1.62 V); during the ramp it rose and fell back by up to 116 mV (fs, 125 °C, 1.62 V); commit 2e1d8bf |
