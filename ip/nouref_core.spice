@@ -134,7 +134,7 @@ xr2   VB    VSS   VSS   s4_buf s3_bar s2_bar s1_bar s0_bar nouref_ctat
 * diodes rectify the spikes: ten 100 mV pulses walked VREF by 0.71 mV on the
 * drawn core at ss, -40 C. A MIM to VSS on each node cuts the spikes. Equal
 * caps keep the branches matched, and each pole stays above 1 MHz.
-xcva  VA    VSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                            ; about 2 pF, walk 0.09 mV at ss, -40 C
+xcva  VA    VSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                            ; about 2 pF, walk under 0.1 mV at ss, -40 C
 xcvb  VB    VSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                            ; matched to xcva
 
 * ------------------------------------------------------------------------------

@@ -126,7 +126,7 @@ xmrnd  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16 
 * Miller capacitor between the two VDD-referenced nodes
 * The 2 pF on VA and on VB put two poles into the core loop near 1.5 and
 * 8 MHz, and with 7 pF here the drawn core kept 42.7 degrees at tt.
-xcc   first zero  sky130_fd_pr__cap_mim_m3_1 w=75 l=75                                                ; 11 pF, crossover near 75 kHz
+xcc   first zero  sky130_fd_pr__cap_mim_m3_1 w=75 l=75                                                ; 11 pF, crossover 61 to 73 kHz
 xrz1  zero  z1    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41                                    ; nulling resistor, eight units
 xrz2  z1    z2    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41
 xrz3  z2    z3    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41
