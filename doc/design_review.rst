@@ -291,7 +291,10 @@ simulation, and reported the findings M1 to M9. The plan then measured the
 mirror's output conductance where it had fitted it, scaled the buffer's bias
 with the core, widened the agreement check to more codes and widened the
 budget. The review of the model's landing added M10, measured on the
-extracted core of commit 26bcaab.
+extracted core of commit 26bcaab. Its fix and the fourth attempt on PSRR at
+DC over mismatch (a replica-biased EA tail, 2 pF MIMs on VA and VB and an
+11 pF Miller capacitor) change the core, and have not had a review of their
+own.
 
 .. list-table::
    :header-rows: 1

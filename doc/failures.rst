@@ -863,3 +863,30 @@ fa0fd5d). The lower crossover costs PSRR between 10 kHz and 1 MHz, whose
 worst point fell from 31.8 to 31.0 dB at ff_hot and from 40.4 to 38.5 dB
 at ss_cold, and the start-up at ss_cold now settles in 41.7 µs against
 39.5 µs.
+
+9.3 Tail string across the slope taps
+-------------------------------------
+
+Symptom: the first drawing of the EA's replica tail failed LVS. One
+extracted net joined R1's and R2's 16-unit taps, snc and ten switch
+terminals. Cause: RTN, the replica sink's string, started on the lower band
+of row 12, and its line to the trunks ran in met2 through that band, where
+the via stacks of R1's tap risers fill whole resistor heads. Fix: RTN is
+drawn flipped, so its line leaves on the upper band. DRC and LVS then passed
+(signoff run of signoff/nouref_core.toml with --only drc,lvs).
+
+9.4 Pair headroom at ff, 125 °C
+-------------------------------
+
+Symptom: a review of the EA's netlist against its operating point found
+that the comment beside the cascodes gave the pair 0.2 V from triode at
+ff, 125 °C. The ea_bias deck at ff, 1.98 V, 125 °C with resistors and
+capacitors low (signoff sim of crossings.toml on commit c7e1d3e, with
+prints of the pair's VSD and VDSAT added to a copy of the run's deck) gives
+92 mV across the pair, 33 mV above VDSAT, and a gm/ID of 18.1 per volt. On
+commit 9e85449, before the replica tail, the same deck gave 91 mV, 32 mV and
+18.1 per volt, so the tail change did not cause it. Not fixed: the comment
+now gives the measured figures. The core loop's gain at ff_hot is 73.8 dB
+and every row holds there. ea_pair_gm_id is judged at ss_cold and
+ff_cold_hv only, and no row checks the pair's VSD. At 125 °C, 18.1 per volt
+is 0.62 in units of 1/UT, against 0.56 at ff_cold_hv.

@@ -133,7 +133,8 @@ xr2   VB    VSS   VSS   s4_buf s3_bar s2_bar s1_bar s0_bar nouref_ctat
 * Supply edges reach VA and VB through the mirror and the wiring, and the
 * diodes rectify the spikes: ten 100 mV pulses walked VREF by 0.71 mV on the
 * drawn core at ss, -40 C. A MIM to VSS on each node cuts the spikes. Equal
-* caps keep the branches matched, and each pole stays above 1 MHz.
+* caps keep the branches matched. By hand, R0 with 2 pF puts VB's pole near
+* 1.5 MHz.
 xcva  VA    VSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                            ; about 2 pF, walk under 0.1 mV at ss, -40 C
 xcvb  VB    VSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                            ; matched to xcva
 

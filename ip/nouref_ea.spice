@@ -41,9 +41,9 @@ xrsb2 sb1   sb2   VSS   nouref_unit16
 xrsb3 sb2   sb3   VSS   nouref_unit16
 xrsb4 sb3   VSS   VSS   nouref_unit16
 
-* The pair sits 0.2 V from triode at ff, 125 C, so its output conductance
-* sets the folding node and passes the cascodes' gate noise to the output.
-* Hence the cascodes' area.
+* At ff, 1.98 V, 125 C the pair has 92 mV across it, 33 mV above VDSAT, so
+* its output conductance sets the folding node and passes the cascodes' gate
+* noise to the output. Hence the cascodes' area.
 xmca  loada NC    folda VSS   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58  ; weak inversion, eight times the area of 4/1 for 1/f
 xmcb  first NC    foldb VSS   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58
 
@@ -124,8 +124,9 @@ xmrnc  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16 
 xmrnd  rep   NB     VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Miller capacitor between the two VDD-referenced nodes
-* The 2 pF on VA and on VB put two poles into the core loop near 1.5 and
-* 8 MHz, and with 7 pF here the drawn core kept 42.7 degrees at tt.
+* The 2 pF on VA and on VB put two poles into the core loop, estimated by
+* hand near 1.5 and 8 MHz, and with 7 pF here the drawn core kept 42.7
+* degrees at tt.
 xcc   first zero  sky130_fd_pr__cap_mim_m3_1 w=75 l=75                                                ; 11 pF, crossover 61 to 73 kHz
 xrz1  zero  z1    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41                                    ; nulling resistor, eight units
 xrz2  z1    z2    VSS   sky130_fd_pr__res_xhigh_po  w=1.41 l=1.41
