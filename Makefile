@@ -11,7 +11,7 @@ CROSSED    := $(SIGNOFF) sim signoff/crossings.toml
 GRID       := tt,ss_cold,ff_cold_hv,sf,fs
 
 .PHONY: all deps layout test check sim sweep recentre drift-mismatch two-temperature-mismatch slope-sweep startup-mismatch \
-        startup-grid dip budget area plots layout-plot clean
+        startup-grid budget area plots layout-plot clean
 
 all: layout
 
@@ -72,18 +72,17 @@ startup-mismatch: layout
 	$(SIM) startup --corner ss_cold --samples 30 --out build/signoff/mismatch_ss_cold
 	$(CROSSED) startup --corner ff_cold_hv --samples 30 --out build/signoff/mismatch_ff_cold_hv
 
-# Every process at 1.62 and 1.98 V and at -40, 27 and 125 C, thirty runs
+# Every process at 1.62 and 1.98 V and at -40, 27 and 125 C, thirty runs from
+# a supply ramp and thirty wake-ups from power-down
 startup-grid:
 	$(CROSSED) startup --corner $(GRID) --at vdd=1.62,1.98 --at temp=-40,27,125 --out build/signoff/grid
+	$(CROSSED) wakeup --corner $(GRID) --at vdd=1.62,1.98 --at temp=-40,27,125 --out build/signoff/grid_wakeup
 
 # Drift after trim with R1 = R2 one unit either side of the built ratio
 recentre: layout
 	$(SIM) drift --corner tt,ss_cold,ff_hot --out build/signoff/recentre_mid
 	$(SIM) drift_slope_down --corner tt,ss_cold,ff_hot --out build/signoff/recentre_down
 	$(SIM) drift_slope_up --corner tt,ss_cold,ff_hot --out build/signoff/recentre_up
-
-dip: layout
-	$(SIM) dip --corner tt,ss_cold,ff_hot
 
 # Both read the runs that make check leaves in build/signoff/.
 budget:

@@ -11,7 +11,7 @@ NOUREF core_alone: core output current into a fixed resistor, EAOUT tied to GATE
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
 vret   ret   0     dc 0.3
-xcore  vdd   0     gate  gate  iout  pb    vdd   s4 s3 s2 s1 s0 nouref_core
+xcore  vdd   0     gate  gate  iout  pb    vdd   0  s4 s3 s2 s1 s0 nouref_core
 vmeter iout  load  dc 0
 xrload load  ret   0     sky130_fd_pr__res_high_po  w=0.35 l=212
 
@@ -37,7 +37,7 @@ rq0    q0    s0    1k
 * power-up boost, were set to where they rest. Once the EA's sinks moved to
 * their own line NS, tt found it as well until NB and NS were set too.
 .nodeset v(xcore.va)=0.8 v(xcore.vb)=0.8 v(xcore.e2)=0.75 v(gate)=0.7 v(xcore.det)=1.6 v(xcore.detb)=0
-.nodeset v(xcore.nb)=0.6 v(xcore.ns)=0.77
+.nodeset v(xcore.nb)=0.6 v(xcore.ns)=0.77 v(xcore.pd_bar)={vdd} v(xcore.pd_buf)=0
 
 .control
 set num_threads=1

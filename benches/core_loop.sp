@@ -12,10 +12,10 @@ NOUREF core_loop: core loop gain by double injection at EAOUT-GATE
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
 * blocks wired as in ip/nouref.spice, with the EAOUT-GATE joint opened for injection
-xcore  vdd   0     eaout gate  top  pb resume s4 s3 s2 s1 s0 nouref_core
-xstart vdd   0     gate  resume settled nouref_startup
+xcore  vdd   0     eaout gate  top  pb resume pd s4 s3 s2 s1 s0 nouref_core
+xstart vdd   0     gate  resume settled pd ready nouref_startup
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
-xbuf   vdd   0     bufin vref  vref pb settled nouref_buf
+xbuf   vdd   0     bufin vref  vref pb settled pd nouref_buf
 cwgate gate  0     10f
 cwres  resume 0    10f
 cwset  settled 0   10f
@@ -23,6 +23,8 @@ cwtop  top   0     20f
 cwtap  tap   0     20f
 cwpb   pb    0     30f
 cwref  vref  0     50f
+cwpd   pd    0     30f
+cwrdy  ready 0     10f
 xctop  top   0     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrtap1 tap   filter1 0   sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xrtap2 filter1 filter2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=50
@@ -58,6 +60,11 @@ rq3    q3    s3    1k
 rq2    q2    s2    1k
 rq1    q1    s1    1k
 rq0    q0    s0    1k
+
+* power-down pin through 1 kohm, low; READY into 1 pF
+vpd    pdin  0     0
+rpd    pdin  pd    1k
+xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ NOUREF ea_bias: EA tail margin and input pair inversion level
 .param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
-xdut   vdd   0     vref  t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
+xdut   vdd   0     vref  ready pd t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 
@@ -39,6 +39,11 @@ rq2    q2    s2    1k
 rq1    q1    s1    1k
 rq0    q0    s0    1k
 
+* power-down pin through 1 kohm, low; READY into 1 pF
+vpd    pdin  0     0
+rpd    pdin  pd    1k
+xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 .nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.8 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
 .option noopiter
 
@@ -47,8 +52,10 @@ set num_threads=1
 op
 let vref_mv = v(vref)*1000
 let kick_mv = v(xdut.xstart.kick)*1000
+let core_mv = v(xdut.xcore.va)*1000
 echo "figure vref_mv = $&vref_mv"
 echo "figure kick_mv = $&kick_mv"
+echo "figure core_mv = $&core_mv"
 
 * tail margin: VSD - VDSAT of the tail, both taken as magnitudes
 let tail_vsd = abs(@m.xdut.xcore.xea.xmt.msky130_fd_pr__pfet_01v8_lvt[vds])

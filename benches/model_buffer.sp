@@ -13,7 +13,7 @@ ipb    pb    0     dc 0.48u
 xmpb   pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vin    in    0     dc 0.6
 rin    in    inp   1.1meg
-xbuf   vdd   0     inp   vref  vref  pb    vdd   nouref_buf
+xbuf   vdd   0     inp   vref  vref  pb    vdd   0     nouref_buf
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 

@@ -13,7 +13,7 @@ NOUREF model_core: core output current into the trim ladder, start-up released
 .param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
-xcore  vdd   0     gate  gate  iout  pb    vdd   s4 s3 s2 s1 s0 nouref_core
+xcore  vdd   0     gate  gate  iout  pb    vdd   0  s4 s3 s2 s1 s0 nouref_core
 vmeter iout  top   dc 0
 xtrim  vdd   0     top   tap   t4 t3 t2 t1 t0 nouref_trim
 

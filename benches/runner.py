@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, solver, spice  # noqa: E402
 
-MEASURES = {"startup": measure.startup_figures, "step": measure.step_figures, "train": measure.train_figures}
+MEASURES = {"startup": measure.startup_figures, "step": measure.step_figures, "train": measure.train_figures,
+            "powerdown": measure.powerdown_figures, "wakeup": measure.wakeup_figures, "toggle": measure.toggle_figures,
+            "dip": measure.dip_figures}
 
 
 def main(argv=None):
@@ -34,6 +36,8 @@ def main(argv=None):
             body = spice.with_nodesets(body, solver.seed_nodes(run))
         figures = run.simulate(run.deck(body, name, args.temp, body_noise=args.body_noise,
                                         ea_offset=args.ea_offset, operating_point=args.operating_point))
+        if args.operating_point:
+            measure.check_state(figures, run.folder / f"{name}.log")
         if args.measure:
             figures |= MEASURES[args.measure](run.folder, figures)
     except (spice.BenchError, measure.MeasureError, OSError) as error:

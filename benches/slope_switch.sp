@@ -11,7 +11,7 @@ NOUREF slope_switch: on-resistance of the slope switches and the span of the slo
 .param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
-xdut   vdd   0     vref  t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
+xdut   vdd   0     vref  ready pd t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 
@@ -38,6 +38,11 @@ rq3    q3    s3    1k
 rq2    q2    s2    1k
 rq1    q1    s1    1k
 rq0    q0    s0    1k
+
+* power-down pin through 1 kohm, low; READY into 1 pF
+vpd    pdin  0     0
+rpd    pdin  pd    1k
+xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.8 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
 * From zero only gmin stepping avoids the string's false solution
@@ -73,7 +78,11 @@ foreach unit on_a8 on_a4 on_a2 on_a1 on_b16 on_b8 on_b4 on_b2 on_b1
     let switch_pct = 100 * $unit
   end
 end
+let kick_mv = v(xdut.xstart.kick)*1000
+let core_mv = v(xdut.xcore.va)*1000
 echo "figure vref_mv = $&vref_mv"
+echo "figure kick_mv = $&kick_mv"
+echo "figure core_mv = $&core_mv"
 echo "figure switch_pct = $&switch_pct"
 
 * The next op opens a new plot, so the units below m16 are carried as text
@@ -97,7 +106,11 @@ let span_units = span_r1_units
 if abs(span_r2_units - 31) > abs(span_r1_units - 31)
   let span_units = span_r2_units
 end
+let kick_high_mv = v(xdut.xstart.kick)*1000
+let core_high_mv = v(xdut.xcore.va)*1000
 echo "figure vref_high_mv = $&vref_high_mv"
+echo "figure kick_high_mv = $&kick_high_mv"
+echo "figure core_high_mv = $&core_high_mv"
 echo "figure span_r1_units = $&span_r1_units"
 echo "figure span_r2_units = $&span_r2_units"
 echo "figure span_units = $&span_units"

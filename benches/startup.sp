@@ -11,7 +11,7 @@ NOUREF startup: settling from a 10 us supply ramp, and injection after start
 .param uslope = {slope < 0 ? slope + 32 : slope}
 vsup   sup   0     pwl(0 0 10u {vdd})
 rsup   sup   vdd   10
-xdut   vdd   0     vref  t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
+xdut   vdd   0     vref  ready pd t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 
@@ -39,7 +39,12 @@ rq2    q2    s2    1k
 rq1    q1    s1    1k
 rq0    q0    s0    1k
 
-.save v(vref) @m.xdut.xstart.xms5.msky130_fd_pr__nfet_01v8_lvt[id]
+* power-down pin through 1 kohm, low; READY into 1 pF
+vpd    pdin  0     0
+rpd    pdin  pd    1k
+xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.save v(vref) v(ready) v(vdd) @m.xdut.xstart.xms5.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -51,6 +56,6 @@ echo "figure ramp_us = 10"
 meas tran vref_end avg v(vref) from=70u to=80u
 let vref_mv = vref_end*1000
 echo "figure vref_mv = $&vref_mv"
-wrdata startup.wave v(vref)
+wrdata startup.wave v(vref) v(ready) v(vdd)
 .endc
 .end

@@ -1,4 +1,4 @@
-NOUREF step: 100 mV supply step into the range and back, 1 ns edges
+NOUREF step: 100 mV supply step into the range and back, 1 ns edges, from the operating point
 
 * The runner supplies the models, the leaf cells and ip/nouref.spice.
 
@@ -10,9 +10,9 @@ NOUREF step: 100 mV supply step into the range and back, 1 ns edges
 .param slope  = 0
 .param uslope = {slope < 0 ? slope + 32 : slope}
 .param dstep = {vdd + 0.1 > 1.981 ? -0.1 : 0.1}
-vsup   sup   0     pwl(0 0 10u {vdd} 60u {vdd} 60.001u {vdd+dstep} 80u {vdd+dstep} 80.001u {vdd} 100u {vdd})
+vsup   sup   0     pwl(0 {vdd} 5u {vdd} 5.001u {vdd+dstep} 25u {vdd+dstep} 25.001u {vdd} 45u {vdd})
 rsup   sup   vdd   10
-xdut   vdd   0     vref  t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
+xdut   vdd   0     vref  ready pd t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 
@@ -40,14 +40,21 @@ rq2    q2    s2    1k
 rq1    q1    s1    1k
 rq0    q0    s0    1k
 
+* power-down pin through 1 kohm, low; READY into 1 pF
+vpd    pdin  0     0
+rpd    pdin  pd    1k
+xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.85 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
+
 .save v(vref)
 
 .control
 set num_threads=1
-tran 50n 100u uic
-echo "figure edge1_us = 60"
-echo "figure edge2_us = 80"
-meas tran vref_start avg v(vref) from=50u to=60u
+tran 50n 45u
+echo "figure edge1_us = 5"
+echo "figure edge2_us = 25"
+meas tran vref_start avg v(vref) from=3u to=5u
 let vref_mv = vref_start*1000
 echo "figure vref_mv = $&vref_mv"
 wrdata step.wave v(vref)

@@ -1,4 +1,4 @@
-NOUREF supply: supply current at code 16 with the DAC load
+NOUREF supply: supply current at code 16 with the DAC load, from the operating point
 
 * The runner supplies the models, the leaf cells and ip/nouref.spice.
 
@@ -9,9 +9,9 @@ NOUREF supply: supply current at code 16 with the DAC load
 .param code   = 16
 .param slope  = 0
 .param uslope = {slope < 0 ? slope + 32 : slope}
-vsup   sup   0     pwl(0 0 10u {vdd})
+vsup   sup   0     dc {vdd}
 rsup   sup   vdd   10
-xdut   vdd   0     vref  t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
+xdut   vdd   0     vref  ready pd t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 
@@ -39,13 +39,20 @@ rq2    q2    s2    1k
 rq1    q1    s1    1k
 rq0    q0    s0    1k
 
+* power-down pin through 1 kohm, low; READY into 1 pF
+vpd    pdin  0     0
+rpd    pdin  pd    1k
+xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.85 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
+
 .control
 set num_threads=1
-tran 0.2u 100u uic
-meas tran idd avg i(vsup) from=90u to=100u
+tran 0.1u 5u
+meas tran idd avg i(vsup) from=4u to=5u
 let idd_ua = -idd*1e6
 echo "figure idd_ua = $&idd_ua"
-meas tran vref_end avg v(vref) from=90u to=100u
+meas tran vref_end avg v(vref) from=4u to=5u
 let vref_mv = vref_end*1000
 echo "figure vref_mv = $&vref_mv"
 .endc

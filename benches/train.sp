@@ -14,7 +14,7 @@ NOUREF train: ten supply pulses of 100 mV into the range, 1 ns edges
 .param dstep  = {vdd + 0.1 > 1.981 ? -0.1 : 0.1}
 vsup   sup   0     pulse({vdd} {vdd+dstep} 3u 1n 1n 200n 1u 10)
 rsup   sup   vdd   10
-xdut   vdd   0     vref  t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
+xdut   vdd   0     vref  ready pd t4 t3 t2 t1 t0 s4 s3 s2 s1 s0 nouref
 xrdac  vref  0     0     sky130_fd_pr__res_high_po  w=0.35 l=200
 xcdac  vref  0     sky130_fd_pr__cap_mim_m3_1 w=99.5 l=99.5
 
@@ -41,6 +41,11 @@ rq3    q3    s3    1k
 rq2    q2    s2    1k
 rq1    q1    s1    1k
 rq0    q0    s0    1k
+
+* power-down pin through 1 kohm, low; READY into 1 pF
+vpd    pdin  0     0
+rpd    pdin  pd    1k
+xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .nodeset v(xdut.xcore.va)=0.75 v(xdut.xcore.vb)=0.75 v(xdut.gate)=0.85 v(xdut.top)=0.65 v(xdut.xstart.kick)=0 v(xdut.xstart.trip)=0 v(xdut.xstart.state)=0 v(xdut.xstart.sense)=0.95
 

@@ -409,8 +409,8 @@ power-down with a ready flag, went to one reviewer who had no part in it,
 with the requirements, the plan, the netlists, the datasheet and the design
 failures. The reviewer worked cases by reading and calculation and reported
 the findings S1 to S5. S1 was checked by running the model of the landed
-design against R1. S2 and S3 belong to the power-down work, which is not
-built yet.
+design against R1. S2 and S3 were checked by the power-down benches once the
+power-down work was built.
 
 .. list-table::
    :header-rows: 1
@@ -438,18 +438,25 @@ built yet.
        trigger sits active and its kick pull-up and a forced-off output stage
        draw about 0.5 and 10 uA against 0.1 uA.
      - serious
-     - A PD-driven PMOS opens the kick's pull-up and an NMOS clamps kick; the
-       buffer's output NMOS holds VREF low; det pulled low.
-     - Not built yet. Power-down rows (supply current in power-down,
-       wake-up, mode changes) come with the power-down work.
+     - A PD-driven PMOS opens the kick's pull-up and an NMOS clamps kick, so
+       kick ramps from 0 V at release as at power-up; det is pulled low so
+       that the PB boost acts at release. The buffer's part was corrected
+       by D1.
+     - powerdown_current_typical, powerdown_current and powerdown_vref;
+       wakeup_time, wakeup_off, toggle_time and toggle_off at the three
+       corners; crossed_wakeup_time and crossed_wakeup_off at ss_cold and
+       ff_cold_hv; make startup-grid (wake-ups)
    * - S3
      - A plain RC delay for READY falls by only a third within a 1 us PD
        pulse, so READY stays high while VREF is at 0 V.
      - serious
      - Only the rising edge is timed; an NMOS empties the delay's capacitor
-       while SETTLED is low or PD is high.
-     - Not built yet. READY's fall within 0.5 us comes with the power-down
-       work.
+       while SETTLED is low, another while PD is high. The delay is a copy
+       of the core current into a MIM, not an RC (design failures, 10.1).
+     - powerdown_ready_fall, wakeup_ready_fall and dip_ready_fall (0.5 us
+       after PD rises or the start-up re-arms); startup_ready,
+       wakeup_ready_early, wakeup_ready_late, toggle_ready_early,
+       toggle_ready_late and dip_ready (0 to 10 us after VREF's entry)
    * - S4
      - One slope code moves VREF(110 C) - VREF(27 C) by 0.33 mV, while
        model_agreement allows 1.5 mV at s = 0 only. An earlier fit of the
@@ -470,3 +477,58 @@ built yet.
        core run there.
      - crossed_slope_switch and crossed_slope_span at ss_hot_rlow in
        crossings.toml
+
+7. Review of the core's changes and of the plan for the rest
+============================================================
+
+The replica tail, the 2 pF MIMs on VA and VB, the 11 pF Miller capacitor and
+the slope switches, with the plan for power-down, every block drawn, CI time
+and a behavioural view, went to one reviewer who had no part in them, with
+the requirements, the plan, the kit notes, the netlists and the core's
+layout script. The reviewer worked cases by reading and calculation. D1 was
+checked by an operating point of the schematic buffer and again by the
+planted fault of section 13 of the datasheet. D2 to D4 belong to later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In power-down, with PB at VDD and SETTLED low, the buffer's xmwake
+       (VSG = 1.8 V) lifts its first node, the pair conducts backwards into
+       its floating tail and on into the mirror diode, and the mirror pulls
+       the same current out of first: 11.4 uA at tt from an operating point
+       of the schematic buffer, against 0.1 uA.
+     - serious
+     - A PD-driven PMOS (xmwpd) in series with xmwake opens that path, and a
+       PD-driven NMOS (xmpdo) holds VREF at VSS.
+     - powerdown_current_typical and powerdown_current; the planted fault
+       wake_switch_phase.patch (xmwpd on the wrong phase of PD, 7.5 uA at
+       tt) fails powerdown_current_typical
+   * - D2
+     - CI reaches about 2 000 s with power-down, three more drawn leaves and
+       no shared starts.
+     - serious
+     - A CPU budget per bench and the savings of the plan. Taken with the
+       power-down work: the step bench starts from the operating point, and
+       the wake-up, toggle and dip transients run at 0.5 us steps.
+     - CI wall time printed by .ci/run and recorded in the README. The rest
+       comes with the drawing of every leaf.
+   * - D3
+     - A behavioural view's checks can't fail on an unknown input or a stale
+       table.
+     - serious
+     - NaN on X or Z inputs and out-of-range VDD; the view checked inside
+       the benches that simulate the transistors.
+     - Not built yet; comes with the behavioural view.
+   * - D4
+     - A trim row at codes 0, 16 and 31 passes with two bits swapped or a
+       tap a unit off.
+     - minor
+     - Codes 1, 2, 4, 8 and 16, each within 0.1 unit.
+     - Not built yet; comes with the drawn ladder's own configuration.

@@ -890,3 +890,79 @@ now gives the measured figures. The core loop's gain at ff_hot is 73.8 dB
 and every row holds there. ea_pair_gm_id is judged at ss_cold and
 ff_cold_hv only, and no row checks the pair's VSD. At 125 °C, 18.1 per volt
 is 0.62 in units of 1/UT, against 0.56 at ff_cold_hv.
+
+10. Power-down and READY
+========================
+
+10.1 READY from an RC delay
+---------------------------
+
+Symptom: READY first came from SETTLED through 8.9 MΩ of res_xhigh_po and a
+3 pF MIM into an inverter, as the plan gave it. With the delay set for tt,
+READY rose 1.5 µs before VREF entered 0.5 % at ff_hot and up to 7 µs after
+it at ss_cold (wakeup bench, schematic, scratch runs). Measured from
+SETTLED's rise, VREF needed 15.3 (tt), 19.6 (ss_cold) and 11.6 µs (ff_hot)
+to settle after the 20 µs pulse, and 13.7, 16.0 and 9.4 µs after the 1 µs
+pulse, while the RC's time spreads with the resistor and capacitor corners
+and the body coefficient by about 2.2 to 1 between ss_cold and ff_hot.
+Worked through, no RC value put READY between 0 and 10 µs after VREF's
+entry at both ends. Cause: much of the core's settling after release is
+set by the EA's gm over its capacitors, and in weak inversion gm over
+current falls as 1/T, so the settling spreads less than R·C does. Fix: a
+copy of the core current charges the MIM (10.2), so the delay goes as C
+over the core current, times the inverter's threshold, which follows VDD.
+
+10.2 A full mirror finger's copy on GATE
+----------------------------------------
+
+Symptom: the first current-starved delay took its current from ten
+4/8 lvt fingers in series on GATE, to copy a mirror finger's geometry. The
+wake-up slowed from 19.5 to 28.6 µs at tt (wakeup bench, schematic). Cause:
+320 µm² of gate put about 2.6 pF on GATE, the core loop's gate line. Fix: a
+copy of a twentieth of a finger's W/L (two 1/20 lvt devices in series) with
+twenty times its 32 degeneration units as long res_xhigh_po strips, about
+0.3 pF on GATE. The wake-up went back to 19.4 µs (same bench).
+
+10.3 No lvt model beyond l = 20
+-------------------------------
+
+Symptom: the copy drawn as one pfet_01v8_lvt of 1/40 stopped ngspice with
+"could not find a valid modelname" at every corner. Cause: the kit's lvt
+bins end at l = 20 µm. Fix: two 1/20 devices in series.
+
+10.4 A short pulse woke faster than a long one
+----------------------------------------------
+
+Symptom: with the delay of 10.2, READY rose 10.3 µs after VREF's entry at
+ss_cold after the 1 µs PD pulse, while it rose 4.6 µs after it after the
+20 µs pulse (wakeup bench, extracted core, scratch run with probes). VREF
+needed 22.2 µs from SETTLED's rise after the long pulse and 15.5 µs after
+the short one. Cause: a 1 µs pulse left TOP, on 3.4 pF through the ladder,
+and BUFIN, behind the 1.1 MΩ TAP filter, partly charged, and VREF followed
+them up early. Fix: PD also empties IOUT (TOP) in the core and INP (BUFIN)
+in the buffer through 0.42/1 NMOS. Both pulses then need 20.1 and 20.7 µs at
+ss_cold (schematic), and every wake-up starts from the state of a supply
+ramp. Off, the two switches leak about 20 pA at ff_hot, 6 µV at VREF.
+
+10.5 Core-alone operating point with the PD driver
+--------------------------------------------------
+
+Symptom: once the core held its PD driver, core_current gave no value at
+tt: the runner read a false operating point (signoff run of
+signoff/nouref_core.toml, extracted core). Cause: Newton started pd_bar and
+pd_buf at 0 V, which turns the PB pull-up on in its first steps, and ngspice
+fell back to gmin stepping and settled in the zero-current state. Eight
+shuffled device orders of the same extracted netlist failed in three (scratch
+runs). Fix: core_alone.sp sets pd_bar at VDD and pd_buf at 0 V by nodeset;
+all eight orders then gave 1.41262 µA.
+
+10.6 Driver nodesets that slowed the start from zero
+----------------------------------------------------
+
+Symptom: the same two nodesets, added to the whole reference's decks, made
+the start that the benches solve from zero at ff_hot run for over ten
+minutes, where it took 10 s without them (the solver's vref deck, schematic,
+scratch reruns of one run folder). Cause: gmin stepping from zero takes a
+path that the nodesets change, and at ff_hot it crawled. Fix: the whole
+reference's decks set no nodeset on the PD drivers; only core_alone.sp,
+which solves the core on its own, keeps them.

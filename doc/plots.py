@@ -41,8 +41,11 @@ def finish(figure, axes, name, title):
     plt.close(figure)
 
 
-def wave(bench, corner):
-    return measure.read_columns(RUN / bench / corner / f"{bench}.wave", 1)
+def wave(bench, corner, count=1):
+    """The first count columns of a bench's wave file, after the time."""
+    path = RUN / bench / corner / f"{bench}.wave"
+    columns = len(path.read_text().split("\n", 1)[0].split()) // 2
+    return measure.read_columns(path, columns)[:count + 1]
 
 
 # ------------------------------------------------------------------------------
@@ -113,6 +116,24 @@ def noise_plot():
     finish(figure, axes, "noise.png", "Noise density at VREF, extracted core with body noise, noise bench")
 
 
+def mode_plot():
+    """VDD, PD, VREF and READY of the toggle bench at tt: PD high through the ramp, then five periods."""
+    times, supply, pin, vref, ready = wave("toggle", "tt", 4)
+    figure, panels = plt.subplots(4, 1, figsize=(6, 5.2), sharex=True)
+    micro = [time * 1e6 for time in times]
+    for axes, values, label in zip(panels, (supply, pin, vref, ready), ("VDD (V)", "PD (V)", "VREF (V)", "READY (V)")):
+        axes.plot(micro, values, linewidth=0.8)
+        axes.set_ylabel(label, fontsize=8)
+        axes.grid(True, alpha=0.3)
+    panels[-1].set_xlabel("time (us)")
+    figure.suptitle("PD high through the supply ramp, then toggled at 10 kHz, tt, extracted core, toggle bench",
+                    fontsize=9)
+    figure.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "powerdown.png", dpi=100, metadata={"Software": NOTE})
+    plt.close(figure)
+
+
 def curve(values, prefix):
     points = []
     for name, value in values.items():
@@ -149,8 +170,8 @@ if __name__ == "__main__":
     model_plot()
     psrr_plot()
     time_plot("startup", "startup.png", "Start-up from a 10 us supply ramp, extracted core, startup bench", "VREF (mV)")
-    time_plot("step", "step.png", "100 mV supply steps at 60 and 80 us, extracted core, step bench", "VREF (mV)",
-              start=55e-6)
+    time_plot("step", "step.png", "100 mV supply steps at 5 and 25 us, extracted core, step bench", "VREF (mV)")
     trim_plot()
     noise_plot()
+    mode_plot()
     two_temperature_plot()

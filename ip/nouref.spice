@@ -2,15 +2,15 @@
 * nouref.spice: NOUREF top level
 * ==============================================================================
 
-.subckt nouref VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0
+.subckt nouref VDD VSS VREF READY PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xcore  VDD VSS GATE GATE TOP PB RESUME SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0 nouref_core
-xstart VDD VSS GATE RESUME SETTLED nouref_startup
+xcore  VDD VSS GATE GATE TOP PB RESUME PD SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0 nouref_core
+xstart VDD VSS GATE RESUME SETTLED PD READY nouref_startup
 xtrim  VDD VSS TOP TAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 nouref_trim
-xbuf   VDD VSS BUFIN VREF VREF PB SETTLED nouref_buf
+xbuf   VDD VSS BUFIN VREF VREF PB SETTLED PD nouref_buf
 
 * TOP settles through the ladder into this MIM in about 2 us, which smooths
 * the dip in the core current that follows release at ff, 125 C, 1.62 V
@@ -34,7 +34,8 @@ xctap  BUFIN   VSS     sky130_fd_pr__cap_mim_m3_1 w=26 l=26          ; about 1.4
 * The core's own wiring comes from its extracted layout. cwgate and cwres
 * stand for the runs from the core's ports to the start-up, cwset for the
 * run from the start-up to the buffer, cwin for the run from the TAP filter
-* to the buffer.
+* to the buffer, cwpd for the PD line to three blocks and cwrdy for READY's
+* run to its pin.
 cwgate GATE   VSS 10f
 cwres  RESUME VSS 10f
 cwset  SETTLED VSS 10f
@@ -43,5 +44,7 @@ cwtap  TAP  VSS 20f
 cwin   BUFIN VSS 10f
 cwpb   PB   VSS 30f
 cwref  VREF VSS 50f
+cwpd   PD   VSS 30f
+cwrdy  READY VSS 10f
 
 .ends nouref

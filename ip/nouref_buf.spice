@@ -2,7 +2,9 @@
 * nouref_buf.spice: unity-gain output buffer
 * ==============================================================================
 
-.subckt nouref_buf VDD VSS INP INN OUT PB SETTLED
+.include nouref_driver.spice
+
+.subckt nouref_buf VDD VSS INP INN OUT PB SETTLED PD
 
 * ------------------------------------------------------------------------------
 * Bias from PB
@@ -42,7 +44,18 @@ xmout   OUT    first  VSS    VSS    sky130_fd_pr__nfet_01v8      w=20  l=2    m=
 * from first = 0 V instead, the 15 uA load charged the DAC's capacitance while
 * first climbed through its Miller capacitor, and VREF rose 0.2 V past TAP
 * before falling back.
-xmwake  first  SETTLED VDD   VDD    sky130_fd_pr__pfet_01v8      w=0.42 l=1          ad=0.12  as=0.12  pd=1.42   ps=1.42   ; regular VT, no leakage worth counting when hot
+xmwake  first  SETTLED wake  VDD    sky130_fd_pr__pfet_01v8      w=0.42 l=1          ad=0.12  as=0.12  pd=1.42   ps=1.42   ; regular VT, no leakage worth counting when hot
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* With PB at VDD, xmwake would still lift first, and the pair would conduct
+* backwards from first into its floating tail and on into the mirror, so
+* xmwpd opens that path and xmpdo holds VREF at VSS in its place.
+xdpd    VDD    VSS    PD     pd_bar pd_buf nouref_driver
+xmwpd   wake   pd_buf VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=1          ad=0.29  as=0.29  pd=2.58   ps=2.58   ; in series with xmwake, twice as wide
+xmpdo   OUT    pd_buf VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=1          ad=0.29  as=0.29  pd=2.58   ps=2.58   ; empties 20 pF from 0.6 V in about 1 us
+xmpdi   INP    pd_buf VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.42 l=1          ad=0.12  as=0.12  pd=1.42   ps=1.42   ; empties the TAP filter's 1.4 pF
 
 * ------------------------------------------------------------------------------
 * Miller compensation

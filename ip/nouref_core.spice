@@ -86,7 +86,7 @@ xs2 n1 b  sub nouref_unit16
 * Core
 * ------------------------------------------------------------------------------
 
-.subckt nouref_core VDD VSS EAOUT GATE IOUT PB RESUME SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0
+.subckt nouref_core VDD VSS EAOUT GATE IOUT PB RESUME PD SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0
 
 * slope bit drivers
 * Code s in two's complement: the 16-unit segment is shorted while SLOPE4 is
@@ -96,6 +96,21 @@ xd3 VDD VSS SLOPE3 s3_bar s3_buf nouref_driver
 xd2 VDD VSS SLOPE2 s2_bar s2_buf nouref_driver
 xd1 VDD VSS SLOPE1 s1_bar s1_buf nouref_driver
 xd0 VDD VSS SLOPE0 s0_bar s0_buf nouref_driver
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* With GATE at VDD no branch carries current. NB and NS at VSS keep the EA's
+* sinks, tail and second stage off, and det at VSS arms the PB boost, so that
+* the core leaves power-down as it leaves a supply ramp. None of these nodes
+* has a driver that fights its switch once GATE is at VDD.
+xdpd  VDD   VSS   PD    pd_bar pd_buf nouref_driver
+xmpdg GATE  pd_bar VDD  VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off: 8 pA into GATE at ff, 1.98 V, 125 C
+xmpdp PB    pd_bar VDD  VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; charges xcpb in well under 1 us
+xmpdn NB    pd_buf VSS  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate loads only on NB
+xmpds NS    pd_buf VSS  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate loads only on NS
+xmpdd det   pd_buf VSS  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; xmdet is off with PB at VDD
+xmpdo IOUT  pd_buf VSS  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empties TOP, so a short pulse wakes as a long one
 
 * mirror: one finger is 1.43 uA through 32 units
 xrs1  VDD   s1    VSS   nouref_unit16                                                                 ; two fingers share half a degeneration

@@ -3,8 +3,9 @@
 * ==============================================================================
 
 .include nouref_unit.spice
+.include nouref_driver.spice
 
-.subckt nouref_startup VDD VSS GATE RESUME SETTLED
+.subckt nouref_startup VDD VSS GATE RESUME SETTLED PD READY
 
 * ------------------------------------------------------------------------------
 * Sense: a copy of one core branch into the threshold resistor
@@ -61,6 +62,11 @@ xmi2n state  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1
 xmi2p state  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; as xmi1p, no leakage worth counting when hot
 xmsh  hold   state  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; a few kohm against 85 kohm when on
 
+* Power-down holds the trigger active, so every release starts from the
+* state of a supply ramp however short the pulse.
+xdpd  VDD    VSS    PD     pd_bar pd_buf nouref_driver
+xmpdt trip   pd_bar VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; beats xms2 while sense decays
+
 * estimated wire loads; without them the trigger's edges were fast enough to
 * stop the solver at ss, -40 C in a trial of this loop
 cwtrip  trip  VSS 5f
@@ -81,9 +87,11 @@ cwstate state VSS 5f
 * copy releases near the working current and the Miller capacitor's
 * displacement current stays within what the copy in the EA absorbs.
 xmkpa kick   RESUME kpull  VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, slow rise
-xmkpb kpull  RESUME VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmkpb kpull  RESUME kpd    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmkpd kpd    pd_buf VDD    VDD   sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; opens the pull-up in power-down, strong beside xmkpb
 xmkna kick   RESUME kdown  VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, slow fall (a regular nfet of 0.42/20 stops ngspice at ss, -40 C)
 xmknb kdown  RESUME VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmkcl kick   pd_buf VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; kick clamp, no current with the pull-up open
 xck   kick   VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF
 xms5  GATE   VDD    klim   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  ; current limit, lvt as xmkna
 xms4  klim   kick   VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off at VGS = 0, with xms5 it draws 0.23 nA from GATE at ff, 125 C
@@ -101,5 +109,41 @@ xmdpa SETTLED state  dpull  VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.
 xmdpb dpull  state  VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
 xmdn  SETTLED state  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  ; fast fall
 xcd   SETTLED VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  ; about 1 pF
+
+* ------------------------------------------------------------------------------
+* Ready flag
+* ------------------------------------------------------------------------------
+* A twentieth of a core branch charges the MIM from the moment SETTLED rises, so
+* the delay scales with the capacitor over the core current, as the core's
+* settling after release does. An RC of the same units spread 2.2 to 1
+* between ss_cold and ff_hot, where the settling spreads 1.7 to 1, and no
+* value fitted READY's window at both. xmrca and xmrcb have a twentieth of a
+* mirror finger's W/L and twenty times its 32 units. Their gates add 0.3 pF
+* to GATE.
+xrrs1 VDD    rrs1   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46                                            ; 0.34 Mohm a piece, 640 units in all
+xrrs2 rrs1   rrs2   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46
+xrrs3 rrs2   rrs3   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46
+xrrs4 rrs3   rsrc   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46
+xmrca rmid   GATE   rsrc   VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=20  ad=0.29 as=0.29 pd=2.58  ps=2.58  ; two in series, a twentieth of a finger's W/L, 70 nA
+xmrcb rdel   GATE   rmid   VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=20  ad=0.29 as=0.29 pd=2.58  ps=2.58  ; the kit's lvt model stops at l = 20
+xcrd  rdel   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4                                                ; about 2 pF
+
+* Only the rise is timed: rdel is emptied at once while SETTLED is low or PD
+* is high, and xmrfb latches it high once READY has risen, so that a supply
+* edge at the crossing can't make READY chatter. A re-arm in a supply dip
+* comes at 0.8 V, where the regular devices of SETTLED's path barely
+* conduct at ss, -40 C, so RESUME and trip also drive READY's fall directly
+* through lvt devices.
+xmsbn sbar   SETTLED VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; long, SETTLED rises slowly
+xmsbp sbar   SETTLED VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=1.98  ps=1.98
+xmre1 rdel   sbar   VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; empties rdel in 0.1 us
+xmre2 rdel   pd_buf VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmre3 rdel   trip   VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; on at 0.8 V
+xmrfb rdel   rdb    VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, the emptying NMOS wins
+xmrin rdb    rdel   VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; long, small crowbar on the slow input
+xmrip rdb    rdel   VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=1.98  ps=1.98  ; sets the threshold with xmrin
+xmrup rdb    RESUME VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; on at 0.8 V when RESUME falls
+xmron READY  rdb    VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; lvt, drives 1 pF in a few ns
+xmrop READY  rdb    VDD    VDD   sky130_fd_pr__pfet_01v8     w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .ends nouref_startup

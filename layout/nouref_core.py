@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "nouref_core.gds"
 KIT_GDS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "gds" / "sky130_fd_pr.gds"
 PNP = "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"
-PORTS = ["VDD", "VSS", "EAOUT", "GATE", "IOUT", "PB", "RESUME", "SLOPE4", "SLOPE3", "SLOPE2", "SLOPE1", "SLOPE0"]
+PORTS = ["VDD", "VSS", "EAOUT", "GATE", "IOUT", "PB", "RESUME", "PD", "SLOPE4", "SLOPE3", "SLOPE2", "SLOPE1", "SLOPE0"]
 
 LAYERS = {
     "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20), "rpoly": (66, 13),
@@ -149,6 +149,7 @@ SWITCH = [("wa1",   N,     10,   0.15, "a1",     "s0_bar", "VSS"),
           ("wb8",   N,     10,   0.15, "b8",     "s3_bar", "b4"),
           ("wb16",  N,     10,   0.15, "b16",    "s4_buf", "b8")]
 
+# bit drivers, then the power-down driver and its switches
 DRIVEN = [("mbn4",  N,     0.42, 1,    "s4_bar", "SLOPE4", "VSS"),
           ("mbn3",  N,     0.42, 1,    "s3_bar", "SLOPE3", "VSS"),
           ("mbn2",  N,     0.42, 1,    "s2_bar", "SLOPE2", "VSS"),
@@ -158,7 +159,13 @@ DRIVEN = [("mbn4",  N,     0.42, 1,    "s4_bar", "SLOPE4", "VSS"),
           ("mrn3",  N,     0.42, 1,    "s3_buf", "s3_bar", "VSS"),
           ("mrn2",  N,     0.42, 1,    "s2_buf", "s2_bar", "VSS"),
           ("mrn1",  N,     0.42, 1,    "s1_buf", "s1_bar", "VSS"),
-          ("mrn0",  N,     0.42, 1,    "s0_buf", "s0_bar", "VSS")]
+          ("mrn0",  N,     0.42, 1,    "s0_buf", "s0_bar", "VSS"),
+          ("mbnpd", N,     0.42, 1,    "pd_bar", "PD",     "VSS"),
+          ("mrnpd", N,     0.42, 1,    "pd_buf", "pd_bar", "VSS"),
+          ("mpdn",  N,     0.42, 1,    "NB",     "pd_buf", "VSS"),
+          ("mpds",  N,     0.42, 1,    "NS",     "pd_buf", "VSS"),
+          ("mpdd",  N,     0.42, 1,    "det",    "pd_buf", "VSS"),
+          ("mpdo",  N,     0.42, 1,    "IOUT",   "pd_buf", "VSS")]
 
 DRIVEP = [("mbp4",  P,     1,    1,    "s4_bar", "SLOPE4", "VDD"),
           ("mbp3",  P,     1,    1,    "s3_bar", "SLOPE3", "VDD"),
@@ -169,7 +176,11 @@ DRIVEP = [("mbp4",  P,     1,    1,    "s4_bar", "SLOPE4", "VDD"),
           ("mrp3",  P,     1,    1,    "s3_buf", "s3_bar", "VDD"),
           ("mrp2",  P,     1,    1,    "s2_buf", "s2_bar", "VDD"),
           ("mrp1",  P,     1,    1,    "s1_buf", "s1_bar", "VDD"),
-          ("mrp0",  P,     1,    1,    "s0_buf", "s0_bar", "VDD")]
+          ("mrp0",  P,     1,    1,    "s0_buf", "s0_bar", "VDD"),
+          ("mbppd", P,     1,    1,    "pd_bar", "PD",     "VDD"),
+          ("mrppd", P,     1,    1,    "pd_buf", "pd_bar", "VDD"),
+          ("mpdg",  P,     0.42, 1,    "GATE",   "pd_bar", "VDD"),
+          ("mpdp",  P,     0.42, 1,    "PB",     "pd_bar", "VDD")]
 
 # res_xhigh_po unit, its heads, and the pitches of the array
 UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
@@ -177,7 +188,7 @@ UNIT, HEAD, SLOT, ROW = 1.41, 2.16, 2.01, 6.33
 MIM_SIZE, PB_MIM_SIZE, NODE_MIM_SIZE = 75.0, 32.0, 31.0
 
 # Trunks in met3 on the left, one column per net
-TRUNK_PITCH, TRUNKS = 0.8, 52
+TRUNK_PITCH, TRUNKS = 0.8, 53
 
 # R1's taps rise to their switches in met4 and R2's in met3, so the two sets
 # cross freely. A switch path must stay under 2 % of a unit (about 28 ohm at ss,
