@@ -50,7 +50,7 @@ xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 set num_threads=1
-tran 0.5u 70u
+tran 0.2u 70u
 echo "figure dip_start_us = 2"
 echo "figure dip_end_us = 9"
 meas tran before avg v(vref) from=0 to=2u

@@ -61,11 +61,14 @@ echo "figure vb_mv = $&vb_mv"
 echo "figure top_mv = $&top_mv"
 
 
-* the output device's drain 50 mV higher: the mirror's output conductance
-alter vmeter dc = 0.05
+* The output device's drain 10 mV higher gives the mirror's output
+* conductance. The op restarts from the nodesets, and with 50 mV it found the
+* core's zero-current state at ff_hot, 20 C. The drop is printed in pA,
+* because the current itself prints to six digits only.
+alter vmeter dc = 0.01
 op
-let lift_ua = i(vmeter)*1e6
-echo "figure iout_lift_ua = $&lift_ua"
-echo "figure lift_mv = 50"
+let drop_pa = (op1.i(vmeter) - i(vmeter))*1e12
+echo "figure iout_drop_pa = $&drop_pa"
+echo "figure lift_mv = 10"
 .endc
 .end

@@ -51,7 +51,7 @@ xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 set num_threads=1
-tran 0.5u 510u uic
+tran 0.2u 510u uic
 meas tran injection avg @m.xdut.xstart.xms5.msky130_fd_pr__nfet_01v8_lvt[id] from=500u to=510u
 let injection_na = abs(injection)*1e9
 echo "figure injection_na = $&injection_na"

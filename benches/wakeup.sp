@@ -50,7 +50,7 @@ xcrdy  ready 0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 set num_threads=1
-tran 0.5u 130u
+tran 0.2u 130u
 meas tran injection avg @m.xdut.xstart.xms5.msky130_fd_pr__nfet_01v8_lvt[id] from=120u to=130u
 let injection_na = abs(injection)*1e9
 echo "figure injection_na = $&injection_na"

@@ -516,7 +516,7 @@ planted fault of section 13 of the datasheet. D2 to D4 belong to later work.
      - serious
      - A CPU budget per bench and the savings of the plan. Taken with the
        power-down work: the step bench starts from the operating point, and
-       the wake-up, toggle and dip transients run at 0.5 us steps.
+       the wake-up, toggle and dip transients run at 0.2 us steps.
      - CI wall time printed by .ci/run and recorded in the README. The rest
        comes with the drawing of every leaf.
    * - D3

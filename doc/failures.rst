@@ -966,3 +966,91 @@ scratch reruns of one run folder). Cause: gmin stepping from zero takes a
 path that the nodesets change, and at ff_hot it crawled. Fix: the whole
 reference's decks set no nodeset on the PD drivers; only core_alone.sp,
 which solves the core on its own, keeps them.
+
+10.7 READY late to fall in a supply dip
+---------------------------------------
+
+Symptom: in a 5 µs dip to 0.8 V at ss_cold the start-up re-armed, but READY
+fell only 4.6 µs later, once the supply came back (dip bench, extracted
+core, scratch run). Cause: at 0.8 V and -40 °C the regular devices on
+SETTLED's path (the trigger's second inverter, xmdn and the inverter on
+SETTLED) barely conduct, so rdel was not emptied. Fix: trip empties rdel
+through an lvt NMOS, RESUME pulls READY's inner node high through an lvt
+PMOS, and READY's output NMOS is lvt. READY then fell 0.15 µs after the
+re-arm. A first try that made the inverter on rdel lvt as well moved its
+threshold and READY's rise by 2 to 4 µs (startup bench, 11.96 µs against
+the 10 µs allowed at ss_cold), and was undone.
+
+10.8 No re-arm in a supply dip at tt and ff_hot
+-----------------------------------------------
+
+Symptom: in the same dip at tt and ff_hot RESUME stays high, READY stays
+high, and VREF falls to 423 and 433 mV and comes back within 0.5 % only
+12.3 and 6.5 µs after the supply returns (dip bench, extracted core). Cause:
+at tt the sense node falls from 0.956 to 0.50 V, half the current, but the
+trigger's always-on pull-up weakens with the supply and xms2 still holds
+trip at 0.01 V; at ss_cold sense falls to 0.19 V and the start-up re-arms
+(scratch run with probes). Not fixed: a re-arm at low supply needs a trip
+point that holds as VDD falls. dip_ready_fall and dip_ready stand in
+signoff/pending.
+
+10.9 Output conductance run in the zero-current state
+-----------------------------------------------------
+
+Symptom: the model bench stopped at ff_hot with no R1 that zeroes the slope,
+its mirror ratio read 0.317 and the two-temperature step left 92 ppm/°C
+(signoff run of nouref.toml on commit e64965a). Cause: model_core.sp solves
+the core again with its output device's drain 50 mV higher, and at 20 °C
+that op fell to gmin stepping and the core's zero-current state, which the
+core alone allows (0.00015 µA). Without the new PD switches on GATE and PB
+it did the same, so the new netlist's order, not the switches, moved it
+there. Fix: a lift of 10 mV, which Newton solves from the same start, with
+the current's drop printed in pA, and the model now rejects a lifted run
+whose current falls by 1 % or more. The model then agreed within 0.065 mV
+at ff_hot and the step gave 5.2 ppm/°C (signoff sim of both benches).
+
+10.10 A trim sample past the ladder's reach
+-------------------------------------------
+
+Symptom: trim_error missed at sample 23 of every corner, -0.57 to -1.11 %
+after trim, from 7.6 to 8.1 % low at code 16 (signoff run of nouref.toml on
+commit e64965a). The spread before trim over the 90 samples went from
+-2.7 to +4.5 % to -8.1 to +5.5 %. Cause: the netlist's new devices changed
+the order in which the fixed mismatch samples are drawn, so every sample is
+a new part, and in sample 23 VA - VB is 6.6 mV. The eight 20/0.5 lvt
+fingers of each side of the EA pair vary by about 4.5 mV each and their
+means differ by 5.2 mV (scratch run printing each finger's threshold); with
+the kit's mismatch halved, VA - VB halved as well. Tried: 40/0.5 fingers,
+320 µm a side, which the drawn core's latch-up rule LU.3 refuses
+(p-diffusion more than 15 µm from an n-tap); undone. Open: the pair as two
+rows of 20 µm fingers needs a tier of its own. trim_error stands in
+signoff/pending.
+
+10.11 Wake-up stopped at a coarse time step
+-------------------------------------------
+
+Symptom: at ss_cold on the schematic the wakeup bench at 0.5 µs steps
+stopped at 81.8 µs with "timestep too small" at a node of the trim tree
+(signoff run of crossings.toml on commit e64965a). The same deck at 0.2 or
+0.1 µs, or with Gear integration, ran through with the same VREF (scratch
+reruns). Fix: the wakeup, toggle and dip benches run at 0.2 µs steps.
+
+10.12 The READY copy on GATE raised the walk
+--------------------------------------------
+
+Symptom: the walk under ten supply pulses rose from 0.096 to 0.130 mV at
+ss_cold against 0.15 mV, and the supply step's peak at ff_hot from 1.52 to
+1.85 mV (signoff run of nouref.toml on commit e64965a). The step deck
+started from a ramp as before gave the same figures as the deck that starts
+from the operating point, so the circuit moved them, not the bench. Without
+the READY copy the walk read 0.096 mV and the step's peak 1.73 mV; without
+the PD switches on TOP and BUFIN the walk read 0.135 mV (scratch runs of
+copies of the tree). Cause: the copy's 0.3 pF of gate ties GATE to a
+channel that reaches VDD only through its 1.4 MΩ of degeneration, so at a
+supply edge GATE is pulled towards a node that lags. Fix: the copy's gate
+is switched to GATE only while the delay runs, and held at VDD once READY
+has risen.
+The walk then read 0.097 mV at ss_cold and the step's peak 1.73 mV at
+ff_hot (signoff sim of both benches). The step's peak stays 0.2 mV above
+its 1.52 mV before the power-down work; that rest was not traced to a
+device.

@@ -80,7 +80,7 @@ FILES = {
 NEEDED = {
     "unit":   ("unit_kohm", "unit_top_kohm"),
     "ladder": ("tap_ratio", "top_mv", "base_mv", "base_string_mv", "feed_ua"),
-    "core":   ("iout_ua", "core_mv", "vb_mv", "top_mv", "iout_lift_ua", "lift_mv"),
+    "core":   ("iout_ua", "core_mv", "vb_mv", "top_mv", "iout_drop_pa", "lift_mv"),
     "buffer": ("offset_0p25_uv", "offset_0p40_uv", "offset_0p55_uv", "offset_0p70_uv", "offset_0p85_uv"),
 }
 BIASES = (0.25e-6, 0.40e-6, 0.55e-6, 0.70e-6, 0.85e-6)   # PB currents of the buffer run
@@ -346,8 +346,13 @@ def fit(blocks):
     # m0 from the output current over the branch current the equations give, at the trim
     # temperature alone, so that no error with temperature is fitted away
     core_runs = blocks["core"]
-    conductance = [(core_runs[temp]["iout_ua"] - core_runs[temp]["iout_lift_ua"])
-                   / (core_runs[temp]["iout_ua"] * core_runs[temp]["lift_mv"] / 1e3) for temp in temps]
+    for temp in temps:
+        drop, current = core_runs[temp]["iout_drop_pa"] * 1e-12, core_runs[temp]["iout_ua"] * 1e-6
+        if not 0 <= drop < 0.01 * current:
+            raise ModelError(f"the core's output current falls by {drop * 1e12:.4g} pA of {current * 1e12:.4g} pA "
+                             f"when its drain is lifted at {temp:g} C: the lifted run left the working state")
+    conductance = [core_runs[temp]["iout_drop_pa"] * 1e-12
+                   / (core_runs[temp]["iout_ua"] * 1e-6 * core_runs[temp]["lift_mv"] / 1e3) for temp in temps]
     ratios = []
     for temp, slope in zip(temps, conductance):
         branch, va, _ = solve_core(q1, q2, evaluate(unit, temp), evaluate(ea_offset, temp), temp)

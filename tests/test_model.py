@@ -58,9 +58,9 @@ def blocks(mirror=0.5, ea_offset=0.0, buffer_offset=0.0, leak=0.0, ratio_error=0
         for _ in range(50):
             current = mirror * (1 + conductance * (va - top)) * branch * (1 + tilt * (temp - 27.0))
             top = (current - leak) * nouref.LADDER_UNITS * UNIT
-        lifted = current * (1 - conductance * 0.05)
+        drop = current * conductance * 0.01
         result["core"][temp] = {"iout_ua": current * 1e6, "core_mv": va * 1e3, "vb_mv": (va + ea_offset) * 1e3,
-                                "top_mv": top * 1e3, "iout_lift_ua": lifted * 1e6, "lift_mv": 50.0}
+                                "top_mv": top * 1e3, "iout_drop_pa": drop * 1e12, "lift_mv": 10.0}
         feed = 1.4e-6
         result["ladder"][temp] = {"tap_ratio": nouref.tap_ratio(16) * (1 + ratio_error),
                                   "top_mv": (feed - leak) * nouref.LADDER_UNITS * UNIT * 1e3,
@@ -121,6 +121,13 @@ def test_a_core_error_with_temperature_is_not_fitted_away(tilt):
     assert nouref.vref(parameters, 125.0) == pytest.approx(expected_vref(125.0), rel=1e-6)
     gap = abs(nouref.vref(parameters, 125.0) / transistors - 1.0)
     assert gap == pytest.approx(abs(tilt) * 98.0, rel=0.05)
+
+
+def test_a_lifted_run_in_the_zero_current_state_fails():
+    runs = blocks(conductance=0.02)
+    runs["core"][20]["iout_drop_pa"] = runs["core"][20]["iout_ua"] * 1e6 * 0.9999
+    with pytest.raises(nouref.ModelError, match="left the working state"):
+        nouref.fit(runs)
 
 
 def test_ideal_diodes_give_the_textbook_ptat_current():

@@ -44,8 +44,8 @@ def blocks(curved):
         current = MIRROR * (vbe(temp, curved) / (nouref.R1_UNITS * UNIT) + diode)
         top = current * nouref.LADDER_UNITS * UNIT
         result["core"][temp] = {"iout_ua": current * 1e6, "core_mv": vbe(temp, curved) * 1e3,
-                                "vb_mv": vbe(temp, curved) * 1e3, "top_mv": top * 1e3, "iout_lift_ua": current * 1e6,
-                                "lift_mv": 50.0}
+                                "vb_mv": vbe(temp, curved) * 1e3, "top_mv": top * 1e3, "iout_drop_pa": 0.0,
+                                "lift_mv": 10.0}
         result["ladder"][temp] = {"tap_ratio": nouref.tap_ratio(16), "top_mv": 1.4e-6 * nouref.LADDER_UNITS * UNIT * 1e3,
                                   "base_mv": 1.4e-6 * 184 * UNIT * 1e3, "base_string_mv": 1.4e-6 * 16 * UNIT * 1e3,
                                   "feed_ua": 1.4}
