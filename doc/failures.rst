@@ -1045,12 +1045,24 @@ started from a ramp as before gave the same figures as the deck that starts
 from the operating point, so the circuit moved them, not the bench. Without
 the READY copy the walk read 0.096 mV and the step's peak 1.73 mV; without
 the PD switches on TOP and BUFIN the walk read 0.135 mV (scratch runs of
-copies of the tree). Cause: the copy's 0.3 pF of gate ties GATE to a
-channel that reaches VDD only through its 1.4 MΩ of degeneration, so at a
-supply edge GATE is pulled towards a node that lags. Fix: the copy's gate
-is switched to GATE only while the delay runs, and held at VDD once READY
-has risen.
-The walk then read 0.097 mV at ss_cold and the step's peak 1.73 mV at
-ff_hot (signoff sim of both benches). The step's peak stays 0.2 mV above
-its 1.52 mV before the power-down work; that rest was not traced to a
-device.
+copies of the tree). Cause: the copy's 0.3 pF of gate hangs on GATE, and its
+channel ends on rdel, which the delay's MIM tied to VSS, so GATE saw a
+ground-side load at every supply edge. A 1 pF MIM from the copy's source to
+VDD left 0.127 mV (scratch run). Fix: the delay's MIM goes from rdel to VDD,
+which times the same ramp. The walk then read 0.090 mV at ss_cold (signoff
+sim of the train bench on the fix). The step's peak at ff_hot stays about
+0.2 mV above its 1.52 mV before the power-down work; that rest was not
+traced to a device.
+
+10.13 A start from zero that crawled at tt
+------------------------------------------
+
+Symptom: a first fix of 10.12 switched the copy's gate between GATE and VDD
+from READY's inner node. The start that the benches solve from zero then
+took 540 to 590 s at tt, against 12 to 73 s at the other corners, and every
+bench at tt waited for it (signoff run of nouref.toml on commit 00c62b1,
+stopped). Cause: the switch closed a loop from rdel through READY's
+inverter back to the copy, and gmin stepping from zero crawled through it.
+The same deck with nodesets on rdel, its inverter and READY took 23 s, and
+without the loop 15 s (scratch reruns). Fix: the MIM to VDD of 10.12, which
+needs no switch; the three starts then took 11 to 17 s.

@@ -120,20 +120,17 @@ xcd   SETTLED VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                       
 * value fitted READY's window at both. xmrca and xmrcb have a twentieth of a
 * mirror finger's W/L and twenty times its 32 units.
 *
-* The copy's gate is on GATE only while the delay runs. Left on it, 0.3 pF
-* from GATE to a channel that follows VDD through 1.4 Mohm raised the walk
-* under a train of supply pulses from 0.096 to 0.130 mV at ss_cold. xmrgn
-* turns off before xmrgp turns on, and back, because GATE sits at least
-* 0.6 V below VDD.
-xmrgn rgate  rdb    GATE   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; off: picoamps into GATE at ff, 125 C
-xmrgp rgate  rdb    VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; holds the copy off once READY is high
+* The copy's 0.3 pF of gate hangs on GATE, so the MIM goes to VDD: with it
+* to VSS, GATE saw the copy's channel as a ground-side load, and the walk
+* under a train of supply pulses rose from 0.096 to 0.130 mV at ss_cold.
+* The timer is the same either way, as only rdel moves.
 xrrs1 VDD    rrs1   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46                                            ; 0.34 Mohm a piece, 640 units in all
 xrrs2 rrs1   rrs2   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46
 xrrs3 rrs2   rrs3   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46
 xrrs4 rrs3   rsrc   VSS   sky130_fd_pr__res_xhigh_po  w=0.35 l=46
-xmrca rmid   rgate  rsrc   VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=20  ad=0.29 as=0.29 pd=2.58  ps=2.58  ; two in series, a twentieth of a finger's W/L, 70 nA
-xmrcb rdel   rgate  rmid   VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=20  ad=0.29 as=0.29 pd=2.58  ps=2.58  ; the kit's lvt model stops at l = 20
-xcrd  rdel   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4                                              ; about 2 pF
+xmrca rmid   GATE   rsrc   VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=20  ad=0.29 as=0.29 pd=2.58  ps=2.58  ; two in series, a twentieth of a finger's W/L, 70 nA
+xmrcb rdel   GATE   rmid   VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=20  ad=0.29 as=0.29 pd=2.58  ps=2.58  ; the kit's lvt model stops at l = 20
+xcrd  rdel   VDD    sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                  ; about 2 pF
 
 * Only the rise is timed: rdel is emptied at once while SETTLED is low or PD
 * is high, and xmrfb latches it high once READY has risen, so that a supply
