@@ -977,7 +977,8 @@ SETTLED's path (the trigger's second inverter, xmdn and the inverter on
 SETTLED) barely conduct, so rdel was not emptied. Fix: trip empties rdel
 through an lvt NMOS, RESUME pulls READY's inner node high through an lvt
 PMOS, and READY's output NMOS is lvt. READY then fell 0.15 µs after the
-re-arm. A first try that made the inverter on rdel lvt as well moved its
+re-arm (signoff sim of the dip bench), and 0.052 µs with the delay's MIM of
+10.12 (signoff run of nouref.toml on commit 915350c). A first try that made the inverter on rdel lvt as well moved its
 threshold and READY's rise by 2 to 4 µs (startup bench, 11.96 µs against
 the 10 µs allowed at ss_cold), and was undone.
 
@@ -1066,3 +1067,20 @@ inverter back to the copy, and gmin stepping from zero crawled through it.
 The same deck with nodesets on rdel, its inverter and READY took 23 s, and
 without the loop 15 s (scratch reruns). Fix: the MIM to VDD of 10.12, which
 needs no switch; the three starts then took 11 to 17 s.
+
+10.14 READY's delay follows the supply
+--------------------------------------
+
+Symptom: over make startup-grid (schematic, commit 915350c) READY rose
+between -3.5 and +12.8 µs after VREF's entry into 0.5 %, outside 0 to 10 µs
+in 7 of 60 runs: early at 1.62 V (sf at -40 °C after a wake-up, fs and ff
+at 125 °C), late at 1.98 V (ss at -40 °C). At the three locked corners,
+where the slow process meets the low supply and the fast one the high
+supply, it stays within 1.9 to 5.3 µs. Cause: the timer ends where the MIM
+crosses an inverter's threshold, which follows VDD, so the delay changes by
+a fifth over the supply range while the core's settling barely does.
+Supply and process then move the two the same way only at the locked
+corners. Not fixed: a threshold that does not follow VDD is the next step,
+and the miss stands in signoff/pending. The same grid's slowest start from a
+ramp, sf at -40 °C and 1.62 V, took 47.9 µs against 40.1 µs on commit
+2e1d8bf, within the 50 µs of the start-up row; that rise was not traced.

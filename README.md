@@ -31,76 +31,94 @@ hand-written SPICE subcircuit for ngspice 45.
 
 ## Results
 
-Every figure below comes from the signoff run of signoff/nouref.toml on
-commit fa0fd5d, in which every row was met, and from the runs of
-signoff/nouref_core.toml and signoff/crossings.toml on commit b6e5635, which
-ended `SIGNOFF PASS`. The train rows come from signoff sim of the train bench
-at the three corners on commit b6e5635, after its time step was raised.
-signoff/pending holds no item. The rows of signoff/nouref.toml simulate the core extracted from its
-layout, with its wire capacitance, and the other blocks as schematics;
-signoff's own table calls this "on the schematic" because not every block is
-drawn. The corners are tt (1.80 V, 27 °C), ss_cold (ss,
-1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
-125 °C, low). Every slope pin is low (s = 0) unless a row says otherwise.
-The bench of each row is named, and the datasheet (doc/datasheet.rst) gives
-each figure's source.
+Every figure below comes from the clean-clone `.ci/run` of commit 915350c:
+the signoff runs of signoff/nouref.toml (`SIGNOFF OPEN`),
+signoff/nouref_core.toml and signoff/crossings.toml (both `SIGNOFF PASS`).
+Three rows of signoff/nouref.toml are missed and stand in signoff/pending
+with their reasons: the error after trim in one mismatch sample, and
+READY's two rows in a supply dip at tt and ff_hot. The rows of
+signoff/nouref.toml simulate the core extracted from its layout, with its
+wire capacitance, and the other blocks as schematics; signoff's own table
+calls this "on the schematic" because not every block is drawn. The corners
+are tt (1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 125 °C, low). Every slope pin and
+PD are low unless a row says otherwise. The bench of each row is named, and
+the datasheet (doc/datasheet.rst) gives each figure's source.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | VREF at code 16, before trim, tt | 594 to 606 mV | 600.61 mV | main |
-| VREF at code 16, before trim, every corner | 570 to 630 mV | 600.40 to 601.78 mV | main |
-| Drift after trim at 27 °C, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 5.9 (tt), 13.7 (ss_cold), 16.8 ppm/°C (ff_hot) | drift |
-| Error at 27 °C after the model's production trim, 30 samples per corner | ±0.4 % | -0.231 to +0.244 % | trim |
-| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -2.70 to +4.50 % | trim |
+| VREF at code 16, before trim, every corner | 570 to 630 mV | 600.40 to 601.75 mV | main |
+| Drift after trim at 27 °C, box, -40 to 125 °C (12 points) | ≤ 60 ppm/°C | 6.0 (tt), 13.9 (ss_cold), 16.5 ppm/°C (ff_hot) | drift |
+| Error at 27 °C after the model's production trim, 30 samples per corner | ±0.4 % | -1.107 to +0.234 %, missed in sample 23 (-0.57 to -1.11 %), pending | trim |
+| Spread at code 16 before trim, 90 samples (stretch, reported) | ±7.5 % | -8.10 to +5.46 %, missed in sample 23 | trim |
 | PSRR at DC | ≥ 50 dB | 59.8 dB (ss_cold) to 74.6 dB | psrr |
-| PSRR at 1 MHz | ≥ 26 dB | 43.9 dB (ss_cold) to 47.4 dB | psrr |
-| PSRR at 1 MHz (stretch) | ≥ 36 dB | 43.9 dB, met | psrr |
-| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.77 to 1.52 mV | step |
-| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 2.17 µs (tt), 2.03 µs (ff_hot); within 1 mV throughout at ss_cold | step |
-| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 23.5 to 41.7 µs (worst ss_cold) | startup |
+| PSRR at 1 MHz | ≥ 26 dB | 44.0 dB (ss_cold) to 48.1 dB | psrr |
+| PSRR at 1 MHz (stretch) | ≥ 36 dB | 44.0 dB, met | psrr |
+| Supply step of 100 mV, peak deviation | ≤ 8 mV | 0.90 to 1.71 mV | step |
+| Supply step of 100 mV, back within 1 mV | ≤ 5 µs | 2.47 µs (tt), 2.18 µs (ff_hot); within 1 mV throughout at ss_cold | step |
+| Start-up from a 10 µs ramp to within 0.5 % | ≤ 50 µs | 23.7 to 41.0 µs (worst ss_cold) | startup |
 | Start-up injection after start | ≤ 1 nA | 0.23 nA (ff_hot) or less | startup |
-| Supply current with the DAC string, tt | ≤ 40 µA | 38.7 µA | supply |
-| Core loop phase margin | ≥ 45° | 50.1° (tt) to 52.4° | core_loop |
+| Supply current with the DAC string, tt | ≤ 40 µA | 38.65 µA | supply |
+| Core loop phase margin | ≥ 45° | 49.7° (tt) to 52.0° | core_loop |
 | Buffer phase margin, 200 kΩ and 20 pF | ≥ 45° | 64.5° (ff_hot) to 72.0° | buffer_loop |
-| Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.061 to 0.142 mV | model |
+| Model against transistors on VREF(T) and the trim codes | ≤ 1.5 mV | 0.065 to 0.128 mV | model |
 | Output noise, 10 Hz to 10 kHz (stretch) | ≤ 80 µV rms | 55.2 to 72.0 µV rms, met | noise |
-| PSRR at DC, 30 mismatch samples at ss_cold (project row) | ≥ 50 dB | 56.5 dB in the worst sample | psrr |
-| Drift after the two-temperature step (project row) | ≤ 60 ppm/°C | 5.9 (tt), 6.1 (ss_cold), 5.1 ppm/°C (ff_hot) | two_temperature |
+| PSRR at DC, 30 mismatch samples at ss_cold (project row) | ≥ 50 dB | 57.5 dB in the worst sample | psrr |
+| Drift after the two-temperature step (project row) | ≤ 60 ppm/°C | 6.0 (tt), 6.1 (ss_cold), 5.2 ppm/°C (ff_hot) | two_temperature |
 | Error at 27 °C after both steps (project row) | ±0.4 % | -0.213 to +0.102 % | two_temperature |
 | Drift after the two-temperature step (project stretch row) | ≤ 15 ppm/°C | 6.1 ppm/°C, met | two_temperature |
-| Model against transistors on VREF(110 °C) - VREF(27 °C), s = -16, 0, +15 (project row) | ≤ 0.1 mV | 0.032 to 0.038 mV | model |
+| Model against transistors on VREF(110 °C) - VREF(27 °C), s = -16, 0, +15 (project row) | ≤ 0.1 mV | 0.052 to 0.064 mV | model |
 | Model's ladder against the ladder alone (project row) | ≤ 0.3 mV | 0.041 to 0.043 mV | ladder |
-| Walk of VREF under ten 100 mV supply pulses, 200 ns every 1 µs (project row) | ≤ 0.15 mV | 0.014 (ff_hot), 0.072 (tt), 0.096 mV (ss_cold) | train |
+| Walk of VREF under ten 100 mV supply pulses, 200 ns every 1 µs (project row) | ≤ 0.15 mV | 0.013 (ff_hot), 0.072 (tt), 0.090 mV (ss_cold) | train |
 | Back within 1 mV after the train (project row) | ≤ 5 µs | within 1 mV throughout at every corner | train |
+| Supply current with PD held 20 µs, tt (project row) | ≤ 0.1 µA | 0.0024 µA | powerdown |
+| Supply current with PD held 20 µs (project row) | ≤ 2 µA | 0.0019 (ss_cold) to 0.29 µA (ff_hot) | powerdown |
+| VREF with PD held, DAC string on (project row) | ≤ 10 mV | 1.01 mV (ff_hot) or less | powerdown |
+| READY's fall after PD rises (project rows) | ≤ 0.5 µs | 0.012 to 0.039 µs | powerdown, wakeup |
+| READY while PD is high (project rows) | ≤ 100 mV | 2.0 mV or less | powerdown, wakeup, toggle |
+| Wake-up after a 20 µs and a 1 µs PD pulse, to within 0.5 % (project row) | ≤ 50 µs | 15.6 (ff_hot) to 29.7 µs (ss_cold) | wakeup |
+| Start-up injection after a wake-up (project rows) | ≤ 1 nA | 0.23 nA (ff_hot) or less | wakeup, toggle |
+| READY's rise after VREF enters 0.5 %, from a 10 µs ramp (project row) | 0 to 10 µs | 3.05 (ff_hot) to 5.26 µs (ss_cold) | startup |
+| READY's rise after VREF enters 0.5 %, after each PD pulse (project rows) | 0 to 10 µs | 2.05 (ff_hot) to 5.25 µs (ss_cold) | wakeup |
+| PD high through the ramp, then toggled at 10 kHz for five periods: settling after each release (project row) | ≤ 50 µs | 16.7 (ff_hot) to 33.8 µs (ss_cold) | toggle |
+| READY's rise after VREF enters 0.5 %, each release of the toggle (project rows) | 0 to 10 µs | 1.89 (ff_hot) to 5.23 µs (ss_cold) | toggle |
+| READY's fall after the start-up re-arms in a 5 µs dip to 0.8 V (project row) | ≤ 0.5 µs | 0.052 µs at ss_cold; no re-arm at tt and ff_hot, missed, pending | dip |
+| Settling after the dip (project row) | ≤ 50 µs | 6.3 (ff_hot) to 21.2 µs (ss_cold) | dip |
+| READY's rise after VREF enters 0.5 %, after the dip (project row) | 0 to 10 µs | 7.7 µs at ss_cold; -12.3 (tt) and -6.3 µs (ff_hot), READY high throughout, missed, pending | dip |
 
 Over mismatch (`make two-temperature-mismatch` on commit b6e5635, thirty
-samples, extracted core) the two-temperature step took the worst drift from
-60.4 ppm/°C after the 27 °C trim alone (ss_cold sample 6) to 14.0 ppm/°C
-(ff_hot sample 2), and every sample ended within -0.231 to +0.274 % at
-27 °C. `make budget` then gives 0.051° of LNA phase between calibrations
-with the step, against 0.120° with the 27 °C trim alone and the 0.1° that
-long-range radar asks (datasheet, section 8). The walk under trains of
-supply pulses is an entry of its own, 0.096 mV or 0.0014°.
+samples, extracted core, not run again on the power-down netlist) the
+two-temperature step took the worst drift from 60.4 ppm/°C after the 27 °C
+trim alone (ss_cold sample 6) to 14.0 ppm/°C (ff_hot sample 2), and every
+sample ended within -0.231 to +0.274 % at 27 °C. `make budget` then gave
+0.051° of LNA phase between calibrations with the step, against 0.120° with
+the 27 °C trim alone and the 0.1° that long-range radar asks (datasheet,
+section 8). Re-read from the run of 915350c with the drift entry kept, the
+sums between calibrations are unchanged to four digits; the error after
+trim grows from 1.47 to 6.64 mV with sample 23, so the absolute budget
+becomes 0.219° and 0.150°.
 
 signoff/nouref_core.toml passes on the drawn core: zero DRC errors in
-KLayout and Magic, an LVS match, 78 544 µm² with 6 299 fF of extracted wire
+KLayout and Magic, an LVS match, 80 617 µm² with 6 689 fF of extracted wire
 capacitance, and its own row (output current into a fixed res_high_po,
 1.048 to 2.076 µA against 1.01 to 2.14 µA). signoff/crossings.toml passes at
 eight crossed corners on the schematic: VREF 598.9 to 601.6 mV, core loop
 margin 49.9° to 55.4°, buffer margin 64.3° to 72.4°, start-up at ff,
--40 °C, 1.98 V in 23.6 µs, start-up with the EA pair skewed by 8 mV at
-ss_cold in 39.6 and 40.2 µs, and at ss, 1.62 V, 125 °C with resistors low
-the largest slope switch at 1.34 % of a unit and the slope segments
-spanning 30.92 units. All five planted faults are caught.
+-40 °C, 1.98 V in 24.5 µs, start-up with the EA pair skewed by 8 mV at
+ss_cold in 40.8 µs, release from power-down at ss_cold and ff, -40 °C,
+1.98 V in 31.2 and 16.9 µs with READY 4.7 to 7.9 µs after VREF's entry, and
+at ss, 1.62 V, 125 °C with resistors low the largest slope switch at 1.34 %
+of a unit and the slope segments spanning 30.92 units. All six planted
+faults are caught.
 
-The last clean-clone `.ci/run` recorded here, of commit 9e85449 with an
-empty HOME and nothing else running, took 1247 s. Since then the rows of
-signoff/nouref.toml gained the train bench, three transients of the drawn
-core. In the signoff run of nouref.toml on commit fa0fd5d its rows took
-1190 s, and the train bench took about 300 s a corner at 20 ns steps to
-30 µs. It now runs at 50 ns steps to 24 µs, which took 133 s at ss_cold
-alone against 252 s, with the same walk to within 0.001 mV. The earlier
-speed work is in design failures, 8.8 to 8.10 and 8.13.
+The clean-clone `.ci/run` of commit 915350c, with an empty HOME and nothing
+else running on 8 cores, took 1 501 s and exited 0. signoff/nouref.toml's
+rows took 1 118 s of it and about 7 250 s of run time, the slowest benches
+being toggle (1 494 s over three corners, 519 s at the longest), trim
+(1 318 s over 90 samples), model (636 s), wakeup (588 s) and
+two_temperature (572 s). The step bench now starts from the operating point
+and took 470 s over three corners, against about 960 s from a supply ramp.
 
 ## Design
 
@@ -235,9 +253,9 @@ can't be set from a deck, which is why the length is scaled instead.
 ## Recorded runs
 
 Make targets run what CI leaves out. Their last results are recorded here,
-with the commit whose sources they ran. The start-up, sweep and dip runs
+with the commit whose sources they ran. The start-up mismatch and sweep runs
 predate the slope trim and the new R0 and R1 (commit b4f4013) and were not
-run again in this work.
+run again since. The dip bench now runs in CI (section Results).
 
 | Target | What it runs | Result |
 |---|---|---|
@@ -245,27 +263,38 @@ run again in this work.
 | `make slope-sweep` | every slope code at the 12 drift temperatures on three mismatch samples a corner, trim code of 27 °C held, against the model's pick | ran on commit 7e24b0f, before the EA's replica tail, and not run again (each code after the first at a temperature solved in the same ngspice run). The model's pick is the best code in 4 of 9 samples; in the other 5 it lies one or two codes further from 0 (+2 for +1, -10 for -9, +3 for +2, -9 for -7, -12 for -11), up to 8.5 ppm/°C worse (ss_cold sample 3: 14.8 against 6.3). The best code keeps all nine at 9.6 ppm/°C or less. Every sample is in the datasheet, section 7.2 |
 | `make recentre` | drift after trim with the slope code at -1, 0 and +1, that is R1 = R2 one unit either side of the built ratio, extracted core | run on commit 407b00d, where s = 0 gave 200 units: 5.9, 7.6 and 14.2 ppm/°C at tt for 199, 200 and 201 units, 13.4, 9.0 and 6.2 at ss_cold, 16.2, 22.5 and 29.1 at ff_hot; 199 is the least at tt and is built for s = 0 since b4f4013 |
 | `make drift-mismatch` | drift after trim over 10 mismatch samples at each corner, extracted core | on the first cut (R1 = R2 = 198, R0 = 25.5, commit 2e1d8bf): tt 9.3 to 57.7 ppm/°C, ss_cold 4.1 to 73.7, ff_hot 10.2 to 49.4. The model of the same commit gave each sample's best R1 from 11 units below to 8 above the least drift at tt (scratch run of the model on those samples), which set the slope code at five bits. Not run again: make two-temperature-mismatch reads the same drift on the same parts |
-| `make startup-grid` | start-up from a 10 µs ramp at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs, schematic (signoff/crossings.toml) | 30 of 30 started and settled within 0.5 % in 20.6 to 40.1 µs (worst sf, -40 °C, 1.62 V), VREF 597.1 to 601.2 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V). No run passed its final value by more than 2 µV. Once VDD was up, VREF fell back by at most 5.1 mV (ff, -40 °C, 1.62 V); during the ramp it rose and fell back by up to 116 mV (fs, 125 °C, 1.62 V); commit 2e1d8bf |
+| `make startup-grid` | start-up from a 10 µs ramp, and wake-up from a 20 µs and a 1 µs PD pulse from the operating point, at every process (tt, ss, ff, sf, fs, with resistors and capacitors typical, high, low, typical, typical), at 1.62 and 1.98 V and at -40, 27 and 125 °C, 30 runs each, schematic (signoff/crossings.toml) | ran on commit 915350c. From the ramp 30 of 30 started and settled within 0.5 % in 23.3 to 47.9 µs (worst sf, -40 °C, 1.62 V, against 40.1 µs on commit 2e1d8bf), VREF 598.8 to 601.7 mV at code 16, injection after start at most 0.27 nA (sf, 125 °C, 1.98 V); during the ramp VREF rose and fell back by up to 117 mV (fs, 125 °C, 1.62 V), and once VDD was up it fell back by at most 10.7 mV. From power-down 30 of 30 woke within 0.5 % in 15.1 to 32.1 µs after the slower of the two pulses, injection after it at most 0.27 nA, READY's fall 0.05 µs or less. READY's rise less VREF's entry missed 0 to 10 µs in 7 of the 60 runs, from -3.5 µs (sf, -40 °C, 1.62 V, wake-up) to +12.8 µs (ss, -40 °C, 1.98 V, ramp), because its delay follows VDD (signoff/pending). The tables below give every run |
 | `make startup-mismatch` | start-up over 30 mismatch samples at ss_cold (extracted core) and 30 at ff, -40 °C, 1.98 V with resistors and capacitors low (schematic) | ss_cold: 30 of 30 started, settling 37.3 to 44.4 µs, injection at most 0.020 nA. ff, -40 °C, 1.98 V: 30 of 30 started, settling 22.0 to 25.1 µs. No sample fell back towards 0 V. In both sets VREF dips for about 1 µs just after it first reaches its final value, by up to 23 mV (ss_cold) and 29 mV (ff, -40 °C), and one sample at ss_cold first passed its final value by 3.1 mV; commit 2e1d8bf |
 | `make sweep` | drift after trim at 5 °C steps, 34 temperatures, every corner, extracted core | 21.3 ppm/°C (tt), 32.1 (ss_cold), 10.3 (ff_hot), all under 60; at tt the point at -35 °C failed Newton from its neighbour's solution and dynamic gmin stepping, and true gmin stepping took about 15 minutes on a loaded machine, against seconds for the others; its 600.56 mV lies between its neighbours' 600.51 and 600.59 mV; commit dd80fa9 |
-| `make dip` | supply held at 0.8 V for 5 µs after start, then restored, extracted core | VREF fell to 423 mV (tt), 360 (ss_cold) and 443 (ff_hot) during the dip and came back to 600.11, 600.71 and 599.86 mV; at ss_cold the value before the dip, 600.60 mV, is read from 50 to 60 µs while VREF still settles from its 39.6 µs start-up; commit dd80fa9 |
 
-The table gives the grid's settling time in µs, from the same run (commit
-2e1d8bf).
+The tables give the grid's settling time within 0.5 % and READY's rise less
+VREF's entry into that band, in µs, from the same run (commit 915350c). From
+a 10 µs supply ramp:
 
 | Process | -40 °C, 1.62 V | -40 °C, 1.98 V | 27 °C, 1.62 V | 27 °C, 1.98 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
 |---|---|---|---|---|---|---|
-| tt | 32.7 | 29.0 | 28.2 | 26.3 | 26.4 | 24.9 |
-| ss, high | 39.1 | 37.5 | 34.4 | 33.0 | 32.0 | 29.3 |
-| ff, low | 25.0 | 23.5 | 23.1 | 21.2 | 21.9 | 20.6 |
-| sf | 40.1 | 31.5 | 29.9 | 30.2 | 27.2 | 25.0 |
-| fs | 30.0 | 28.6 | 28.5 | 26.4 | 27.2 | 25.9 |
+| tt | 33.1 / 3.7 | 30.6 / 8.5 | 30.7 / 2.9 | 28.5 / 6.2 | 28.7 / 0.9 | 27.1 / 5.3 |
+| ss, high | 40.3 / 5.4 | 37.2 / 12.8 | 37.2 / 5.0 | 34.3 / 9.5 | 34.3 / 2.1 | 31.9 / 7.9 |
+| ff, low | 26.6 / 2.1 | 24.3 / 5.6 | 25.1 / 1.7 | 23.3 / 4.1 | 26.9 / -2.4 | 23.3 / 3.3 |
+| sf | 47.9 / 1.2 | 33.7 / 7.2 | 32.9 / 1.7 | 29.3 / 5.4 | 30.4 / 1.6 | 27.3 / 4.7 |
+| fs | 32.6 / 3.5 | 29.7 / 8.4 | 30.5 / 3.6 | 28.0 / 7.3 | 34.6 / -2.8 | 31.3 / 3.0 |
+
+From power-down, with the slower settling of the two pulses and the earlier
+and later of READY's two rises:
+
+| Process | -40 °C, 1.62 V | -40 °C, 1.98 V | 27 °C, 1.62 V | 27 °C, 1.98 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|
+| tt | 22.5 / 2.7, 2.9 | 22.3 / 6.2, 7.8 | 20.7 / 1.6, 2.1 | 20.0 / 6.0, 6.4 | 19.8 / 1.0, 2.4 | 18.8 / 5.0, 5.3 |
+| ss, high | 29.8 / 4.7, 8.2 | 27.7 / 9.9, 12.7 | 25.7 / 4.0, 4.0 | 25.6 / 9.0, 10.0 | 24.7 / 2.0, 4.3 | 22.2 / 6.6, 7.7 |
+| ff, low | 17.8 / 0.9, 1.2 | 16.9 / 4.4, 5.5 | 16.1 / 0.4, 1.1 | 16.0 / 3.2, 4.0 | 18.9 / -2.5, 1.3 | 15.1 / 2.3, 3.2 |
+| sf | 32.1 / -3.5, 3.5 | 20.7 / 7.1, 7.6 | 21.5 / 0.6, 2.1 | 20.9 / 5.0, 6.4 | 19.5 / 0.6, 2.0 | 17.7 / 3.7, 4.4 |
+| fs | 22.0 / 3.0, 3.2 | 21.8 / 6.9, 8.2 | 21.7 / 3.0, 3.6 | 20.0 / 6.3, 7.2 | 26.6 / -2.9, 1.9 | 23.9 / 3.0, 3.7 |
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
-| ip/ | one block per file, each written by hand; `nouref_driver.spice` holds the bit driver that the trim and the slope code share |
+| ip/ | one block per file, each written by hand; `nouref_driver.spice` holds the bit driver that the trim, the slope code and PD share |
 | layout/ | `nouref_core.py`, the klayout.db script that draws the core into build/layout/ |
 | benches/ | plain ngspice decks; `spice.py` (runs with the res_xhigh_po body restored) and `solver.py` (operating points started from solved ones), on which `runner.py` and the trim, drift, model, ladder and two-temperature commands are built; the model's block decks (`model_*.sp`); waveform measurements |
 | model/ | `nouref.py` (VREF against temperature, trim code and slope code from block runs), `trim.py` (the level search at 27 °C), `two_temperature.py` (the slope pick from a second reading at 110 °C), `budget.py` (error and noise to the varactor and to phase, both modes), `area.py` (device-area estimate) |
