@@ -139,15 +139,15 @@ xcrd  rdel   VDD    sky130_fd_pr__cap_mim_m3_1 w=31 l=31                        
 * conduct at ss, -40 C, so RESUME and trip also drive READY's fall directly
 * through lvt devices.
 xmsbn sbar   SETTLED VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; long, SETTLED rises slowly
-xmsbp sbar   SETTLED VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=1.98  ps=1.98
+xmsbp sbar   SETTLED VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=1.98  ps=1.98  ; twice xmsbn, threshold near mid-rail
 xmre1 rdel   sbar   VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; empties rdel in 0.1 us
-xmre2 rdel   pd_buf VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+xmre2 rdel   pd_buf VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; as xmre1
 xmre3 rdel   trip   VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; on at 0.8 V
 xmrfb rdel   rdb    VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; weak, the emptying NMOS wins
 xmrin rdb    rdel   VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42  ps=1.42  ; long, small crowbar on the slow input
 xmrip rdb    rdel   VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=1.98  ps=1.98  ; sets the threshold with xmrin
 xmrup rdb    RESUME VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; on at 0.8 V when RESUME falls
 xmron READY  rdb    VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; lvt, drives 1 pF in a few ns
-xmrop READY  rdb    VDD    VDD   sky130_fd_pr__pfet_01v8     w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmrop READY  rdb    VDD    VDD   sky130_fd_pr__pfet_01v8     w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58  ; twice xmron for even edges
 
 .ends nouref_startup

@@ -383,3 +383,38 @@ def test_state_of_a_released_start_up_passes():
 def test_state_of_a_false_solution_fails(figures, found):
     with pytest.raises(measure.MeasureError, match=found):
         measure.check_state(figures, "deck")
+
+
+def dip_run(tmp_path, rearm=True, ready_lag=0.1e-6):
+    """dip.wave: 1.8 V dipping to 0.8 V from 2 to 9 us; VREF back within 0.5 % at 20 us; READY up at 25 us."""
+    times = [k * 20e-9 for k in range(int(40e-6 / 20e-9) + 1)]
+    supply = [0.8 if 3e-6 <= time < 8e-6 else 1.8 - (time - 2e-6) * 1e6 if 2e-6 <= time < 3e-6
+              else 0.8 + (time - 8e-6) * 1e6 if 8e-6 <= time < 9e-6 else 1.8 for time in times]
+    resume = [0.0 if rearm and 3.5e-6 <= time < 12e-6 else rail for time, rail in zip(times, supply)]
+    vref = [0.6 if time < 3e-6 else 0.45 if time < 9e-6 else 0.6 - 0.15 * (20e-6 - time) / 11e-6 if time < 20e-6
+            else 0.6 for time in times]
+    low = (3.5e-6 + ready_lag, 25e-6) if rearm else (40e-6, 40e-6)
+    ready = [0.0 if low[0] <= time < low[1] else rail for time, rail in zip(times, supply)]
+    write_columns(tmp_path / "dip.wave", times, supply, resume, vref, ready)
+    return {"dip_start_us": 2.0, "dip_end_us": 9.0}
+
+
+def test_dip_times_ready_against_the_rearm_and_the_entry(tmp_path):
+    found = measure.dip_figures(tmp_path, dip_run(tmp_path))
+    assert found["rearmed"] == 1.0
+    assert found["ready_fall_us"] == pytest.approx(0.1, abs=0.03)
+    assert found["settle_us"] == pytest.approx(11.0 - 11.0 * 0.003 / 0.15, abs=0.05)
+    assert found["ready_rise_us"] == pytest.approx(25.0 - 9.0 - found["settle_us"], abs=0.05)
+
+
+def test_dip_without_a_rearm_counts_ready_high_from_the_return(tmp_path):
+    found = measure.dip_figures(tmp_path, dip_run(tmp_path, rearm=False))
+    assert found["rearmed"] == 0.0
+    assert "ready_fall_us" not in found
+    assert found["ready_rise_us"] == pytest.approx(-found["settle_us"], abs=1e-9)
+
+
+def test_dip_without_its_timing_fails(tmp_path):
+    dip_run(tmp_path)
+    with pytest.raises(measure.MeasureError, match="dip_end_us"):
+        measure.dip_figures(tmp_path, {"dip_start_us": 2.0})
