@@ -119,6 +119,9 @@ being toggle (1 494 s over three corners, 519 s at the longest), trim
 (1 318 s over 90 samples), model (636 s), wakeup (588 s) and
 two_temperature (572 s). The step bench now starts from the operating point
 and took 470 s over three corners, against about 960 s from a supply ramp.
+A second clean-clone `.ci/run`, of commit cfd3ee5 (tests, comments and
+documents only since 915350c), took 1 595 s, exited 0 and gave the same
+figures; nouref.toml's rows took 1 190 s of it.
 
 ## Design
 
