@@ -1084,3 +1084,14 @@ corners. Not fixed: a threshold that does not follow VDD is the next step,
 and the miss stands in signoff/pending. The same grid's slowest start from a
 ramp, sf at -40 °C and 1.62 V, took 47.9 µs against 40.1 µs on commit
 2e1d8bf, within the 50 µs of the start-up row; that rise was not traced.
+
+10.15 Planted faults that no longer applied
+-------------------------------------------
+
+Symptom: the first clean-clone run of this work (commit e64965a) could not
+plant slope_msb_swapped: one hunk of its patch to layout/nouref_core.py
+failed, and signoff counts that as an error, not a catch. Cause: the line
+added above the bit drivers' device list changed the hunk's context. Fix:
+the patches of slope_msb_swapped, buffer_miller_narrow and layout_q2_strap
+were made again against the changed files, with their first lines as they
+were; the next runs caught every fault.
